@@ -1,0 +1,43 @@
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
+
+.PHONY: all views cases benches commit-views test unit signoff pending clean
+
+all: views cases benches
+
+.venv/bin/python: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+build/views/bootswitch.spice build/views/cs_array.spice: $(PYTHON) $(SOURCES)
+	$(PYTHON) -m segprim.netlist build/views
+
+views: build/views/bootswitch.spice
+
+cases: $(PYTHON) views
+	$(PYTHON) -m segprim.cells tests/cases
+	$(PYTHON) -m segprim.blocks.bootswitch tests/cases
+
+benches: $(PYTHON)
+	$(PYTHON) -m segprim.bench build/benches
+
+# copies the built netlists over the committed views
+commit-views: views
+	cp build/views/bootswitch.spice build/views/cs_array.spice views/
+
+unit: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	$(SIGNOFF) run signoff/segprim.toml
+
+test: unit signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build tests/cases/*

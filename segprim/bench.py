@@ -1,0 +1,227 @@
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "templates"
+
+# simulator settings
+SIMULATION = {
+    "threads": 1,
+    "step": 0.05e-9,
+    "method": "gear",
+    "reltol": 1e-5,
+    # 1e-15 stalls the timestep on the source currents once TOP is held at the reference
+    "abstol": 1e-14,
+    "vntol": 1e-7,
+}
+
+# bench timing and stimulus
+SAMPLER = {
+    "period": 100e-9,
+    "edge": 1e-9,
+    "early": 2e-9,
+    "gap": 5e-9,
+    "levels": [0.2, 0.4, 0.6, 0.8, 1.0],
+    "current": 20e-6,
+    "record": 32,
+    "cycles": 15,
+    "offset": 0.6,
+    "amplitude": 0.4,
+    "cs": 1.09e-12,
+    "gain": 1e6,
+    "conductance": 1e-3,
+    "source_resistance": 10.0,
+    "settle": 10e-9,
+    "grid": 0.5e-9,
+}
+
+# standalone runs
+STANDALONE = {
+    "vdd": 1.08,
+    "temp": 27,
+    "process": "tt",
+    "cap": "typ",
+}
+
+
+def spice(value):
+    return f"{value:.9g}"
+
+
+def timing(bench):
+    period = bench["period"]
+    edge = bench["edge"]
+    early = bench["early"]
+    levels = len(bench["levels"])
+    track = period / 2
+
+    # points within a period, counted from the fall of CLK
+    return {
+        "levels": levels,
+        "start": levels * period,
+        "stop": (levels + bench["record"]) * period + track,
+        "frequency": bench["cycles"] / bench["record"] / period,
+        "current_on": track + 5e-9,
+        "current_off": period - early - 2e-9,
+        "ron_read": period - early - 3e-9,
+        "transfer_width": track - 3e-9 - bench["gap"] - edge,
+        "held_read": track - 4e-9,
+        "edge_window": edge + 2e-9,
+    }
+
+
+def staircase(bench, derived):
+    period = bench["period"]
+    edge = bench["edge"]
+    # levels change in mid-hold, away from both clock edges
+    step = period / 4
+    points = [(0.0, bench["levels"][0])]
+    for index, level in enumerate(bench["levels"][1:], start=1):
+        points.append((index * period + step, bench["levels"][index - 1]))
+        points.append((index * period + step + edge, level))
+    points.append((derived["start"], bench["levels"][-1]))
+    points.append((derived["start"] + edge, bench["offset"]))
+    return points
+
+
+def current_steps(bench, derived):
+    period = bench["period"]
+    edge = bench["edge"]
+    points = [(0.0, 0.0)]
+    for index in range(derived["levels"]):
+        begin = index * period
+        points.append((begin + derived["current_on"], 0.0))
+        points.append((begin + derived["current_on"] + edge, bench["current"]))
+        points.append((begin + derived["current_off"], bench["current"]))
+        points.append((begin + derived["current_off"] + edge, 0.0))
+    return points
+
+
+def check(bench):
+    record = bench["record"]
+    cycles = bench["cycles"]
+    if cycles % 2 == 0 or math.gcd(record, cycles) != 1 or not 0 < cycles < record / 2:
+        raise ValueError(f"cycles {cycles} must be odd, coprime with record {record} and below record/2")
+    if not 0 < bench["gap"] < bench["period"] / 2 - 20e-9:
+        raise ValueError(f"gap {bench['gap']} must leave the transfer inside the hold phase")
+    if not 0 <= bench["early"] < bench["period"] / 2 - bench["settle"] - 5e-9:
+        raise ValueError(f"early {bench['early']} leaves no settled track phase")
+
+
+def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
+    unknown = set(changes) - set(SAMPLER)
+    if unknown:
+        raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
+    bench = {**SAMPLER, **changes}
+    check(bench)
+    derived = timing(bench)
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    environment.filters["spice"] = spice
+    template = environment.get_template("sampler.sp.j2")
+    return template.render(
+        bench=bench,
+        derived=derived,
+        simulation=SIMULATION,
+        staircase=staircase(bench, derived),
+        current=current_steps(bench, derived),
+        ideal=ideal,
+        standalone=standalone or ideal,
+        cells=cells or {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")},
+        corner={**STANDALONE, **(corner or {})},
+    )
+
+
+def write(folder, name="sampler", **options):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(render(**options))
+    if options.get("standalone"):
+        spiceinit(folder)
+    return deck
+
+
+def spiceinit(folder):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so .spiceinit cannot be copied")
+    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
+
+
+def run(deck, folder=None, timeout=1800):
+    deck = Path(deck).resolve()
+    folder = Path(folder or deck.parent)
+    folder.mkdir(parents=True, exist_ok=True)
+    if deck.parent != folder.resolve():
+        shutil.copy(deck, folder / deck.name)
+        if (deck.parent / ".spiceinit").exists():
+            shutil.copy(deck.parent / ".spiceinit", folder / ".spiceinit")
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": str(SIMULATION["threads"])}
+    begin = time.monotonic()
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=timeout,
+    )
+    elapsed = time.monotonic() - begin
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or "error" in result.stderr.lower()
+    if failed or not (folder / "waves.txt").exists():
+        raise RuntimeError(f"ngspice failed on {deck.name}, see {folder / 'ngspice.log'}")
+    return elapsed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.bench")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--standalone", action="store_true", help="add models, cells, vdd and temperature")
+    parser.add_argument("--record", type=int, default=SAMPLER["record"])
+    parser.add_argument("--cycles", type=int, default=SAMPLER["cycles"])
+    parser.add_argument("--early", type=float, default=SAMPLER["early"])
+    parser.add_argument("--gap", type=float, default=SAMPLER["gap"])
+    parser.add_argument("--cs", type=float, default=SAMPLER["cs"])
+    parser.add_argument("--process", default=STANDALONE["process"])
+    parser.add_argument("--cap", default=STANDALONE["cap"], choices=["typ", "bcs", "wcs"])
+    parser.add_argument("--temp", type=float, default=STANDALONE["temp"])
+    parser.add_argument("--vdd", type=float, default=STANDALONE["vdd"])
+    arguments = parser.parse_args(argv)
+
+    changes = {
+        "record": arguments.record,
+        "cycles": arguments.cycles,
+        "early": arguments.early,
+        "gap": arguments.gap,
+        "cs": arguments.cs,
+    }
+    corner = {"process": arguments.process, "cap": arguments.cap, "temp": arguments.temp, "vdd": arguments.vdd}
+    try:
+        sampler = write(arguments.folder, standalone=arguments.standalone, corner=corner, **changes)
+        floor = write(arguments.folder, name="floor", ideal=True, **changes)
+    except (ValueError, RuntimeError, jinja2.TemplateError) as error:
+        print(f"bench: {error}", file=sys.stderr)
+        return 1
+    print(sampler)
+    print(floor)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+import argparse
+from pathlib import Path
+
+from segprim.sizing import SIZES
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+BOOTSWITCH_PORTS = ["VDD", "VSS", "VIN", "TOP", "BOT", "CLK", "CLKP"]
+CS_ARRAY_PORTS = ["TOP", "BOT", "VSS"]
+
+# name, size key, drain, gate, source, bulk
+BOOTSWITCH_DEVICES = [
+    ("xmain", "main", "VIN", "gate", "TOP", "VSS"),
+    ("xbottom", "bottom", "BOT", "CLKP", "VSS", "VSS"),
+    ("xtrack", "track", "VIN", "gate", "boot_bot", "VSS"),
+    ("xground", "ground", "boot_bot", "clkb", "VSS", "VSS"),
+    ("xprecharge", "precharge", "VDD", "gate", "boot_top", "boot_top"),
+    ("xpass", "pass", "gate", "pgate", "boot_top", "boot_top"),
+    ("xpgate_clock", "pgate_clock", "pgate", "CLK", "boot_bot", "VSS"),
+    ("xpgate_follow", "pgate_follow", "pgate", "gate", "boot_bot", "VSS"),
+    ("xpgate_up", "pgate_up", "pgate", "CLK", "VDD", "VDD"),
+    ("xcascode", "cascode", "gate", "VDD", "casc", "VSS"),
+    ("xdischarge", "discharge", "casc", "clkd", "release", "VSS"),
+    ("xrelease", "release", "release", "clkb", "VSS", "VSS"),
+    ("xclock_n", "clock_n", "clkb", "CLK", "VSS", "VSS"),
+    ("xclock_p", "clock_p", "clkb", "CLK", "VDD", "VDD"),
+    ("xdelay1_n", "delay1_n", "clkbb", "clkb", "VSS", "VSS"),
+    ("xdelay1_p", "delay1_p", "clkbb", "clkb", "VDD", "VDD"),
+    ("xdelay2_n", "delay2_n", "clkd", "clkbb", "VSS", "VSS"),
+    ("xdelay2_p", "delay2_p", "clkd", "clkbb", "VDD", "VDD"),
+]
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def mos_line(name, size, drain, gate, source, bulk):
+    total = size["w"] * size["fingers"]
+    return (f"{name} {drain} {gate} {source} {bulk} {MODELS[size['device']]} "
+            f"w={number(total)}u l={number(size['l'])}u ng={size['fingers']}")
+
+
+def cap_lines(prefix, size, plus, minus):
+    return [f"{prefix}{index + 1} {plus} {minus} cap_cmim w={number(size['w'])}u l={number(size['l'])}u"
+            for index in range(size["units"])]
+
+
+def bootswitch(sizes=SIZES):
+    lines = ["* written by segprim.netlist from segprim.sizing", f".subckt bootswitch {' '.join(BOOTSWITCH_PORTS)}"]
+    for name, key, drain, gate, source, bulk in BOOTSWITCH_DEVICES:
+        lines.append(mos_line(name, sizes[key], drain, gate, source, bulk))
+    lines += cap_lines("xcb", sizes["cb"], "boot_top", "boot_bot")
+    lines.append(".ends bootswitch")
+    return "\n".join(lines) + "\n"
+
+
+def cs_array(sizes=SIZES):
+    lines = ["* written by segprim.netlist from segprim.sizing", f".subckt cs_array {' '.join(CS_ARRAY_PORTS)}"]
+    lines += cap_lines("xcs", sizes["cs"], "TOP", "BOT")
+    lines += cap_lines("xch", sizes["ch"], "TOP", "VSS")
+    lines.append(".ends cs_array")
+    return "\n".join(lines) + "\n"
+
+
+def write(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bootswitch.spice").write_text(bootswitch())
+    (folder / "cs_array.spice").write_text(cs_array())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the sampler netlists")
+    parser.add_argument("folder")
+    write(parser.parse_args().folder)
+
+
+if __name__ == "__main__":
+    main()
