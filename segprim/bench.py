@@ -39,6 +39,7 @@ SAMPLER = {
     "gain": 1e6,
     "conductance": 1e-3,
     "source_resistance": 10.0,
+    "bleed": 1e12,
     "settle": 10e-9,
     "grid": 0.5e-9,
 }
@@ -163,7 +164,7 @@ def spiceinit(folder):
     shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
 
 
-def run(deck, folder=None, timeout=1800):
+def run(deck, folder=None, output="waves.txt"):
     deck = Path(deck).resolve()
     folder = Path(folder or deck.parent)
     folder.mkdir(parents=True, exist_ok=True)
@@ -179,12 +180,11 @@ def run(deck, folder=None, timeout=1800):
         env=environment,
         capture_output=True,
         text=True,
-        timeout=timeout,
     )
     elapsed = time.monotonic() - begin
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or "error" in result.stderr.lower()
-    if failed or not (folder / "waves.txt").exists():
+    if failed or (output and not (folder / output).exists()):
         raise RuntimeError(f"ngspice failed on {deck.name}, see {folder / 'ngspice.log'}")
     return elapsed
 

@@ -90,4 +90,4 @@ def rcfile():
 def run(script_path, folder):
     """Run one Tcl script in batch Magic inside folder; returns the completed process."""
     command = ["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), os.path.abspath(script_path)]
-    return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -22,6 +22,8 @@ BOOTSWITCH_DEVICES = [
     ("xcascode", "cascode", "gate", "VDD", "casc", "VSS"),
     ("xdischarge", "discharge", "casc", "clkd", "release", "VSS"),
     ("xrelease", "release", "release", "clkb", "VSS", "VSS"),
+    ("xcascode_up", "cascode_up", "casc", "clkb", "VDD", "VDD"),
+    ("xcascode_hold", "cascode_hold", "casc", "clkd", "VDD", "VDD"),
     ("xclock_n", "clock_n", "clkb", "CLK", "VSS", "VSS"),
     ("xclock_p", "clock_p", "clkb", "CLK", "VDD", "VDD"),
     ("xdelay1_n", "delay1_n", "clkbb", "clkb", "VSS", "VSS"),

@@ -13,6 +13,8 @@ SIZES = {
     "cascode": {"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 1},
     "discharge": {"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 1},
     "release": {"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 1},
+    "cascode_up": {"device": "pmos", "w": 1.0, "l": LENGTH, "fingers": 1},
+    "cascode_hold": {"device": "pmos", "w": 1.0, "l": LENGTH, "fingers": 1},
     "clock_n": {"device": "nmos", "w": 1.0, "l": LENGTH, "fingers": 1},
     "clock_p": {"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 1},
     "delay1_n": {"device": "nmos", "w": 0.5, "l": 1.6, "fingers": 1},

@@ -64,6 +64,10 @@ eamplifier OUT VSS VSS SUM {{ bench.gain|spice }}
 cfeedback SUM OUT {cs}
 breset SUM OUT i={conductance}*v(RESET)*v(SUM,OUT)
 vreset RESET VSS pulse(0 1 {period/2-edge} {edge} {edge} {period/2-early-4*edge} {period})
+* dc paths for the operating point, each leaking under 1 pA
+rbleed_sum SUM OUT {{ bench.bleed|spice }}
+rbleed_top TOP REFERENCE {{ bench.bleed|spice }}
+rbleed_bottom BOT VSS {{ bench.bleed|spice }}
 {% if ideal %}
 .model ideal sw vt=0.5 vh=0 ron=1 roff=1e12
 {% endif %}

@@ -12,6 +12,8 @@ xpgate_up pgate CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcascode gate VDD casc VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xdischarge casc clkd release VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrelease release clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xcascode_up casc clkb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xcascode_hold casc clkd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xclock_n clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xclock_p clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xdelay1_n clkbb clkb VSS VSS sg13_lv_nmos w=0.5u l=1.6u ng=1

@@ -1,0 +1,663 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+
+from segprim import kit, magic
+from segprim.magic import Rect, Script
+from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
+from segprim.primitives import at_least, at_most, caparray, ring, whole
+from segprim.sizing import SIZES
+
+CELL = "bootswitch"
+BOOT_TOP = "boot_top"
+BOOT_BOTTOM = "boot_bot"
+GATE = "gate"
+SUPPLY = "VDD"
+GROUND = "VSS"
+
+# routing sizes on top of the kit minimums (um)
+PIN = 0.2
+TRACK = 0.28
+PITCH = 0.5
+VIA = 0.2
+LANDING = 0.22
+REACH = 0.15
+PAD = 0.4
+GATE_PIN = 0.45
+GAP = 0.45
+TIE = 0.36
+MARGIN = 0.7
+CLEAR = 0.6
+WELL_CLEAR = 0.5
+CHANNEL_GAP = 0.41
+END = 0.3
+STRAP = 1.0
+INSIDE = 0.45
+TAP_SPACE = 0.4
+# NW.b1, PWell between NWells on different nets (not in the kit deck)
+WELL_SPACE = 1.8
+
+# drawing grid of a centred device or capacitor: half a side must fall on the kit grid
+CENTRED_GRID = 2 * kit.GRID
+
+# preferred order in each row; devices not named here go at the row's end
+ORDER = ["xbottom", "xmain", "xtrack", "xpgate_follow", "xcascode", "xpgate_clock", "xground",
+         "xdischarge", "xrelease", "xclock_n", "xdelay1_n", "xdelay2_n",
+         "xprecharge", "xpass",
+         "xpgate_up", "xclock_p", "xdelay1_p", "xdelay2_p"]
+
+
+def narrowest_finger():
+    """Finger width whose diffusion contact needs no dogbone (Cnt.a + 2 Cnt.c)."""
+    return kit.snap(kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c"))
+
+
+def centred(name, value):
+    if not kit.on_grid(value) or abs(value / CENTRED_GRID - round(value / CENTRED_GRID)) > 1e-6:
+        raise ValueError(f"{name} = {value} um is off the {CENTRED_GRID * 1000:g} nm grid "
+                         f"(a centred drawing puts half of it on the {kit.GRID * 1000:g} nm grid)")
+
+
+def check(sizes=SIZES):
+    """Refuse sizes that the layout cannot draw legally; returns the sizes."""
+    for name, key, *_ in BOOTSWITCH_DEVICES:
+        if key not in sizes:
+            raise ValueError(f"{key} has no size (needed by {name})")
+        size = sizes[key]
+        if size.get("device") not in MODELS:
+            raise ValueError(f"{key}.device = {size.get('device')!r} must be one of {', '.join(MODELS)}")
+        for part, limits, rule in (("w", kit.MOS_WIDTH, "the sg13_lv model (finger width)"),
+                                   ("l", kit.MOS_LENGTH, f"the sg13_lv model and {kit.describe('Gat.a')}")):
+            centred(f"{key}.{part}", size[part])
+            at_least(f"{key}.{part}", size[part], limits[0], rule)
+            at_most(f"{key}.{part}", size[part], limits[1], rule)
+        at_least(f"{key}.w", size["w"], narrowest_finger(), "a finger contacted without a dogbone (Cnt.a + 2 Cnt.c)")
+        whole(f"{key}.fingers", size["fingers"])
+
+    cap = sizes["cb"]
+    for part in ("w", "l"):
+        centred(f"cb.{part}", cap[part])
+        at_least(f"cb.{part}", cap[part], kit.rule("MIM.a"), kit.describe("MIM.a"))
+        at_least(f"cb.{part}", cap[part], kit.rule("TM1.a") + 2 * kit.MIM_GENERATOR_INSET,
+                 "the generator's TopMetal1 plate (TM1.a)")
+    at_least("cb unit area", cap["w"] * cap["l"], kit.rule("MIM.f"), kit.describe("MIM.f"))
+    at_most("cb unit area", cap["w"] * cap["l"], kit.rule("MIM.g"), kit.describe("MIM.g"))
+    whole("cb.units", cap["units"])
+    return sizes
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    nets: dict
+    side: str = "right"
+    left: float = 0.0
+    base: float = 0.0
+
+    @property
+    def pitch(self):
+        return kit.snap(self.length + 2 * kit.FET_GATE_TO_DIFFUSION_CONTACT)
+
+    @property
+    def overhang(self):
+        return kit.rule("Cnt.a") / 2 + kit.rule("Cnt.c")
+
+    @property
+    def pin_x(self):
+        if self.side == "left":
+            return kit.snap(self.left + REACH)
+        return kit.snap(self.contacts[-1] + GATE_PIN)
+
+    @property
+    def first(self):
+        if self.side == "left":
+            return kit.snap(self.left + REACH + GATE_PIN)
+        return kit.snap(self.left + self.overhang)
+
+    @property
+    def contacts(self):
+        return [kit.snap(self.first + index * self.pitch) for index in range(self.fingers + 1)]
+
+    @property
+    def right(self):
+        if self.side == "right":
+            return kit.snap(self.pin_x + REACH)
+        return kit.snap(self.contacts[-1] + self.overhang)
+
+    @property
+    def diffusion(self):
+        return (kit.snap(self.contacts[0] - self.overhang), kit.snap(self.contacts[-1] + self.overhang))
+
+    @property
+    def centre(self):
+        return kit.snap((self.contacts[0] + self.contacts[-1]) / 2), kit.snap(self.base + self.width / 2)
+
+    @property
+    def gate_y(self):
+        reach = self.width / 2 + kit.FET_GATE_TO_POLY_CONTACT
+        return kit.snap(self.centre[1] + (reach if self.kind == "nmos" else -reach))
+
+    def terminal(self, index):
+        return self.nets["drain"] if index % 2 == 0 else self.nets["source"]
+
+    def draw(self, script):
+        above = self.width / 2 + kit.FET_GATE_TO_POLY_CONTACT + kit.FET_POLY_ABOVE_CONTACT
+        below = self.width / 2 + kit.rule("Gat.c")
+        top = self.kind == "nmos"
+        # the generator centres its bounding box, and the gate contact makes it lopsided
+        shift = (above - below) / 2 if top else (below - above) / 2
+        params = {"w": self.width, "l": self.length, "nf": self.fingers, "m": 1, "guard": 0, "doports": 0,
+                  "topc": int(top), "botc": int(not top), "conn_gates": int(self.fingers > 1), "viagate": 0}
+        # contacts tied on Metal1 to the boot_top tap need no Via1
+        if self.nets["bulk"] == BOOT_TOP:
+            params["viadrn"] = 0 if self.nets["drain"] == BOOT_TOP else 100
+            params["viasrc"] = 0 if self.nets["source"] == BOOT_TOP else 100
+        x, y = self.centre
+        script.generator(MODELS[self.kind], params, x, kit.snap(y + shift))
+
+        # a narrow finger leaves its contact's Metal1 under M1.d, so it grows away from the gate
+        height = max(self.width - 2 * kit.rule("Cnt.c"), VIA + 0.01)
+        if 2 * REACH * height < kit.rule("M1.d") + 0.005:
+            low, high = (y - 0.25, y + 0.1) if top else (y - 0.1, y + 0.25)
+            for contact in self.contacts:
+                script.paint("Metal1", contact - REACH, low, contact + REACH, high)
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    way: str
+    device: Device | None = None
+    gate: bool = False
+
+
+@dataclass
+class Channel:
+    pins: list = field(default_factory=list)
+    links: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    base: float = 0.0
+
+    def nets(self):
+        return sorted({pin.net for pin in self.pins} | set(self.links))
+
+    def assign(self):
+        """Left-edge track assignment; returns the number of tracks."""
+        spans = {}
+        for net in self.nets():
+            xs = [pin.x for pin in self.pins if pin.net == net]
+            if net in self.links:
+                xs.append(self.links[net])
+            spans[net] = (kit.snap(min(xs) - END), kit.snap(max(xs) + END))
+        ends = []
+        for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+            low, high = spans[net]
+            for index, end in enumerate(ends):
+                if end + END <= low:
+                    ends[index] = high
+                    self.tracks[net] = index
+                    break
+            else:
+                self.tracks[net] = len(ends)
+                ends.append(high)
+        self.spans = spans
+        return len(ends)
+
+    def track_y(self, net):
+        return kit.snap(self.base + self.tracks[net] * PITCH)
+
+    @property
+    def count(self):
+        return max(self.tracks.values(), default=-1) + 1
+
+    @property
+    def top(self):
+        return kit.snap(self.base + (self.count - 1) * PITCH + TRACK / 2)
+
+    def draw(self, script):
+        for net, (low, high) in self.spans.items():
+            y = self.track_y(net)
+            script.paint("Metal3", low, y - TRACK / 2, high, y + TRACK / 2)
+
+    def label_rect(self, net):
+        low = self.spans[net][0]
+        y = self.track_y(net)
+        return Rect("Metal3", low + 0.05, y - 0.05, low + 0.15, y + 0.05)
+
+
+@dataclass
+class Layout:
+    script: str
+    outer: tuple
+    boot_well: tuple
+    cb_over_devices: bool
+    labels: dict
+
+    @property
+    def width(self):
+        return kit.snap(self.outer[2] - self.outer[0])
+
+    @property
+    def height(self):
+        return kit.snap(self.outer[3] - self.outer[1])
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+    @property
+    def boot_well_area(self):
+        x0, y0, x1, y1 = self.boot_well
+        return (x1 - x0) * (y1 - y0)
+
+    @property
+    def boot_well_perimeter(self):
+        x0, y0, x1, y1 = self.boot_well
+        return 2 * ((x1 - x0) + (y1 - y0))
+
+
+def via(script, layer, x, y, size=VIA):
+    script.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def column(script, layer, x, y0, y1, width=PIN):
+    script.paint(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def devices(sizes):
+    rank = {name: index for index, name in enumerate(ORDER)}
+    made = []
+    for name, key, drain, gate, source, bulk in BOOTSWITCH_DEVICES:
+        size = sizes[key]
+        nets = {"drain": drain, "gate": gate, "source": source, "bulk": bulk}
+        made.append(Device(name, size["device"], size["w"], size["l"], size["fingers"], nets))
+    made.sort(key=lambda device: (rank.get(device.name, len(ORDER)), device.name))
+
+    rows = {"nmos": [], "boot": [], "supply": []}
+    for device in made:
+        bulk = device.nets["bulk"]
+        if device.kind == "nmos" and bulk == GROUND:
+            rows["nmos"].append(device)
+        elif device.kind == "pmos" and bulk == BOOT_TOP:
+            rows["boot"].append(device)
+        elif device.kind == "pmos" and bulk == SUPPLY:
+            rows["supply"].append(device)
+        else:
+            raise ValueError(f"{device.name} has bulk {bulk}, which no well of this layout holds")
+    if not rows["boot"]:
+        raise ValueError(f"no pmos has its bulk on {BOOT_TOP}, so the {BOOT_TOP} well is empty")
+    rows["boot"][0].side = "left"
+    return rows
+
+
+def place(row, start):
+    cursor = start
+    for device in row:
+        device.left = kit.snap(cursor)
+        cursor = device.right + GAP
+    return kit.snap(cursor - GAP)
+
+
+def lower_nets(rows):
+    """Nets that touch only nmos drains and sources, routed below the nmos row."""
+    upper = {device.nets[part] for device in rows["boot"] + rows["supply"] for part in ("drain", "gate", "source")}
+    upper |= {device.nets["gate"] for device in rows["nmos"]}
+    lower = {device.terminal(index) for device in rows["nmos"] for index in range(device.fingers + 1)}
+    return lower - upper - {GROUND, SUPPLY, BOOT_TOP}
+
+
+def collect_pins(rows, lower):
+    pins = []
+    for device in rows["nmos"]:
+        if device.nets["gate"] in (GROUND, BOOT_TOP):
+            raise ValueError(f"{device.name} has its gate on {device.nets['gate']}, which no channel carries")
+        for index, x in enumerate(device.contacts):
+            net = device.terminal(index)
+            if net == BOOT_TOP:
+                raise ValueError(f"{device.name} reaches {BOOT_TOP}, which only the {BOOT_TOP} well carries")
+            way = "ground" if net == GROUND else ("below" if net in lower else "above")
+            pins.append(Pin(net, x, way, device))
+        pins.append(Pin(device.nets["gate"], device.pin_x, "above", device, gate=True))
+    for row, own in (("boot", BOOT_TOP), ("supply", SUPPLY)):
+        for device in rows[row]:
+            if device.nets["gate"] in (GROUND, BOOT_TOP):
+                raise ValueError(f"{device.name} has its gate on {device.nets['gate']}, which no channel carries")
+            for index, x in enumerate(device.contacts):
+                net = device.terminal(index)
+                if net == GROUND or (net == BOOT_TOP and row != "boot"):
+                    raise ValueError(f"{device.name} reaches {net}, which its well cannot carry")
+                way = ("tie" if row == "boot" else "supply") if net == own else "upper"
+                pins.append(Pin(net, x, way, device))
+            pins.append(Pin(device.nets["gate"], device.pin_x, "upper", device, gate=True))
+    return pins
+
+
+def choose_links(middle, upper):
+    """One Metal4 link for each net in both channels, at a pin column and apart from the others."""
+    taken = []
+    for net in sorted(set(middle.nets()) & set(upper.nets())):
+        spans = []
+        for channel in (middle, upper):
+            xs = [pin.x for pin in channel.pins if pin.net == net]
+            spans.append((min(xs), max(xs)))
+        candidates = sorted({pin.x for pin in middle.pins + upper.pins if pin.net == net})
+
+        def cost(x):
+            return sum(max(low - x, 0, x - high) for low, high in spans)
+
+        step = TRACK + kit.rule("Mn.b") + 0.05
+        for x in sorted(candidates, key=lambda x: (cost(x), x)) + [candidates[0] + k * step for k in range(1, 200)]:
+            if all(abs(x - other) >= step for other in taken):
+                break
+        taken.append(x)
+        middle.links[net] = x
+        upper.links[net] = x
+
+
+def cap_grid(units):
+    columns = math.ceil(math.sqrt(units))
+    return columns, math.ceil(units / columns)
+
+
+@dataclass
+class Frame:
+    """Where build has put the rows, rings and the boot_top tap."""
+    inner: tuple = (0.0, 0.0, 0.0, 0.0)
+    boot_well: tuple = (0.0, 0.0, 0.0, 0.0)
+    tap: tuple = (0.0, 0.0, 0.0, 0.0)
+    supply_inner: tuple | None = None
+
+    @property
+    def island(self):
+        x0, y0, x1, y1 = self.boot_well
+        return kit.snap((x0 + x1) / 2), kit.snap((self.tap[1] + self.tap[3]) / 2)
+
+
+def place_columns(rows):
+    """Place every row left to right; the boot_top well goes over the nmos gate columns."""
+    nmos, boot, supply = rows["nmos"], rows["boot"], rows["supply"]
+    right = place(nmos, 0.0)
+    columns = [device.pin_x for device in nmos if device.nets["gate"] == GATE]
+    columns += [x for device in nmos for index, x in enumerate(device.contacts) if device.terminal(index) == GATE]
+    target = sum(columns) / len(columns) if columns else right / 2
+    place(boot, kit.snap(target - place(boot, 0.0) / 2))
+    well_x0 = kit.snap(min(device.diffusion[0] for device in boot) - kit.rule("NW.c"))
+    well_x1 = kit.snap(max(device.diffusion[1] for device in boot) + kit.rule("NW.c"))
+    supply_x0 = supply_x1 = None
+    if supply:
+        supply_x0 = kit.snap(well_x1 + WELL_SPACE + kit.rule("NW.e") + TIE)
+        supply_x1 = kit.snap(place(supply, supply_x0 + INSIDE) + INSIDE)
+    return right, (well_x0, well_x1), (supply_x0, supply_x1)
+
+
+def place_rows(rows, below, middle, upper):
+    """Stack the channels and rows upwards from the ptap ring's inner bottom edge at y = 0."""
+    nmos, boot, supply = rows["nmos"], rows["boot"], rows["supply"]
+    below.base = CLEAR
+    nmos_base = kit.snap((below.top if below.count else CLEAR / 2) + CLEAR)
+    for device in nmos:
+        device.base = nmos_base
+    middle.base = kit.snap(max(device.gate_y for device in nmos) + REACH + GAP)
+    upper.base = kit.snap((middle.top if middle.count else middle.base) + CHANNEL_GAP + TRACK / 2)
+    supply_y0 = kit.snap((upper.top if upper.count else upper.base) + PITCH + TIE)
+    pmos_base = kit.snap(supply_y0 + 0.7)
+    for device in boot + supply:
+        device.base = pmos_base
+    tap_y0 = kit.snap(pmos_base + max(device.width for device in boot) + TAP_SPACE)
+    supply_y1 = kit.snap(pmos_base + max(device.width for device in supply) + INSIDE) if supply else None
+    return pmos_base, tap_y0, (supply_y0, supply_y1)
+
+
+def draw_pin(script, pin, frame, channels):
+    device = pin.device
+    if device is None:
+        start = frame.supply_inner[1] - TIE / 2
+        via(script, "Via1", pin.x, start)
+    elif pin.gate:
+        start = device.gate_y
+        script.paint("Metal1", min(device.centre[0], pin.x), start - kit.rule("M1.a") / 2,
+                     max(device.centre[0], pin.x), start + kit.rule("M1.a") / 2)
+        script.paint("Metal1", pin.x - REACH, start - LANDING / 2, pin.x + REACH, start + LANDING / 2)
+        via(script, "Via1", pin.x, start)
+    else:
+        start = device.centre[1]
+
+    if pin.way in channels:
+        end = channels[pin.way].track_y(pin.net)
+        sign = 1 if end > start else -1
+        column(script, "Metal2", pin.x, start - sign * (REACH if pin.gate or device is None else 0),
+               end + sign * REACH)
+        via(script, "Via2", pin.x, end)
+    elif pin.way == "ground":
+        column(script, "Metal2", pin.x, start, -TIE / 2 - REACH)
+        via(script, "Via1", pin.x, -TIE / 2)
+    elif pin.way == "supply":
+        high = frame.supply_inner[3] + TIE / 2
+        column(script, "Metal2", pin.x, start, high + REACH)
+        via(script, "Via1", pin.x, high)
+    elif pin.way == "tie":
+        column(script, "Metal1", pin.x, start, (frame.tap[1] + frame.tap[3]) / 2, 2 * kit.FET_CONTACT_HALF_METAL)
+
+
+def draw_cap(script, cap, frame):
+    """Cb hangs from the boot_top landing over the tap strip; returns the Metal5 plates and the tab."""
+    enclosure, space = kit.rule("MIM.c"), kit.rule("Mn.f")
+    step_x, step_y = cap["w"] + 2 * enclosure + space, cap["l"] + 2 * enclosure + space
+    columns, lines = cap_grid(cap["units"])
+    island_x, island_y = frame.island
+    island = (kit.rule("TV1.a") + 2 * kit.rule("TV1.c")) / 2
+    tab = kit.rule("TM1.a") / 2 + 0.03
+    top = kit.snap(island_y - island - space)
+
+    # centre the array on the cell, then slide it until a top plate lies under the tab
+    x0 = (frame.inner[0] + frame.inner[2]) / 2 - (columns * step_x - space) / 2
+    shifts = []
+    for index in range(columns):
+        low = x0 + index * step_x + enclosure + kit.MIM_GENERATOR_INSET + tab
+        high = x0 + index * step_x + enclosure + cap["w"] - kit.MIM_GENERATOR_INSET - tab
+        shifts.append(min(max(island_x, low), high) - island_x)
+    x0 = kit.snap(x0 - min(shifts, key=abs))
+
+    grid = {}
+    for index in range(cap["units"]):
+        line, place_x = divmod(index, columns)
+        x = kit.snap(x0 + place_x * step_x + enclosure + cap["w"] / 2)
+        y = kit.snap(top - line * step_y - enclosure - cap["l"] / 2)
+        grid.setdefault(line, []).append(caparray.unit(script, cap["w"], cap["l"], x, y))
+
+    # one Metal5 plate and TopMetal1 straps across the gaps
+    for line in range(lines):
+        row = grid[line]
+        first, last = row[0], row[-1]
+        script.paint("Metal5", first.bottom.x0, first.bottom.y0, last.bottom.x1, first.bottom.y1)
+        centre_y = first.top.center[1]
+        if len(row) > 1:
+            script.paint("TopMetal1", first.top.x0, centre_y - STRAP, last.top.x1, centre_y + STRAP)
+        if line:
+            higher = grid[line - 1]
+            script.paint("Metal5", first.bottom.x0, first.bottom.y1, last.bottom.x1, higher[0].bottom.y0)
+            for plates, over in zip(row, higher):
+                x = plates.top.center[0]
+                script.paint("TopMetal1", x - STRAP, plates.top.y1 - 0.5, x + STRAP, over.top.y0 + 0.5)
+
+    # boot_top up from the tap strip through a Metal5 island to the tab
+    plate = next(plates.top for plates in grid[0] if plates.top.x0 + tab <= island_x + 1e-6 <= plates.top.x1 - tab + 2e-6)
+    via(script, "Via1", island_x, island_y)
+    for layer, cut in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
+        via(script, layer, island_x, island_y, PAD)
+        via(script, cut, island_x, island_y)
+    via(script, "Metal5", island_x, island_y, 2 * island)
+    via(script, "TopVia1", island_x, island_y, 2 * island)
+    tab_top = kit.snap(island_y + kit.rule("TV1.a") / 2 + kit.rule("TV1.d") + 0.02)
+    tab_rect = Rect("TopMetal1", island_x - tab, plate.y1 - 0.5, island_x + tab, tab_top)
+    script.rect(tab_rect)
+    return [plates.bottom for line in range(lines) for plates in grid[line]], tab_rect
+
+
+def land_boot_bottom(script, below, plates, links):
+    """Via3 and Via4 from the boot_bot track to the Metal5 plate, rising on Metal4 if the plate is short."""
+    if BOOT_BOTTOM not in below.tracks:
+        return
+    y = below.track_y(BOOT_BOTTOM)
+    low, high = below.spans[BOOT_BOTTOM]
+    for plate in sorted(plates, key=lambda plate: abs(plate.center[1] - y)):
+        left, right = max(low + END, plate.x0 + 1.0), min(high - END, plate.x1 - 1.0)
+        if left <= right:
+            x = kit.snap(min(max((low + high) / 2, left), right))
+            landing = kit.snap(min(max(y, plate.y0 + 1.0), plate.y1 - 1.0))
+            break
+    else:
+        raise ValueError(f"no part of the Cb plate lies over the {BOOT_BOTTOM} track")
+    if landing != y and any(abs(x - link) < PITCH + 0.1 for link in links):
+        raise ValueError(f"the {BOOT_BOTTOM} riser at x = {x:g} crosses a Metal4 link")
+    via(script, "Via3", x, y)
+    column(script, "Metal4", x, y - PAD / 2, landing + PAD / 2, PAD)
+    via(script, "Via4", x, landing)
+
+
+def place_labels(script, pins, channels, frame, guard):
+    """Every port and every inner net with a track get a label on plain metal."""
+    labels = {}
+    for channel in channels:
+        for net in channel.spans:
+            labels.setdefault(net, channel.label_rect(net))
+    ground = [pin for pin in pins if pin.way == "ground"]
+    labels[GROUND] = Rect("Metal2", ground[0].x - 0.05, 0.15, ground[0].x + 0.05, 0.25) if ground else guard.bottom
+    supply = [pin for pin in pins if pin.way == "supply"]
+    if supply:
+        y = frame.supply_inner[3] - 0.2
+        labels[SUPPLY] = Rect("Metal2", supply[0].x - 0.05, y - 0.05, supply[0].x + 0.05, y + 0.05)
+    x, y = frame.island
+    labels[BOOT_TOP] = Rect("Metal3", x + 0.12, y + 0.12, x + 0.18, y + 0.18)
+    missing = [port for port in BOOTSWITCH_PORTS if port not in labels]
+    if missing:
+        raise ValueError(f"port {missing[0]} has no wire to carry its label")
+    for index, port in enumerate(BOOTSWITCH_PORTS, start=1):
+        script.label(port, labels[port], index)
+    for net in sorted(labels):
+        if net not in BOOTSWITCH_PORTS:
+            script.label(net, labels[net])
+    return labels
+
+
+def build(sizes=SIZES, gds=None):
+    """Write the Magic Tcl that draws the bootswitch for the given sizes."""
+    check(sizes)
+    rows = devices(sizes)
+    nmos, boot, supply = rows["nmos"], rows["boot"], rows["supply"]
+    script = Script(CELL)
+
+    # columns, pins and tracks
+    right, (well_x0, well_x1), (supply_x0, supply_x1) = place_columns(rows)
+    pins = collect_pins(rows, lower_nets(rows))
+    below, middle, upper = Channel(), Channel(), Channel()
+    channels = {"below": below, "above": middle, "upper": upper}
+    for pin in pins:
+        if pin.way in channels:
+            channels[pin.way].pins.append(pin)
+    if supply and SUPPLY in set(middle.nets()) | set(upper.nets()):
+        tap = Pin(SUPPLY, kit.snap(supply_x0 - TIE / 2), "upper")
+        upper.pins.append(tap)
+        pins.append(tap)
+    choose_links(middle, upper)
+    for channel in channels.values():
+        channel.assign()
+
+    # rows, wells and rings
+    pmos_base, tap_y0, (supply_y0, supply_y1) = place_rows(rows, below, middle, upper)
+    frame = Frame()
+    frame.tap = (kit.snap(min(device.diffusion[0] for device in boot)), tap_y0,
+                 kit.snap(max(device.diffusion[1] for device in boot)), kit.snap(tap_y0 + TIE))
+    frame.boot_well = (well_x0, kit.snap(pmos_base - kit.rule("NW.c")), well_x1, kit.snap(frame.tap[3] + kit.rule("NW.e")))
+    lefts = [0.0, well_x0] + [span[0] for channel in channels.values() for span in channel.spans.values()]
+    rights = [right, well_x1] + [span[1] for channel in channels.values() for span in channel.spans.values()]
+    tops = [frame.boot_well[3]]
+    if supply:
+        frame.supply_inner = (supply_x0, supply_y0, supply_x1, supply_y1)
+        outside = TIE + kit.rule("NW.e")
+        lefts.append(supply_x0 - outside)
+        rights.append(supply_x1 + outside)
+        tops.append(supply_y1 + outside)
+    frame.inner = (kit.snap(min(lefts) - MARGIN), 0.0, kit.snap(max(rights) + MARGIN), kit.snap(max(tops) + WELL_CLEAR))
+    x0, _, x1, y1 = frame.inner
+    guard = ring.draw(script, {"kind": "ptap", "inner_width": kit.snap(x1 - x0), "inner_height": y1,
+                               "ring_width": TIE, "net": GROUND}, x0, 0.0)
+    if supply:
+        ring.draw(script, {"kind": "ntap", "inner_width": kit.snap(supply_x1 - supply_x0),
+                           "inner_height": kit.snap(supply_y1 - supply_y0), "ring_width": TIE, "net": SUPPLY},
+                  supply_x0, supply_y0)
+    script.paint("NWell", *frame.boot_well)
+    script.paint("Activ.ntap", *frame.tap)
+    inset = kit.rule("Cnt.c")
+    script.paint("Cont.ntap", frame.tap[0] + inset, frame.tap[1] + inset, frame.tap[2] - inset, frame.tap[3] - inset)
+    script.paint("Metal1", *frame.tap)
+
+    # devices and wiring
+    for device in nmos + boot + supply:
+        device.draw(script)
+    for pin in pins:
+        draw_pin(script, pin, frame, channels)
+    for channel in channels.values():
+        channel.draw(script)
+    for net, x in middle.links.items():
+        low, high = middle.track_y(net), upper.track_y(net)
+        column(script, "Metal4", x, low - REACH, high + REACH, TRACK)
+        via(script, "Via3", x, low)
+        via(script, "Via3", x, high)
+    plates, tab = draw_cap(script, sizes["cb"], frame)
+    land_boot_bottom(script, below, plates, middle.links.values())
+    labels = place_labels(script, pins, channels.values(), frame, guard)
+
+    implant = kit.rule("pSD.c1")
+    shapes = [tuple(value + sign * implant for value, sign in zip(guard.outer, (-1, -1, 1, 1))),
+              (tab.x0, tab.y0, tab.x1, tab.y1)]
+    shapes += [(plate.x0, plate.y0, plate.x1, plate.y1) for plate in plates]
+    outer = tuple(kit.snap(pick(shape[side] for shape in shapes))
+                  for side, pick in zip(range(4), (min, min, max, max)))
+    over = any(plate.x0 < x1 and plate.x1 > x0 and plate.y0 < y1 and plate.y1 > 0.0 for plate in plates)
+    return Layout(script.finish(gds), outer, frame.boot_well, over, labels)
+
+
+def write(folder, gds_folder="build/gds", sizes=SIZES, run=True):
+    """Write bootswitch.tcl into folder and, with run, draw bootswitch.mag and its GDS."""
+    os.makedirs(folder, exist_ok=True)
+    os.makedirs(gds_folder, exist_ok=True)
+    gds = os.path.relpath(os.path.join(gds_folder, f"{CELL}.gds"), folder)
+    layout = build(sizes, gds)
+    script_path = os.path.join(folder, f"{CELL}.tcl")
+    with open(script_path, "w") as handle:
+        handle.write(layout.script)
+    if run:
+        drawn = os.path.join(folder, f"{CELL}.mag")
+        if os.path.exists(drawn):
+            os.remove(drawn)
+        result = magic.run(script_path, folder)
+        if result.returncode != 0 or not os.path.exists(drawn):
+            raise RuntimeError(f"Magic did not draw {CELL}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.blocks.bootswitch", description="draw the bootswitch")
+    parser.add_argument("folder", nargs="?", default="tests/cases")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--tcl-only", action="store_true", help="write the Tcl without running Magic")
+    args = parser.parse_args(argv)
+    layout = write(args.folder, args.gds, run=not args.tcl_only)
+    x0, y0, x1, y1 = layout.boot_well
+    print(f"{CELL}: {layout.width:.2f} x {layout.height:.2f} um, {layout.area:.0f} um2; "
+          f"{BOOT_TOP} well {x1 - x0:.2f} x {y1 - y0:.2f} um, {layout.boot_well_area:.2f} um2, "
+          f"perimeter {layout.boot_well_perimeter:.2f} um; Cb over the devices: {'yes' if layout.cb_over_devices else 'no'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+import argparse
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from segprim import bench
+
+FIGURES = ("cascode_vds", "discharge_vds", "release_vds", "bot_min")
+DRAIN_SOURCE_LIMIT = 1.5
+
+CORNERS = [
+    {"name": "tt", "process": "tt", "cap": "typ", "temp": 27},
+    {"name": "ss_hot", "process": "ss", "cap": "typ", "temp": 125},
+    {"name": "ss_cold", "process": "ss", "cap": "typ", "temp": -40},
+    {"name": "ff_cold", "process": "ff", "cap": "typ", "temp": -40},
+]
+SUPPLIES = (1.08, 1.32)
+INPUTS = (0.2, 0.6, 1.0)
+
+
+def render(corner, vdd, vin, cells=None):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(bench.TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment.filters["spice"] = bench.spice
+    timing = bench.SAMPLER
+    return environment.get_template("edge.sp.j2").render(
+        corner={**corner, "vdd": vdd},
+        vin=vin,
+        cells=cells or {name: bench.ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")},
+        simulation=bench.SIMULATION,
+        period=timing["period"],
+        edge=timing["edge"],
+        early=timing["early"],
+        gap=timing["gap"],
+        grid=0.01e-9,
+    )
+
+
+def parse(text):
+    """Figures from ngspice's meas lines; every figure must appear once, as a number."""
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", text, flags=re.MULTILINE)
+        if len(values) != 1:
+            raise ValueError(f"{name}: expected one value, found {len(values)}")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise ValueError(f"{name}: {values[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: {value} is not finite")
+        found[name] = value
+    return found
+
+
+def worst(results):
+    """Largest drain-source voltage and lowest BOT over all runs, with the run that set each."""
+    if not results:
+        raise ValueError("no runs")
+    report = {}
+    for name in FIGURES:
+        pick = min if name == "bot_min" else max
+        key = pick(results, key=lambda label: results[label][name])
+        report[name] = (results[key][name], key)
+    return report
+
+
+def simulate(folder, corner, vdd, vin):
+    label = f"{corner['name']}_{vdd:g}_{vin:g}"
+    run_folder = Path(folder) / label
+    run_folder.mkdir(parents=True, exist_ok=True)
+    deck = run_folder / "edge.sp"
+    deck.write_text(render(corner, vdd, vin))
+    bench.spiceinit(run_folder)
+    bench.run(deck, run_folder, output=None)
+    return label, parse((run_folder / "ngspice.log").read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.edges")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--workers", type=int, default=4)
+    arguments = parser.parse_args(argv)
+
+    jobs = [(corner, vdd, vin) for corner in CORNERS for vdd in SUPPLIES for vin in INPUTS]
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        results = dict(pool.map(lambda job: simulate(arguments.folder, *job), jobs))
+
+    print(f"{'run':<20}" + "".join(f"{name:>15}" for name in FIGURES))
+    for label, figures in results.items():
+        print(f"{label:<20}" + "".join(f"{figures[name]:>15.4f}" for name in FIGURES))
+    report = worst(results)
+    for name, (value, label) in report.items():
+        print(f"worst {name} = {value:.4f} ({label})")
+    over = [name for name in FIGURES[:3] if report[name][0] >= DRAIN_SOURCE_LIMIT]
+    if over:
+        print(f"drain-source over {DRAIN_SOURCE_LIMIT} V: {', '.join(over)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+import copy
+import re
+import shutil
+
+import pytest
+
+from segprim.blocks import bootswitch
+from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
+from segprim.sizing import SIZES
+
+METAL_LAYERS = {"metal1", "metal2", "metal3", "metal4", "metal5", "metal6"}
+
+
+def resized(key, **values):
+    sizes = copy.deepcopy(SIZES)
+    sizes[key].update(values)
+    return sizes
+
+
+def generator_calls(text, device):
+    pattern = rf"sg13g2::{device}_draw \[dict merge \[sg13g2::{device}_defaults\] \{{([^}}]*)\}}\]"
+    calls = []
+    for found in re.findall(pattern, text):
+        words = found.split()
+        calls.append(dict(zip(words[0::2], words[1::2])))
+    return calls
+
+
+def drawn_sizes(text):
+    sizes = []
+    for model in MODELS.values():
+        for call in generator_calls(text, model):
+            sizes.append((model, float(call["w"]), float(call["l"]), int(call["nf"])))
+    return sorted(sizes)
+
+
+def expected_sizes(sizes):
+    return sorted((MODELS[sizes[key]["device"]], sizes[key]["w"], sizes[key]["l"], sizes[key]["fingers"])
+                  for _, key, *_ in BOOTSWITCH_DEVICES)
+
+
+def labels(text):
+    """Label text, layer and port index from the Tcl, in order."""
+    found = []
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"label (\S+) c (\S+)$", line)
+        if match:
+            following = lines[index + 1] if index + 1 < len(lines) else ""
+            port = re.match(r"port make (\d+)$", following)
+            found.append((match.group(1), match.group(2), int(port.group(1)) if port else None))
+    return found
+
+
+# sizes
+
+def test_tcl_follows_current_sizes():
+    text = bootswitch.build().script
+    assert drawn_sizes(text) == expected_sizes(SIZES)
+    caps = generator_calls(text, "cap_cmim")
+    assert len(caps) == SIZES["cb"]["units"]
+    assert all((float(cap["w"]), float(cap["l"])) == (SIZES["cb"]["w"], SIZES["cb"]["l"]) for cap in caps)
+
+
+def test_tcl_follows_a_resize():
+    sizes = resized("main", fingers=20, w=3.0)
+    sizes["cb"]["units"] = 8
+    text = bootswitch.build(sizes).script
+    assert drawn_sizes(text) == expected_sizes(sizes)
+    assert len(generator_calls(text, "cap_cmim")) == 8
+
+
+def test_fault_counts_draw():
+    sizes = resized("main", fingers=SIZES["main"]["fingers"] // 10)
+    sizes["cb"]["units"] = SIZES["cb"]["units"] // 4
+    layout = bootswitch.build(sizes)
+    assert drawn_sizes(layout.script) == expected_sizes(sizes)
+    assert len(generator_calls(layout.script, "cap_cmim")) == sizes["cb"]["units"]
+
+
+def test_outline_within_budget():
+    layout = bootswitch.build()
+    assert layout.area <= 1500
+    assert layout.cb_over_devices
+    assert 0 < layout.boot_well_area < 20
+
+
+# labels
+
+def test_ports_labelled_on_metal_in_order():
+    found = labels(bootswitch.build().script)
+    ports = {name: (layer, index) for name, layer, index in found if index is not None}
+    assert list(ports) == BOOTSWITCH_PORTS
+    for position, name in enumerate(BOOTSWITCH_PORTS, start=1):
+        layer, index = ports[name]
+        assert layer in METAL_LAYERS
+        assert index == position
+
+
+@pytest.mark.parametrize("net", ["gate", "boot_top"])
+def test_inner_net_labelled_on_metal(net):
+    found = [(layer, index) for name, layer, index in labels(bootswitch.build().script) if name == net]
+    assert len(found) == 1
+    layer, index = found[0]
+    assert layer in METAL_LAYERS and index is None
+
+
+# refusals
+
+@pytest.mark.parametrize("key, values, words", [
+    ("main", {"w": 4.003}, ["main.w", "grid"]),
+    ("main", {"w": 4.005}, ["main.w", "10 nm grid"]),
+    ("track", {"l": 0.12}, ["track.l", "0.12", "Gat.a"]),
+    ("precharge", {"w": 0.25}, ["precharge.w", "0.25", "Cnt.a"]),
+    ("bottom", {"w": 10.5}, ["bottom.w", "10.5", "model"]),
+    ("main", {"fingers": 0}, ["main.fingers"]),
+    ("main", {"fingers": 2.5}, ["main.fingers"]),
+    ("cb", {"w": 1.1}, ["cb.w", "1.1", "MIM.a"]),
+    ("cb", {"l": 13.003}, ["cb.l", "grid"]),
+    ("cb", {"w": 80.0, "l": 80.0}, ["cb unit area", "MIM.g"]),
+    ("cb", {"units": 0}, ["cb.units"]),
+])
+def test_bad_size_names_parameter(key, values, words):
+    with pytest.raises(ValueError) as error:
+        bootswitch.build(resized(key, **values))
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_missing_size_names_key():
+    sizes = copy.deepcopy(SIZES)
+    del sizes["pass"]
+    with pytest.raises(ValueError, match="pass"):
+        bootswitch.check(sizes)
+
+
+# Magic
+
+@pytest.mark.magic
+@pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+def test_magic_draws_labelled_cell(tmp_path):
+    layout = bootswitch.write(tmp_path / "cases", tmp_path / "gds")
+    text = (tmp_path / "cases" / "bootswitch.mag").read_text()
+    assert (tmp_path / "gds" / "bootswitch.gds").stat().st_size > 0
+    found = re.findall(r"^rlabel (\S+) .* (\S+)$", text, re.MULTILINE)
+    named = {name: layer for layer, name in found}
+    for net in BOOTSWITCH_PORTS + ["gate", "boot_top"]:
+        assert named.get(net) in METAL_LAYERS, net
+    assert layout.area <= 1500
