@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches commit-views test unit signoff pending clean
+.PHONY: all views cases benches commit-views edges test unit signoff pending clean
 
 all: views cases benches
 
@@ -12,7 +12,7 @@ all: views cases benches
 	.venv/bin/pip install --no-cache-dir --quiet -e '.[test]'
 	touch $@
 
-build/views/bootswitch.spice build/views/cs_array.spice: $(PYTHON) $(SOURCES)
+build/views/bootswitch.spice build/views/cs_array.spice &: $(PYTHON) $(SOURCES)
 	$(PYTHON) -m segprim.netlist build/views
 
 views: build/views/bootswitch.spice
@@ -31,10 +31,14 @@ commit-views: views
 unit: all
 	$(PYTHON) -m pytest -q
 
+# drain-source voltage of the discharge path at every corner and supply
+edges: views
+	$(PYTHON) -m segprim.edges build/edges
+
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit signoff
+test: unit edges signoff
 
 pending:
 	@cat signoff/pending

@@ -28,7 +28,8 @@ SAMPLER = {
     "period": 100e-9,
     "edge": 1e-9,
     "early": 2e-9,
-    "gap": 5e-9,
+    # longest delay from the fall of CLK to the charge transfer
+    "gap": 20e-9,
     "levels": [0.2, 0.4, 0.6, 0.8, 1.0],
     "current": 20e-6,
     "record": 32,
@@ -40,6 +41,7 @@ SAMPLER = {
     "conductance": 1e-3,
     "source_resistance": 10.0,
     "bleed": 1e12,
+    "bleed_top": 1e9,
     "settle": 10e-9,
     "grid": 0.5e-9,
 }
@@ -202,6 +204,7 @@ def main(argv=None):
     parser.add_argument("--cap", default=STANDALONE["cap"], choices=["typ", "bcs", "wcs"])
     parser.add_argument("--temp", type=float, default=STANDALONE["temp"])
     parser.add_argument("--vdd", type=float, default=STANDALONE["vdd"])
+    parser.add_argument("--cells", type=Path, help="folder with bootswitch.spice and cs_array.spice other than views/")
     arguments = parser.parse_args(argv)
 
     changes = {
@@ -213,7 +216,10 @@ def main(argv=None):
     }
     corner = {"process": arguments.process, "cap": arguments.cap, "temp": arguments.temp, "vdd": arguments.vdd}
     try:
-        sampler = write(arguments.folder, standalone=arguments.standalone, corner=corner, **changes)
+        cells = None
+        if arguments.cells:
+            cells = {name: arguments.cells.resolve() / f"{name}.spice" for name in ("bootswitch", "cs_array")}
+        sampler = write(arguments.folder, standalone=arguments.standalone, corner=corner, cells=cells, **changes)
         floor = write(arguments.folder, name="floor", ideal=True, **changes)
     except (ValueError, RuntimeError, jinja2.TemplateError) as error:
         print(f"bench: {error}", file=sys.stderr)

@@ -13,11 +13,13 @@ def array_params(sizes=None):
     if (cs["w"], cs["l"]) != (ch["w"], ch["l"]):
         raise ValueError(f"ch unit {ch['w']:g} x {ch['l']:g} um differs from the cs unit "
                          f"{cs['w']:g} x {cs['l']:g} um; one array holds one unit size")
+    groups = [{"units": cs["units"], "top": "TOP", "bottom": "BOT"}]
+    if ch["units"]:
+        groups.append({"units": ch["units"], "top": "TOP", "bottom": "VSS"})
     return {
         "unit_width": cs["w"],
         "unit_length": cs["l"],
-        "groups": [{"units": cs["units"], "top": "TOP", "bottom": "BOT"},
-                   {"units": ch["units"], "top": "TOP", "bottom": "VSS"}],
+        "groups": groups,
         "dummy_ring": True,
         "dummy_net": "VSS",
     }
@@ -37,11 +39,10 @@ def draw(script, sizes=None):
     guard = ring.draw(script, tie, *inner)
 
     # join the buses that share a net at the right end
-    sampling, hold = array.groups
-    top = Rect("TopMetal1", sampling.top.x1 - 2.0, sampling.top.y0, sampling.top.x1, hold.top.y1)
-    script.rect(top)
-    low = Rect("Metal3", hold.bottom.x1 - 1.0, array.dummy.bottom.y0, hold.bottom.x1, hold.bottom.y1)
-    script.rect(low)
+    sampling, *hold = array.groups
+    for plates in hold:
+        script.rect(Rect("TopMetal1", sampling.top.x1 - 2.0, sampling.top.y0, sampling.top.x1, plates.top.y1))
+        script.rect(Rect("Metal3", plates.bottom.x1 - 1.0, array.dummy.bottom.y0, plates.bottom.x1, plates.bottom.y1))
 
     bus = array.dummy.bottom
     centre_x = guard.left.x0 + RING_WIDTH / 2

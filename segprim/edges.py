@@ -9,7 +9,7 @@ import jinja2
 
 from segprim import bench
 
-FIGURES = ("cascode_vds", "discharge_vds", "release_vds", "bot_min")
+FIGURES = ("cascode_vds", "discharge_vds", "release_vds")
 DRAIN_SOURCE_LIMIT = 1.5
 
 CORNERS = [
@@ -35,7 +35,6 @@ def render(corner, vdd, vin, cells=None):
         period=timing["period"],
         edge=timing["edge"],
         early=timing["early"],
-        gap=timing["gap"],
         grid=0.01e-9,
     )
 
@@ -58,15 +57,18 @@ def parse(text):
 
 
 def worst(results):
-    """Largest drain-source voltage and lowest BOT over all runs, with the run that set each."""
+    """Largest drain-source voltage of each device over all runs, with the run that set it."""
     if not results:
         raise ValueError("no runs")
     report = {}
     for name in FIGURES:
-        pick = min if name == "bot_min" else max
-        key = pick(results, key=lambda label: results[label][name])
+        key = max(results, key=lambda label: results[label][name])
         report[name] = (results[key][name], key)
     return report
+
+
+def over_limit(report, limit=DRAIN_SOURCE_LIMIT):
+    return [name for name, (value, _) in report.items() if value >= limit]
 
 
 def simulate(folder, corner, vdd, vin):
@@ -96,7 +98,7 @@ def main(argv=None):
     report = worst(results)
     for name, (value, label) in report.items():
         print(f"worst {name} = {value:.4f} ({label})")
-    over = [name for name in FIGURES[:3] if report[name][0] >= DRAIN_SOURCE_LIMIT]
+    over = over_limit(report)
     if over:
         print(f"drain-source over {DRAIN_SOURCE_LIMIT} V: {', '.join(over)}", file=sys.stderr)
         return 1

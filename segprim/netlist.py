@@ -65,17 +65,40 @@ def cs_array(sizes=SIZES):
     return "\n".join(lines) + "\n"
 
 
-def write(folder):
+def overridden(changes, sizes=SIZES):
+    """Sizes with KEY.FIELD=VALUE changes applied, for studies outside the committed views."""
+    result = {key: dict(value) for key, value in sizes.items()}
+    for change in changes:
+        target, separator, text = change.partition("=")
+        key, dot, field = target.partition(".")
+        if not separator or not dot or key not in result or field not in result[key]:
+            raise ValueError(f"{change!r} names no size; use KEY.FIELD=VALUE, e.g. ch.units=0")
+        old = result[key][field]
+        try:
+            result[key][field] = type(old)(text) if not isinstance(old, str) else text
+        except ValueError:
+            raise ValueError(f"{change!r}: {text!r} is not a {type(old).__name__}") from None
+    return result
+
+
+def write(folder, sizes=SIZES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bootswitch.spice").write_text(bootswitch())
-    (folder / "cs_array.spice").write_text(cs_array())
+    (folder / "bootswitch.spice").write_text(bootswitch(sizes))
+    (folder / "cs_array.spice").write_text(cs_array(sizes))
 
 
 def main():
     parser = argparse.ArgumentParser(description="write the sampler netlists")
     parser.add_argument("folder")
-    write(parser.parse_args().folder)
+    parser.add_argument("--size", action="append", default=[], metavar="KEY.FIELD=VALUE",
+                        help="change one size, for a study; the committed views use none")
+    arguments = parser.parse_args()
+    try:
+        sizes = overridden(arguments.size)
+    except ValueError as error:
+        parser.error(str(error))
+    write(arguments.folder, sizes)
 
 
 if __name__ == "__main__":

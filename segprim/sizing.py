@@ -27,11 +27,3 @@ SIZES = {
     # the main switch opens, so the off bottom switch does not conduct
     "ch": {"w": 13.425, "l": 13.425, "units": 2},
 }
-
-# first cut from schematic runs, until the hand analysis sets them
-TIMING = {
-    "period_ns": 100.0,
-    "edge_ns": 1.0,
-    "early_ns": 2.0,
-    "transfer_gap_ns": 5.0,
-}

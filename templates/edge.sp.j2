@@ -25,7 +25,6 @@ let release = v(xdut.release)
 meas tran cascode_vds max cascode from={{ (period - 10e-9)|spice }} to={{ (2 * period + period / 4)|spice }}
 meas tran discharge_vds max discharge from={{ (period - 10e-9)|spice }} to={{ (2 * period + period / 4)|spice }}
 meas tran release_vds max release from={{ (period - 10e-9)|spice }} to={{ (2 * period + period / 4)|spice }}
-meas tran bot_min min v(bot) from={{ (2 * period - early)|spice }} to={{ (2 * period + gap)|spice }}
 .endc
 
 .end

@@ -64,9 +64,12 @@ eamplifier OUT VSS VSS SUM {{ bench.gain|spice }}
 cfeedback SUM OUT {cs}
 breset SUM OUT i={conductance}*v(RESET)*v(SUM,OUT)
 vreset RESET VSS pulse(0 1 {period/2-edge} {edge} {edge} {period/2-early-4*edge} {period})
-* dc paths for the operating point, each leaking under 1 pA
+* dc paths for the operating point
+* the bleed on TOP is lower because the off main switch leaks far more than
+* 1 pA into that node; it conducts only while TOP floats before the transfer,
+* and that charge stays on the top plate, away from the held charge
 rbleed_sum SUM OUT {{ bench.bleed|spice }}
-rbleed_top TOP REFERENCE {{ bench.bleed|spice }}
+rbleed_top TOP REFERENCE {{ bench.bleed_top|spice }}
 rbleed_bottom BOT VSS {{ bench.bleed|spice }}
 {% if ideal %}
 .model ideal sw vt=0.5 vh=0 ron=1 roff=1e12

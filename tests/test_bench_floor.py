@@ -14,7 +14,7 @@ def test_sampler_deck():
     assert "xdut VDD VSS VIN TOP BOT CLK CLKP bootswitch" in deck
     assert "xcs TOP BOT VSS cs_array" in deck
     assert "vsupply VDD 0 {vdd}" in deck
-    assert ".param gap=5e-09" in deck
+    assert ".param gap=2e-08" in deck
     assert ".lib" not in deck and ".include" not in deck and ".param vdd" not in deck
     control = deck[deck.index(".control") : deck.index(".endc")]
     assert "{" not in control

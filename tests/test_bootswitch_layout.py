@@ -34,6 +34,24 @@ def drawn_sizes(text):
     return sorted(sizes)
 
 
+def named_devices(text):
+    """Model, w, l and nf of the generator call under each device name in the Tcl."""
+    found = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"# (\S+)$", line)
+        if not match:
+            continue
+        for following in lines[index + 1:index + 4]:
+            call = re.match(r"sg13g2::(\S+)_draw \[dict merge \[\S+\] \{([^}]*)\}\]", following)
+            if call:
+                words = call.group(2).split()
+                values = dict(zip(words[0::2], words[1::2]))
+                found[match.group(1)] = (call.group(1), float(values["w"]), float(values["l"]), int(values["nf"]))
+                break
+    return found
+
+
 def expected_sizes(sizes):
     return sorted((MODELS[sizes[key]["device"]], sizes[key]["w"], sizes[key]["l"], sizes[key]["fingers"])
                   for _, key, *_ in BOOTSWITCH_DEVICES)
@@ -68,6 +86,26 @@ def test_tcl_follows_a_resize():
     text = bootswitch.build(sizes).script
     assert drawn_sizes(text) == expected_sizes(sizes)
     assert len(generator_calls(text, "cap_cmim")) == 8
+
+
+def test_every_device_drawn_by_name():
+    found = named_devices(bootswitch.build().script)
+    for name, key, *_ in BOOTSWITCH_DEVICES:
+        size = SIZES[key]
+        assert found.get(name) == (MODELS[size["device"]], size["w"], size["l"], size["fingers"]), name
+    assert len(found) == len(BOOTSWITCH_DEVICES)
+
+
+@pytest.mark.parametrize("units", [1, 4])
+def test_extra_supply_devices_draw(monkeypatch, units):
+    extra = [("xspare_up", "cascode_up", "casc", "clkbb", "VDD", "VDD"),
+             ("xspare_hold", "cascode_hold", "pgate", "clkd", "VDD", "VDD")]
+    monkeypatch.setattr(bootswitch, "BOOTSWITCH_DEVICES", BOOTSWITCH_DEVICES + extra)
+    sizes = copy.deepcopy(SIZES)
+    sizes["cb"]["units"] = units
+    layout = bootswitch.build(sizes)
+    assert set(named_devices(layout.script)) == {name for name, *_ in BOOTSWITCH_DEVICES + extra}
+    assert layout.cb_over_devices
 
 
 def test_fault_counts_draw():

@@ -46,7 +46,7 @@ CENTRED_GRID = 2 * kit.GRID
 ORDER = ["xbottom", "xmain", "xtrack", "xpgate_follow", "xcascode", "xpgate_clock", "xground",
          "xdischarge", "xrelease", "xclock_n", "xdelay1_n", "xdelay2_n",
          "xprecharge", "xpass",
-         "xpgate_up", "xclock_p", "xdelay1_p", "xdelay2_p"]
+         "xpgate_up", "xclock_p", "xcascode_up", "xcascode_hold", "xdelay1_p", "xdelay2_p"]
 
 
 def narrowest_finger():
@@ -159,6 +159,7 @@ class Device:
             params["viadrn"] = 0 if self.nets["drain"] == BOOT_TOP else 100
             params["viasrc"] = 0 if self.nets["source"] == BOOT_TOP else 100
         x, y = self.centre
+        script.add(f"# {self.name}")
         script.generator(MODELS[self.kind], params, x, kit.snap(y + shift))
 
         # a narrow finger leaves its contact's Metal1 under M1.d, so it grows away from the gate
@@ -448,7 +449,7 @@ def draw_pin(script, pin, frame, channels):
 
 
 def draw_cap(script, cap, frame):
-    """Cb hangs from the boot_top landing over the tap strip; returns the Metal5 plates and the tab."""
+    """Cb hangs from the boot_top landing over the tap strip; returns the Metal5 sheet and the tab."""
     enclosure, space = kit.rule("MIM.c"), kit.rule("Mn.f")
     step_x, step_y = cap["w"] + 2 * enclosure + space, cap["l"] + 2 * enclosure + space
     columns, lines = cap_grid(cap["units"])
@@ -473,17 +474,20 @@ def draw_cap(script, cap, frame):
         y = kit.snap(top - line * step_y - enclosure - cap["l"] / 2)
         grid.setdefault(line, []).append(caparray.unit(script, cap["w"], cap["l"], x, y))
 
-    # one Metal5 plate and TopMetal1 straps across the gaps
+    # one Metal5 sheet and TopMetal1 straps across the gaps
+    sheet = []
     for line in range(lines):
         row = grid[line]
         first, last = row[0], row[-1]
-        script.paint("Metal5", first.bottom.x0, first.bottom.y0, last.bottom.x1, first.bottom.y1)
+        sheet.append(Rect("Metal5", first.bottom.x0, first.bottom.y0, last.bottom.x1, first.bottom.y1))
+        script.rect(sheet[-1])
         centre_y = first.top.center[1]
         if len(row) > 1:
             script.paint("TopMetal1", first.top.x0, centre_y - STRAP, last.top.x1, centre_y + STRAP)
         if line:
             higher = grid[line - 1]
-            script.paint("Metal5", first.bottom.x0, first.bottom.y1, last.bottom.x1, higher[0].bottom.y0)
+            sheet.append(Rect("Metal5", first.bottom.x0, first.bottom.y1, last.bottom.x1, higher[0].bottom.y0))
+            script.rect(sheet[-1])
             for plates, over in zip(row, higher):
                 x = plates.top.center[0]
                 script.paint("TopMetal1", x - STRAP, plates.top.y1 - 0.5, x + STRAP, over.top.y0 + 0.5)
@@ -499,25 +503,59 @@ def draw_cap(script, cap, frame):
     tab_top = kit.snap(island_y + kit.rule("TV1.a") / 2 + kit.rule("TV1.d") + 0.02)
     tab_rect = Rect("TopMetal1", island_x - tab, plate.y1 - 0.5, island_x + tab, tab_top)
     script.rect(tab_rect)
-    return [plates.bottom for line in range(lines) for plates in grid[line]], tab_rect
+    return sheet, tab_rect
 
 
-def land_boot_bottom(script, below, plates, links):
-    """Via3 and Via4 from the boot_bot track to the Metal5 plate, rising on Metal4 if the plate is short."""
+def sheet_spans(sheet, x, margin):
+    """Merged y spans of the Metal5 sheet that hold a column margin either side of x."""
+    spans = []
+    for rect in sorted(sheet, key=lambda rect: rect.y0):
+        if rect.x0 + margin > x + 1e-6 or rect.x1 - margin < x - 1e-6:
+            continue
+        if spans and rect.y0 <= spans[-1][1] + 1e-6:
+            spans[-1][1] = max(spans[-1][1], rect.y1)
+        else:
+            spans.append([rect.y0, rect.y1])
+    return [(low + margin, high - margin) for low, high in spans if high - low >= 2 * margin]
+
+
+def clear_of(x, low, high, obstacles):
+    """True if a riser at x from low to high keeps Metal4 spacing to every obstacle."""
+    space = kit.rule("Mn.b")
+    for rect in obstacles:
+        apart_x = rect.x0 - (x + PAD / 2) >= space or (x - PAD / 2) - rect.x1 >= space
+        apart_y = rect.y0 - (high + PAD / 2) >= space or (low - PAD / 2) - rect.y1 >= space
+        if not (apart_x or apart_y):
+            return False
+    return True
+
+
+def land_boot_bottom(script, below, sheet, obstacles):
+    """Via3 and Via4 from the boot_bot track to the Cb sheet, rising on Metal4 where the sheet does not reach."""
     if BOOT_BOTTOM not in below.tracks:
         return
     y = below.track_y(BOOT_BOTTOM)
     low, high = below.spans[BOOT_BOTTOM]
-    for plate in sorted(plates, key=lambda plate: abs(plate.center[1] - y)):
-        left, right = max(low + END, plate.x0 + 1.0), min(high - END, plate.x1 - 1.0)
-        if left <= right:
-            x = kit.snap(min(max((low + high) / 2, left), right))
-            landing = kit.snap(min(max(y, plate.y0 + 1.0), plate.y1 - 1.0))
+    left, right = kit.snap(low + END), kit.snap(high - END)
+    middle = kit.snap((low + high) / 2)
+    steps = int(round((right - left) / kit.GRID))
+    candidates = sorted((kit.snap(left + index * kit.GRID) for index in range(steps + 1)),
+                        key=lambda x: (abs(x - middle), x))
+
+    # shortest riser first, then nearest the middle of the track
+    best = None
+    for x in candidates:
+        for span_low, span_high in sheet_spans(sheet, x, 1.0):
+            landing = kit.snap(min(max(y, span_low), span_high))
+            if not clear_of(x, min(y, landing), max(y, landing), obstacles):
+                continue
+            if best is None or abs(landing - y) < abs(best[1] - y) - 1e-6:
+                best = (x, landing)
+        if best and best[1] == y:
             break
-    else:
-        raise ValueError(f"no part of the Cb plate lies over the {BOOT_BOTTOM} track")
-    if landing != y and any(abs(x - link) < PITCH + 0.1 for link in links):
-        raise ValueError(f"the {BOOT_BOTTOM} riser at x = {x:g} crosses a Metal4 link")
+    if best is None:
+        raise ValueError(f"no Metal4 riser reaches the Cb plate from the {BOOT_BOTTOM} track clear of the links")
+    x, landing = best
     via(script, "Via3", x, y)
     column(script, "Metal4", x, y - PAD / 2, landing + PAD / 2, PAD)
     via(script, "Via4", x, landing)
@@ -607,22 +645,26 @@ def build(sizes=SIZES, gds=None):
         draw_pin(script, pin, frame, channels)
     for channel in channels.values():
         channel.draw(script)
+    metal4 = []
     for net, x in middle.links.items():
         low, high = middle.track_y(net), upper.track_y(net)
-        column(script, "Metal4", x, low - REACH, high + REACH, TRACK)
+        metal4.append(Rect("Metal4", x - TRACK / 2, low - REACH, x + TRACK / 2, high + REACH))
+        script.rect(metal4[-1])
         via(script, "Via3", x, low)
         via(script, "Via3", x, high)
-    plates, tab = draw_cap(script, sizes["cb"], frame)
-    land_boot_bottom(script, below, plates, middle.links.values())
+    sheet, tab = draw_cap(script, sizes["cb"], frame)
+    island_x, island_y = frame.island
+    metal4.append(Rect("Metal4", island_x - PAD / 2, island_y - PAD / 2, island_x + PAD / 2, island_y + PAD / 2))
+    land_boot_bottom(script, below, sheet, metal4)
     labels = place_labels(script, pins, channels.values(), frame, guard)
 
     implant = kit.rule("pSD.c1")
     shapes = [tuple(value + sign * implant for value, sign in zip(guard.outer, (-1, -1, 1, 1))),
               (tab.x0, tab.y0, tab.x1, tab.y1)]
-    shapes += [(plate.x0, plate.y0, plate.x1, plate.y1) for plate in plates]
+    shapes += [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in sheet]
     outer = tuple(kit.snap(pick(shape[side] for shape in shapes))
                   for side, pick in zip(range(4), (min, min, max, max)))
-    over = any(plate.x0 < x1 and plate.x1 > x0 and plate.y0 < y1 and plate.y1 > 0.0 for plate in plates)
+    over = any(rect.x0 < x1 and rect.x1 > x0 and rect.y0 < y1 and rect.y1 > 0.0 for rect in sheet)
     return Layout(script.finish(gds), outer, frame.boot_well, over, labels)
 
 
