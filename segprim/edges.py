@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from segprim import bench
+from segprim import bench, measure
 
 FIGURES = ("cascode_vds", "discharge_vds", "release_vds")
 DRAIN_SOURCE_LIMIT = 1.5
@@ -46,13 +45,7 @@ def parse(text):
         values = re.findall(rf"^{name}\s*=\s*(\S+)", text, flags=re.MULTILINE)
         if len(values) != 1:
             raise ValueError(f"{name}: expected one value, found {len(values)}")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ValueError(f"{name}: {values[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name}: {value} is not finite")
-        found[name] = value
+        found[name] = measure.number(values[0], name)
     return found
 
 

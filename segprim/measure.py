@@ -31,7 +31,7 @@ ROWS = {
 }
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 
@@ -44,6 +44,16 @@ def finite(name, values):
     return values
 
 
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: cannot parse {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text} is not finite")
+    return value
+
+
 # run files
 
 def read_setup(path):
@@ -51,19 +61,13 @@ def read_setup(path):
     if not path.is_file():
         raise MeasureError(f"missing {path}")
     setup = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         fields = line.split()
         if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: cannot parse '{line}'")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {fields[0]} is not finite")
-        setup[fields[0]] = value
+            raise MeasureError(f"{path}:{line_number}: cannot parse '{line}'")
+        setup[fields[0]] = number(fields[1], f"{path}:{line_number}: {fields[0]}")
     missing = [key for key in SETUP_KEYS if key not in setup]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
