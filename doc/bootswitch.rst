@@ -84,3 +84,32 @@ Ch                               2 units of 13.425 x 13.425 um, 0.545 pF
 ``boot_top`` n-well              3.20 x 3.31 um (10.6 um2)
 ``bootswitch`` cell              30.14 x 31.27 um (942.5 um2)
 ===============================  ========================================
+
+Results after extraction
+------------------------
+
+The figures below come from ``signoff run signoff/segprim.toml``, run by
+``.ci/run`` in a clean clone of commit e8f1393 on 8 cores. The bench is the short
+form (five staircase levels, 32 held samples, fin = 15/32 fs) at 1.08 V, with
+t_early = 2 ns and the 20 ns transfer gap.
+
+=====================  ============  ========  ========  ========
+figure                 limit         tt        ss_hot    ff_cold
+=====================  ============  ========  ========  ========
+SFDR (dB)              at least 66   81.90     79.48     82.98
+residual (uV)          at most 150   38.29     69.76     30.74
+smallest Vgs (VDD)     at least 0.85 0.8904    0.8933    0.8863
+largest Ron (ohm)      at most 500   31.81     39.03     27.98
+clock current (uA)     stretch, 1.0  5.69      5.93      5.58
+=====================  ============  ========  ========  ========
+
+All 40 mismatch samples at tt pass the four binding rows together. Over them,
+SFDR lies between 81.72 and 82.15 dB, the residual between 37.06 and
+39.81 uV, the smallest Vgs between 0.8881 and 0.8924 VDD and Ron between
+31.35 and 32.23 ohm. The area of ``bootswitch`` is 942.5 um2 against
+1500 um2. The clock-current stretch row is missed by a factor of about six.
+
+One sampler run on the extracted netlists at tt, run standalone, takes 50.7 s
+on one thread, over the 30 s that the budget allowed. ``.ci/run`` as a whole,
+with the sign-off run and its six faults, took 8 min 29 s on 8 cores
+(48.6 CPU-minutes).

@@ -97,9 +97,11 @@ First review
      - CI and make mc budgets at 60 s per run do not fit.
      - moderate
      - Short form: five staircase levels and N = 32. One schematic run takes
-       about 27 s on one thread.
-     - timed sign-off run, recorded in the closing note of the issue that
-       built the bench
+       27 s on one thread, but one run on the extracted netlists takes
+       50.7 s, over the 30 s budget. ``.ci/run`` as a whole took 8 min 29 s
+       on 8 cores (48.6 CPU-minutes), which is about 25 minutes on two
+       cores. ``make mc`` is not built yet, so its budget is not measured.
+     - timed ``.ci/run`` on 8 cores, recorded in the datasheet
    * - 7
      - A bench floor of 120 dB with ngspice switches on 1 ns edges is out of
        reach, because the switch control overshoots within a time step.
