@@ -1,4 +1,5 @@
 PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
@@ -8,7 +9,7 @@ SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 all: views cases benches
 
 .venv/bin/python: pyproject.toml
-	python3 -m venv .venv
+	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/pip install --no-cache-dir --quiet -e '.[test]'
 	touch $@
 

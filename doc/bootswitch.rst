@@ -93,15 +93,15 @@ The figures below come from ``signoff run signoff/segprim.toml``, run by
 form (five staircase levels, 32 held samples, fin = 15/32 fs) at 1.08 V, with
 t_early = 2 ns and the 20 ns transfer gap.
 
-=====================  ============  ========  ========  ========
-figure                 limit         tt        ss_hot    ff_cold
-=====================  ============  ========  ========  ========
-SFDR (dB)              at least 66   81.90     79.48     82.98
-residual (uV)          at most 150   38.29     69.76     30.74
-smallest Vgs (VDD)     at least 0.85 0.8904    0.8933    0.8863
-largest Ron (ohm)      at most 500   31.81     39.03     27.98
-clock current (uA)     stretch, 1.0  5.69      5.93      5.58
-=====================  ============  ========  ========  ========
+=====================  ==============  ========  ========  ========
+figure                 limit           tt        ss_hot    ff_cold
+=====================  ==============  ========  ========  ========
+SFDR (dB)              at least 66     81.90     79.48     82.98
+residual (uV)          at most 150     38.29     69.76     30.74
+smallest Vgs (VDD)     at least 0.85   0.8904    0.8933    0.8863
+largest Ron (ohm)      at most 500     31.81     39.03     27.98
+clock current (uA)     stretch, 1.0    5.69      5.93      5.58
+=====================  ==============  ========  ========  ========
 
 All 40 mismatch samples at tt pass the four binding rows together. Over them,
 SFDR lies between 81.72 and 82.15 dB, the residual between 37.06 and
