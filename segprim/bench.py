@@ -119,14 +119,7 @@ def check(bench):
         raise ValueError(f"early {bench['early']} leaves no settled track phase")
 
 
-def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
-    unknown = set(changes) - set(SAMPLER)
-    if unknown:
-        raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
-    bench = {**SAMPLER, **changes}
-    check(bench)
-    derived = timing(bench)
-
+def load(name):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -135,7 +128,22 @@ def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
         keep_trailing_newline=True,
     )
     environment.filters["spice"] = spice
-    template = environment.get_template("sampler.sp.j2")
+    return environment.get_template(name)
+
+
+def view_cells():
+    return {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")}
+
+
+def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
+    unknown = set(changes) - set(SAMPLER)
+    if unknown:
+        raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
+    bench = {**SAMPLER, **changes}
+    check(bench)
+    derived = timing(bench)
+
+    template = load("sampler.sp.j2")
     return template.render(
         bench=bench,
         derived=derived,
@@ -144,7 +152,7 @@ def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
         current=current_steps(bench, derived),
         ideal=ideal,
         standalone=standalone or ideal,
-        cells=cells or {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")},
+        cells=cells or view_cells(),
         corner={**STANDALONE, **(corner or {})},
     )
 

@@ -4,8 +4,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
-
 from segprim import bench, measure
 
 FIGURES = ("cascode_vds", "discharge_vds", "release_vds")
@@ -21,15 +19,12 @@ SUPPLIES = (1.08, 1.32)
 INPUTS = (0.2, 0.6, 1.0)
 
 
-def render(corner, vdd, vin, cells=None):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(bench.TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    environment.filters["spice"] = bench.spice
+def render(corner, vdd, vin):
     timing = bench.SAMPLER
-    return environment.get_template("edge.sp.j2").render(
+    return bench.load("edge.sp.j2").render(
         corner={**corner, "vdd": vdd},
         vin=vin,
-        cells=cells or {name: bench.ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")},
+        cells=bench.view_cells(),
         simulation=bench.SIMULATION,
         period=timing["period"],
         edge=timing["edge"],
