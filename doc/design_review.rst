@@ -81,7 +81,8 @@ First review
        clkp_no_early gives a residual of 37.5, 61.1 and 31.0 uV at tt,
        ss_hot and ff_cold, so the residual row does not catch it and it
        stands on the pending list as a miss. clkp_late, with CLKP falling
-       3 ns after CLK starts to fall, gives 8.1 to 11.0 mV and is caught.
+       6 ns after CLK starts to fall, after the slowest turn-off of the main
+       switch (row 5), gives 8.1 to 14.5 mV and is caught.
        The turn-off order and skew at t_early = 0 are not measured yet. The
        design is not weakened to catch the aligned fault.
      - faults check of the sign-off run (clkp_no_early, clkp_late); the
@@ -90,7 +91,15 @@ First review
      - t_early of 20 ns at fin near fs/2 lets BOT follow VIN below VSS and
        leak through the off bottom switch.
      - serious
-     - t_early is 2 ns in the sampler bench.
+     - t_early is 2 ns in the sampler bench. After extraction the main gate
+       falls below VIN + 0.3 V between 2.1 and 4.5 ns after CLK starts to
+       fall, over the 32 sampling edges at tt, ss_hot and ff_cold (read from
+       the sign-off waveforms, which are kept at 0.5 ns steps). The slowest
+       turn-off is at low VIN at ss_hot, where the gate waits for the delayed
+       clock. t_early plus the turn-off delay therefore reaches about 6.5 ns,
+       over the plan's bound of about 4 ns, so the BOT excursion from the
+       input slope alone may exceed 50 mV. It is not measured yet, and the
+       residual row at the 20 ns gap still passes.
      - sampler bench at t_early = 2 ns; the BOT excursion figure is not
        covered yet
    * - 6
