@@ -1,10 +1,11 @@
 PYTHON ?= .venv/bin/python
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 SIGNOFF ?= signoff
+JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches commit-views edges test unit signoff pending clean
+.PHONY: all views cases benches commit-views edges extracted crossings leakage test unit signoff pending clean
 
 all: views cases benches
 
@@ -35,6 +36,18 @@ unit: all
 # drain-source voltage of the discharge path at every corner and supply
 edges: views
 	$(PYTHON) -m segprim.edges build/edges
+
+# netlists of the drawn cells with wire resistance, as signoff simulates them
+extracted: all
+	$(SIGNOFF) extract signoff/segprim.toml bootswitch cs_array
+
+# the short bench at the crossings outside CI, on the extracted netlists
+crossings: extracted
+	$(PYTHON) -m segprim.crossings build/crossings --cells build/extracted --jobs $(JOBS)
+
+# channel charge of the plate devices over the float, at ff and 125 C
+leakage: extracted
+	$(PYTHON) -m segprim.leakage build/leakage --cells build/extracted --rerun
 
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml

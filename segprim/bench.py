@@ -27,7 +27,7 @@ SIMULATION = {
 SAMPLER = {
     "period": 100e-9,
     "edge": 1e-9,
-    "early": 2e-9,
+    "early": 1e-9,
     # longest delay from the fall of CLK to the charge transfer
     "gap": 20e-9,
     "levels": [0.2, 0.4, 0.6, 0.8, 1.0],
@@ -135,7 +135,7 @@ def view_cells():
     return {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")}
 
 
-def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
+def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), **changes):
     unknown = set(changes) - set(SAMPLER)
     if unknown:
         raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
@@ -154,6 +154,7 @@ def render(ideal=False, standalone=False, cells=None, corner=None, **changes):
         standalone=standalone or ideal,
         cells=cells or view_cells(),
         corner={**STANDALONE, **(corner or {})},
+        probes=list(probes),
     )
 
 

@@ -2,7 +2,7 @@ LENGTH = 0.13
 
 SIZES = {
     "main": {"device": "nmos", "w": 4.0, "l": LENGTH, "fingers": 10},
-    "bottom": {"device": "nmos", "w": 5.0, "l": LENGTH, "fingers": 2},
+    "bottom": {"device": "nmos", "w": 1.0, "l": LENGTH, "fingers": 2},
     "track": {"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 2},
     "ground": {"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 2},
     "precharge": {"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 1},

@@ -77,15 +77,22 @@ rbleed_bottom BOT VSS {{ bench.bleed|spice }}
 
 .control
 set num_threads={{ simulation.threads }}
+{% if probes %}
+save all {{ probes|join(" ") }}
+{% endif %}
 tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ simulation.step|spice }}
 let charge_supply = -integ(i(vsupply))
 let charge_clk = -integ(i(vclk))
 let charge_clkp = -integ(i(vclkp))
 {% set vectors = "v(vin) v(top) v(out) v(vdd) v(clk)" ~ ("" if ideal else " v(xdut.gate)") ~ " charge_supply charge_clk charge_clkp" %}
-linearize {{ vectors }}
+linearize {{ vectors }}{% if probes %} {{ probes|join(" ") }}{% endif %}
+
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {{ vectors }}
+{% if probes %}
+wrdata probes.txt {{ probes|join(" ") }}
+{% endif %}
 echo period {{ bench.period|spice }} > setup.txt
 echo edge {{ bench.edge|spice }} >> setup.txt
 echo early {{ bench.early|spice }} >> setup.txt

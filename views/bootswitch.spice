@@ -1,7 +1,7 @@
 * written by segprim.netlist from segprim.sizing
 .subckt bootswitch VDD VSS VIN TOP BOT CLK CLKP
 xmain VIN gate TOP VSS sg13_lv_nmos w=40u l=0.13u ng=10
-xbottom BOT CLKP VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xbottom BOT CLKP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 xtrack VIN gate boot_bot VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xground boot_bot clkb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xprecharge VDD gate boot_top boot_top sg13_lv_pmos w=2u l=0.13u ng=1

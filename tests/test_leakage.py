@@ -1,0 +1,120 @@
+import numpy as np
+import pytest
+from synthetic import SETUP, write_run
+
+from segprim import leakage, measure
+from segprim.measure import MeasureError
+
+NETLIST = """* bootswitch, extracted by Magic
+.subckt bootswitch VDD VSS VIN TOP BOT CLK CLKP
+X0 VSS__label1xt0 CLKP__label2xt1 BOT__label3xt0 VSS__label1xt2 sg13_lv_nmos w=1u l=0.13u
+X1 BOT CLKP VSS VSS sg13_lv_nmos w=1u l=0.13u
+X2 TOP__label4xt0 gate VIN__label5xt1 VSS sg13_lv_nmos w=4u l=0.13u
+X3 boot_top boot_bot cap_cmim l=13u w=13u
+X4 VSS clkb boot_bot VSS sg13_lv_nmos w=2u l=0.13u
+.ends bootswitch
+"""
+
+
+def write_netlist(tmp_path, text=NETLIST):
+    path = tmp_path / "bootswitch.spice"
+    path.write_text(text)
+    return path
+
+
+def test_devices_by_schematic_name(tmp_path):
+    found = leakage.devices(write_netlist(tmp_path))
+    assert sorted(found) == ["xbottom", "xmain"]
+    assert [probe for probe, _, _ in found["xbottom"]] == ["@n.xdut.x0.nsg13_lv_nmos[ids]", "@n.xdut.x1.nsg13_lv_nmos[ids]"]
+    assert found["xmain"] == [("@n.xdut.x2.nsg13_lv_nmos[ids]", "TOP", "VIN")]
+
+
+def test_device_of_no_schematic_role_fails(tmp_path):
+    text = NETLIST.replace("X2 TOP__label4xt0 gate VIN", "X2 TOP__label4xt0 clkb VIN")
+    with pytest.raises(MeasureError, match="X2"):
+        leakage.devices(write_netlist(tmp_path, text))
+
+
+def test_netlist_without_plate_devices_fails(tmp_path):
+    text = "\n".join(line for line in NETLIST.splitlines() if "TOP" not in line and "BOT" not in line)
+    with pytest.raises(MeasureError, match="no device"):
+        leakage.devices(write_netlist(tmp_path, text))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        leakage.devices(tmp_path / "bootswitch.spice")
+
+
+@pytest.mark.parametrize("drain, source", [("BOT", "VSS"), ("VSS", "BOT")])
+@pytest.mark.parametrize("bot, sign", [(-0.08, -1.0), (0.05, 1.0)])
+def test_conduction_sense(drain, source, bot, sign):
+    time = np.arange(5) * 1e-9
+    waves = {"time": time, "v(bot)": np.full(5, bot), "v(top)": np.zeros(5), "v(vin)": np.zeros(5),
+             "probe": np.full(5, 2e-8)}
+    # the channel carries current out of BOT when BOT is above VSS, into it when below
+    assert np.all(leakage.conduction(waves, "probe", drain, source, "BOT") == sign * 2e-8)
+
+
+def test_charge_by_hand():
+    time = np.linspace(0, 20e-9, 41)
+    current = np.full(time.size, -25e-9)
+    assert leakage.charge(time, current, 2e-9, 12e-9) == pytest.approx(-25e-9 * 10e-9, rel=1e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        leakage.charge(time, current, 2.1e-9, 2.2e-9)
+
+
+def sine_input(folder):
+    """The synthetic run with a sine at the input, so that samples fall on both slopes."""
+    waves = measure.read_waves(folder / measure.WAVES)
+    time = waves["time"]
+    waves["v(vin)"] = 0.6 + 0.4 * np.sin(2 * np.pi * 4.6875e6 * time)
+    names = list(waves)
+    lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in np.column_stack([waves[name] for name in names])]
+    (folder / measure.WAVES).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def write_probes(folder, bot, current):
+    time = measure.read_waves(folder / measure.WAVES)["time"]
+    lines = ["time v(bot) probe"]
+    lines += [f"{value:.8e} {bot:.8e} {current:.8e}" for value in time]
+    (folder / leakage.PROBES).write_text("\n".join(lines) + "\n")
+
+
+def test_study_by_hand(tmp_path):
+    folder = sine_input(write_run(tmp_path / "run"))
+    write_probes(folder, -0.05, 10e-9)
+    found = {"xbottom": [("probe", "VSS", "BOT")]}
+    rows, excursion, delays, cycles = leakage.study(folder, found, 20e-9)
+    # the synthetic gate drops at the period boundary, read on a 0.5 ns grid
+    assert np.allclose(delays, 0.5e-9)
+    float_time = 20e-9 - 0.5e-9
+    early_time = SETUP["early"] - SETUP["edge"] + 0.5e-9
+    assert np.allclose(rows["xbottom"]["float"], -10e-9 * float_time, rtol=1e-6)
+    assert np.allclose(rows["xbottom"]["early"], -10e-9 * early_time, rtol=1e-6)
+    assert excursion["float", "falling"] == pytest.approx((-0.05, -0.05))
+    assert cycles == SETUP["cycles"]
+
+
+def test_study_needs_probes(tmp_path):
+    folder = write_run(tmp_path / "run")
+    with pytest.raises(MeasureError, match="missing"):
+        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT")]}, 20e-9)
+
+
+def test_study_refuses_garbled_probes(tmp_path):
+    folder = write_run(tmp_path / "run")
+    write_probes(folder, -0.05, 10e-9)
+    path = folder / leakage.PROBES
+    path.write_text(path.read_text().replace("-5.00000000e-02", "garbled", 1))
+    with pytest.raises(MeasureError, match="cannot parse"):
+        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT")]}, 20e-9)
+
+
+def test_gate_that_never_falls_fails(tmp_path):
+    folder = write_run(tmp_path / "run")
+    waves = measure.read_waves(folder / measure.WAVES)
+    waves["v(xdut.gate)"] = waves["v(vin)"] + 1.0
+    with pytest.raises(MeasureError, match="does not fall"):
+        leakage.windows(waves, measure.read_setup(folder / measure.SETUP), 20e-9)
