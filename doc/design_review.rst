@@ -77,12 +77,15 @@ First review
        switch directly while the main gate waits on an inverter and the
        discharge path.
      - serious
-     - The aligned fault is kept, and clkp_late is added. After extraction,
-       clkp_no_early gives a residual of 37.5, 61.1 and 31.0 uV at tt,
-       ss_hot and ff_cold, so the residual row does not catch it and it
-       stands on the pending list as a miss. clkp_late, with CLKP falling
+     - The aligned fault is kept, and clkp_late is added. After extraction
+       with wire resistance (the runs of each fault in ``signoff run --only
+       faults`` on commit ea6702e, read from their post logs; the run was
+       stopped during its clean baseline, after every fault had run), clkp_no_early gives a residual
+       of 45.0, 58.2, 38.3, 45.7, 51.4 and 51.8 uV at tt, ss_hot, ff_cold,
+       ff_hot, fs_hot and tt_hot, so the residual row does not catch it and
+       it stands on the pending list as a miss. clkp_late, with CLKP falling
        6 ns after CLK starts to fall, after the slowest turn-off of the main
-       switch (row 5), gives 8.1 to 14.5 mV and is caught.
+       switch (row 5), gives 4.7 to 13.2 mV and is caught.
        The turn-off order and skew at t_early = 0 are not measured yet. The
        design is not weakened to catch the aligned fault.
      - faults check of the sign-off run (clkp_no_early, clkp_late); the
@@ -91,25 +94,29 @@ First review
      - t_early of 20 ns at fin near fs/2 lets BOT follow VIN below VSS and
        leak through the off bottom switch.
      - serious
-     - t_early is 2 ns in the sampler bench. After extraction the main gate
-       falls below VIN + 0.3 V between 2.1 and 4.5 ns after CLK starts to
-       fall, over the 32 sampling edges at tt, ss_hot and ff_cold (read from
-       the sign-off waveforms, which are kept at 0.5 ns steps). The slowest
-       turn-off is at low VIN at ss_hot, where the gate waits for the delayed
-       clock. t_early plus the turn-off delay therefore reaches about 6.5 ns,
-       over the plan's bound of about 4 ns, so the BOT excursion from the
-       input slope alone may exceed 50 mV. It is not measured yet, and the
-       residual row at the 20 ns gap still passes.
-     - sampler bench at t_early = 2 ns; the BOT excursion figure is not
-       covered yet
+     - t_early is 1 ns in the sampler bench (2 ns in the first cut, see R1).
+       After extraction with wire resistance the main gate falls below
+       VIN + 0.3 V between 2.5 and 4.5 ns after CLK starts to fall, over the
+       32 sampling edges at the six sign-off corners and the seven crossings
+       (read at 0.5 ns steps). The slowest turn-off is at low VIN at ss 125 C,
+       where the gate waits for the delayed clock. t_early plus the turn-off
+       delay therefore reaches about 5.5 ns, over the plan's bound of about
+       4 ns. ``make leakage`` measures the BOT excursion at ff 125 C: from
+       -75.5 to +37.0 mV in the early window and down to -86.6 mV in the
+       float before the transfer, so the 50 mV bound is not met. The
+       residual row holds what that excursion costs, 80.2 uV at ff 125 C.
+     - sampler bench at t_early = 1 ns in the sign-off run; BOT excursion
+       from ``make leakage``
    * - 6
      - CI and make mc budgets at 60 s per run do not fit.
      - moderate
      - Short form: five staircase levels and N = 32. One schematic run takes
-       27 s on one thread, but one run on the extracted netlists takes
-       50.7 s, over the 30 s budget. ``.ci/run`` as a whole took 8 min 29 s
-       on 8 cores (48.6 CPU-minutes), which is about 25 minutes on two
-       cores. ``make mc`` is not built yet, so its budget is not measured.
+       27 s on one thread. One run on the extracted netlists took 50.7 s with
+       capacitance only and takes 60.2 s with wire resistance, over the 30 s
+       budget. The spec check of the sign-off run, with six corners and 160
+       mismatch samples, took 1415 s on 8 cores (180 CPU-minutes), which
+       does not fit the budget of 60 minutes for CI on two cores.
+       ``make mc`` is not built yet, so its budget is not measured.
      - timed ``.ci/run`` on 8 cores, recorded in the datasheet
    * - 7
      - A bench floor of 120 dB with ngspice switches on 1 ns edges is out of
@@ -143,22 +150,27 @@ First review
      - Worst cases not covered: ss 125 C with cap_wcs, stress at ss -40 C and
        1.32 V, mismatch only at tt.
      - moderate
-     - Schematic at ss 125 C with cap_wcs: SFDR 82.2 dB, residual 42.7 uV,
-       Vgs 0.918 VDD, Ron 36.3 ohm. The crossings are not run yet.
-     - not covered yet (crossings, device voltage test)
+     - ``make crossings`` runs ss at -40 C, ss at 125 C with cap_bcs and
+       cap_wcs, ff at -40 C with cap_wcs, ff at 125 C with cap_bcs and
+       cap_wcs, and sf at 125 C after extraction. Every crossing meets the
+       binding rows, the worst being a residual of 85.0 uV at ff 125 C with
+       cap_wcs. Mismatch is held at tt and at the three hot corners. The
+       stress case is not covered yet.
+     - crossings document; mc_yield and mc_yield_hot rows in the sign-off
+       run; the device voltage test is not covered yet
    * - 12
      - Faults that divide a width can fall off the grid or under a rule.
      - moderate
      - The main switch is ten equal fingers and Cb four units, so the
        planted faults cut counts, and the layout builds with the main switch
-       cut to one finger and Cb cut to one unit. After extraction,
-       cb_quarter gives a smallest Vgs of 0.650 to 0.667 VDD and an SFDR of
-       65.35 dB at ss_hot (67.8 dB at the other corners), so both of its
-       rows catch it, the SFDR row by 0.65 dB at one corner. switch_tenth
-       gives Ron of 267, 331 and 236 ohm at tt, ss_hot and ff_cold, so the
-       Ron row does not catch it: the first cut is sized for linearity at
-       about thirteen times the Ron row's need. It stands on the pending
-       list as a miss.
+       cut to one finger and Cb cut to one unit. After extraction with wire
+       resistance (same run as row 4), cb_quarter gives a smallest Vgs of
+       0.646 to 0.670 VDD and an SFDR of 65.45 dB at ss_hot (66.2 to 70.3 dB
+       at the other five corners), so both of its rows catch it, the SFDR
+       row by 0.55 dB at one corner. switch_tenth gives Ron of 261 to
+       356 ohm over the six corners, so the Ron row does not catch it: the
+       main switch is sized for linearity at about fourteen times the width
+       that the Ron row needs. It stands on the pending list as a miss.
      - faults check of the sign-off run (cb_quarter_vgs, cb_quarter_sfdr,
        switch_tenth); ``tests/test_bootswitch_layout.py`` builds the Tcl of
        both cuts
@@ -223,10 +235,50 @@ Second review
        to the charge that flows through the main switch while it tracks.
 
        The suggested bound of 50 mV on the BOT excursion including the
-       feedthrough is not adopted as a figure yet. No committed bench
-       measures the excursion, and the residual row at the 20 ns gap is what
-       holds the leakage.
+       feedthrough is not adopted as a row. ``make leakage`` now measures the
+       excursion (row 5 and R1), and the residual row at the 20 ns gap is
+       what holds the leakage.
      - sampler bench at the 20 ns gap in the sign-off run (residual and
        SFDR rows); fault ``hold_cap_removed`` in ``signoff/segprim.toml``, which
        must fail the residual row; the BOT excursion figure of the datasheet
        is not covered yet
+
+Repairs after review
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - Hot with a typical or fast NMOS, the first cut misses SFDR and
+       residual after extraction: 62.2 dB and 441.8 uV at ff 125 C, 65.3 dB
+       and 348.1 uV at fs 125 C, 71.2 dB and 198.1 uV at tt 125 C (the
+       review's figures, capacitance-only extraction). None of the three
+       sign-off corners was both hot and fast.
+     - serious
+     - The cause is the off bottom-plate switch. BOT floats from the fall of
+       CLKP to the transfer and goes down to -89.5 mV on a falling input,
+       and below VSS the switch conducts with a forward gate-source voltage.
+       ``make leakage`` at ff 125 C on the first cut gives a float charge of
+       up to 3.585 fC through it, whose signal-dependent part is 677 uV on
+       Cs, while the main switch leaks under 0.15 fC into TOP. The mend
+       narrows the bottom switch from 2 x 5 um to 2 x 1 um and moves CLKP to
+       fall 1 ns before CLK instead of 2 ns: the float charge falls to
+       0.464 fC (87.5 uV on Cs). Narrower than 2 um was worse, because more
+       of the tracking drop stays on BOT when CLKP falls. The sign-off run
+       now extracts every cell with wire resistance and holds every binding
+       row at ff, fs and tt at 125 C, with 40 mismatch samples at each, and
+       all pass: the worst residual is 80.2 uV at ff 125 C (95.6 uV over its
+       mismatch samples). The cost is 2.5 to 2.9 dB of SFDR at tt and
+       ff -40 C. For the hand analysis, the bottom switch now has an upper
+       bound on its width from leakage at ff 125 C as well as a lower bound
+       from its on-resistance, and t_early is 1 ns.
+     - corners ff_hot, fs_hot and tt_hot and the row mc_yield_hot in
+       ``signoff/segprim.toml``; ``make leakage``; ``make crossings``; figures
+       in the datasheet

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -28,14 +29,18 @@ def devices(path):
         if role is None or role[1] != gate:
             raise measure.MeasureError(f"{fields[0]} ({drain} {gate} {source}) matches no schematic device")
         probe = f"@n.xdut.{fields[0].lower()}.n{fields[5]}[ids]"
-        found.setdefault(role[0], []).append((probe, drain, source))
+        sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)u\b", line))
+        if set(sizes) != {"w", "l"}:
+            raise measure.MeasureError(f"{fields[0]} has no w and l in um")
+        width, length = (measure.number(sizes[key], f"{fields[0]} {key}") for key in ("w", "l"))
+        found.setdefault(role[0], []).append((probe, drain, source, width, length))
     if not found:
         raise measure.MeasureError(f"{path} has no device on TOP or BOT")
     return found
 
 
 def probes(found):
-    return ["v(bot)"] + [probe for fingers in found.values() for probe, _, _ in fingers]
+    return ["v(bot)"] + [probe for fingers in found.values() for probe, *_ in fingers]
 
 
 def conduction(waves, probe, drain, source, node):
@@ -84,8 +89,8 @@ def study(folder, found, gap):
 
     rows = {}
     for name, fingers in found.items():
-        node = "BOT" if any("BOT" in (drain, source) for _, drain, source in fingers) else "TOP"
-        current = sum(conduction(waves, probe, drain, source, node) for probe, drain, source in fingers)
+        node = "BOT" if any("BOT" in (drain, source) for _, drain, source, *_ in fingers) else "TOP"
+        current = sum(conduction(waves, probe, drain, source, node) for probe, drain, source, *_ in fingers)
         early = np.array([charge(time, current, low, off) for low, off, _, _, _ in spans])
         floating = np.array([charge(time, current, off, transfer) for _, off, transfer, _, _ in spans])
         rows[name] = {"node": node, "early": early, "float": floating}
@@ -120,6 +125,39 @@ def report(rows, excursion, delays, cs, cycles):
     return "\n".join(lines)
 
 
+def off_current(folder, process, temp, bottom, fingers):
+    """DC channel current of the bottom switch, as drawn, with CLKP at VSS and BOT held at one voltage."""
+    lengths = {length for *_, length in fingers}
+    if len(lengths) != 1:
+        raise measure.MeasureError(f"bottom switch fingers differ in length: {sorted(lengths)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "off_current.sp"
+    deck.write_text(bench.load("off_current.sp.j2").render(
+        process=process, temp=temp, bottom=bottom,
+        width=sum(width for *_, width, _ in fingers), length=lengths.pop(), fingers=len(fingers)))
+    bench.spiceinit(folder)
+    bench.run(deck, folder, output=None)
+    return parse_current((folder / "ngspice.log").read_text())
+
+
+def parse_current(text):
+    values = re.findall(r"^@n\.xbottom\.nsg13_lv_nmos\[ids\]\s*=\s*(\S+)", text, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise measure.MeasureError(f"expected one off current in the log, found {len(values)}")
+    return measure.number(values[0], "off current")
+
+
+def hand_check(rows, excursion, delays, gap, current):
+    """The largest float charge of the bottom switch against its DC current at the lowest BOT."""
+    lowest = excursion["float", "falling"][1]
+    duration = gap - float(np.mean(delays))
+    largest = float(np.min(rows["xbottom"]["float"]))
+    return (f"hand check: DC off current {current * 1e9:.1f} nA at BOT = {lowest * 1e3:.1f} mV, "
+            f"{current * duration * 1e15:.3f} fC over the {duration * 1e9:.1f} ns float, "
+            f"against the largest float charge of {abs(largest) * 1e15:.3f} fC")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.leakage")
     parser.add_argument("folder", type=Path)
@@ -142,10 +180,13 @@ def main(argv=None):
             bench.run(deck, folder)
         rows, excursion, delays, cycles = study(folder, found, bench.SAMPLER["gap"])
         figures = measure.figures(folder)
+        current = off_current(folder / "off_current", arguments.process, arguments.temp,
+                              excursion["float", "falling"][1], found["xbottom"])
     except (FileNotFoundError, RuntimeError, measure.MeasureError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 2
     print(report(rows, excursion, delays, bench.SAMPLER["cs"], cycles))
+    print(hand_check(rows, excursion, delays, bench.SAMPLER["gap"], current))
     print(f"sfdr_db = {figures['sfdr_db']:.2f}  residual_uv = {figures['residual_uv']:.1f}")
     return 0
 

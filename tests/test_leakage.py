@@ -25,8 +25,14 @@ def write_netlist(tmp_path, text=NETLIST):
 def test_devices_by_schematic_name(tmp_path):
     found = leakage.devices(write_netlist(tmp_path))
     assert sorted(found) == ["xbottom", "xmain"]
-    assert [probe for probe, _, _ in found["xbottom"]] == ["@n.xdut.x0.nsg13_lv_nmos[ids]", "@n.xdut.x1.nsg13_lv_nmos[ids]"]
-    assert found["xmain"] == [("@n.xdut.x2.nsg13_lv_nmos[ids]", "TOP", "VIN")]
+    assert [probe for probe, *_ in found["xbottom"]] == ["@n.xdut.x0.nsg13_lv_nmos[ids]", "@n.xdut.x1.nsg13_lv_nmos[ids]"]
+    assert found["xmain"] == [("@n.xdut.x2.nsg13_lv_nmos[ids]", "TOP", "VIN", 4.0, 0.13)]
+
+
+def test_device_without_size_fails(tmp_path):
+    text = NETLIST.replace("X1 BOT CLKP VSS VSS sg13_lv_nmos w=1u l=0.13u", "X1 BOT CLKP VSS VSS sg13_lv_nmos w=1u")
+    with pytest.raises(MeasureError, match="X1 has no w and l"):
+        leakage.devices(write_netlist(tmp_path, text))
 
 
 def test_device_of_no_schematic_role_fails(tmp_path):
@@ -85,7 +91,7 @@ def write_probes(folder, bot, current):
 def test_study_by_hand(tmp_path):
     folder = sine_input(write_run(tmp_path / "run"))
     write_probes(folder, -0.05, 10e-9)
-    found = {"xbottom": [("probe", "VSS", "BOT")]}
+    found = {"xbottom": [("probe", "VSS", "BOT", 1.0, 0.13)]}
     rows, excursion, delays, cycles = leakage.study(folder, found, 20e-9)
     # the synthetic gate drops at the period boundary, read on a 0.5 ns grid
     assert np.allclose(delays, 0.5e-9)
@@ -100,7 +106,7 @@ def test_study_by_hand(tmp_path):
 def test_study_needs_probes(tmp_path):
     folder = write_run(tmp_path / "run")
     with pytest.raises(MeasureError, match="missing"):
-        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT")]}, 20e-9)
+        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT", 1.0, 0.13)]}, 20e-9)
 
 
 def test_study_refuses_garbled_probes(tmp_path):
@@ -109,7 +115,7 @@ def test_study_refuses_garbled_probes(tmp_path):
     path = folder / leakage.PROBES
     path.write_text(path.read_text().replace("-5.00000000e-02", "garbled", 1))
     with pytest.raises(MeasureError, match="cannot parse"):
-        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT")]}, 20e-9)
+        leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT", 1.0, 0.13)]}, 20e-9)
 
 
 def test_gate_that_never_falls_fails(tmp_path):
@@ -118,3 +124,25 @@ def test_gate_that_never_falls_fails(tmp_path):
     waves["v(xdut.gate)"] = waves["v(vin)"] + 1.0
     with pytest.raises(MeasureError, match="does not fall"):
         leakage.windows(waves, measure.read_setup(folder / measure.SETUP), 20e-9)
+
+
+def test_off_current_parse():
+    assert leakage.parse_current("@n.xbottom.nsg13_lv_nmos[ids] = 2.937367e-08\n") == pytest.approx(2.937367e-08)
+    for text in ("", "@n.xbottom.nsg13_lv_nmos[ids] = garbled\n", "@n.xbottom.nsg13_lv_nmos[ids] = 1e-8\n" * 2):
+        with pytest.raises(MeasureError):
+            leakage.parse_current(text)
+
+
+def test_off_current_refuses_mixed_lengths(tmp_path):
+    with pytest.raises(MeasureError, match="differ in length"):
+        leakage.off_current(tmp_path, "ff", 125, -0.08, [("a", "BOT", "VSS", 1.0, 0.13), ("b", "BOT", "VSS", 1.0, 0.2)])
+
+
+@pytest.mark.ngspice
+def test_off_current_rises_below_ground(tmp_path):
+    fingers = [("a", "VSS", "BOT", 1.0, 0.13), ("b", "BOT", "VSS", 1.0, 0.13)]
+    above = leakage.off_current(tmp_path / "above", "ff", 125, 0.08, fingers)
+    below = leakage.off_current(tmp_path / "below", "ff", 125, -0.08, fingers)
+    # with BOT below VSS it is the source, and the channel sees a forward gate-source voltage
+    assert 0 < above < below
+    assert below == pytest.approx(24.3e-9, rel=0.5)
