@@ -159,8 +159,11 @@ charge onto Cs as the residual does. It also checks the largest float charge
 against a DC operating point of the drawn bottom switch at the lowest BOT.
 
 The first cut was measured with ``python3 -m segprim.leakage RUN --cells
-FOLDER --early 2e-9`` on the first cut's layout, extracted with wire
-resistance, and the repaired design with ``make leakage`` on commit ea6702e.
+FOLDER --early 2e-9 --rerun`` on the first cut's layout, extracted with wire
+resistance, and the repaired design with ``python3 -m segprim.leakage RUN
+--rerun`` on the layout of commit ea6702e. Both runs used the study as it
+stands after the benches moved to raw files, which integrates each window
+between its exact end points.
 
 =================================================  ===========  ===========
 quantity at ff, 125 C, 1.08 V                      first cut    repaired
@@ -171,11 +174,11 @@ main switch off after CLK starts to fall           3.0-3.5 ns   3.0-3.5 ns
 BOT in the early window, rising input, highest     +38.9 mV     +37.0 mV
 BOT in the early window, falling input, lowest     -79.3 mV     -75.5 mV
 BOT in the float, rising input, highest            +26.7 mV     +21.6 mV
-BOT in the float, falling input, lowest            -89.5 mV     -86.6 mV
+BOT in the float, falling input, lowest            -89.5 mV     -86.5 mV
 bottom switch charge, early window, signal part    44.9 uV      5.2 uV
 bottom switch charge, float, largest               3.585 fC     0.464 fC
-bottom switch charge, float, signal part           676.6 uV     87.5 uV
-DC bound of the float charge at the lowest BOT     3.762 fC     0.487 fC
+bottom switch charge, float, signal part           642.4 uV     82.8 uV
+DC bound of the float charge at the lowest BOT     3.762 fC     0.486 fC
 main switch charge into TOP over the float, most   0.148 fC     0.172 fC
 residual of the sampler bench                      456.0 uV     80.2 uV
 SFDR of the sampler bench                          61.61 dB     76.70 dB

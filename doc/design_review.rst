@@ -102,7 +102,7 @@ First review
        where the gate waits for the delayed clock. t_early plus the turn-off
        delay therefore reaches about 5.5 ns, over the plan's bound of about
        4 ns. ``make leakage`` measures the BOT excursion at ff 125 C: from
-       -75.5 to +37.0 mV in the early window and down to -86.6 mV in the
+       -75.5 to +37.0 mV in the early window and down to -86.5 mV in the
        float before the transfer, so the 50 mV bound is not met. The
        residual row holds what that excursion costs, 80.2 uV at ff 125 C.
      - sampler bench at t_early = 1 ns in the sign-off run; BOT excursion
@@ -266,11 +266,11 @@ Repairs after review
        CLKP to the transfer and goes down to -89.5 mV on a falling input,
        and below VSS the switch conducts with a forward gate-source voltage.
        ``make leakage`` at ff 125 C on the first cut gives a float charge of
-       up to 3.585 fC through it, whose signal-dependent part is 677 uV on
+       up to 3.585 fC through it, whose signal-dependent part is 642 uV on
        Cs, while the main switch leaks under 0.15 fC into TOP. The mend
        narrows the bottom switch from 2 x 5 um to 2 x 1 um and moves CLKP to
        fall 1 ns before CLK instead of 2 ns: the float charge falls to
-       0.464 fC (87.5 uV on Cs). Narrower than 2 um was worse, because more
+       0.464 fC (82.8 uV on Cs). Narrower than 2 um was worse, because more
        of the tracking drop stays on BOT when CLKP falls. The sign-off run
        now extracts every cell with wire resistance and holds every binding
        row at ff, fs and tt at 125 C, with 40 mismatch samples at each, and

@@ -175,7 +175,7 @@ def spiceinit(folder):
     shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
 
 
-def run(deck, folder=None, output="waves.txt"):
+def run(deck, folder=None, output="waves.raw"):
     deck = Path(deck).resolve()
     folder = Path(folder or deck.parent)
     folder.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,6 @@ import numpy as np
 from segprim import bench, measure, netlist
 from segprim.crossings import cells
 
-PROBES = "probes.txt"
 # the main switch counts as off once its gate is this far above the input
 TURN_OFF_DRIVE = 0.3
 MODELS = set(netlist.MODELS.values())
@@ -43,6 +42,11 @@ def probes(found):
     return ["v(bot)"] + [probe for fingers in found.values() for probe, *_ in fingers]
 
 
+def recorded(probe):
+    """Name under which ngspice writes a saved device current to the raw file."""
+    return probe if probe.startswith("v(") else f"i({probe})"
+
+
 def conduction(waves, probe, drain, source, node):
     """Channel current out of NODE through one device; PSP gives ids as a magnitude."""
     voltage = {"VSS": np.zeros_like(waves["time"]), "TOP": waves["v(top)"], "BOT": waves["v(bot)"],
@@ -52,10 +56,12 @@ def conduction(waves, probe, drain, source, node):
 
 
 def charge(time, current, begin, end):
-    inside = (time >= begin) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"fewer than two points between {begin:.4g} and {end:.4g} s")
-    return float(np.trapezoid(current[inside], time[inside]))
+    """Integral of a piecewise-linear current from BEGIN to END, interpolated at both ends."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise measure.MeasureError(f"window {begin:.4g} to {end:.4g} s lies outside the record")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    return float(np.trapezoid(np.interp(points, time, current), points))
 
 
 def windows(waves, setup, gap):
@@ -80,17 +86,16 @@ def study(folder, found, gap):
     folder = Path(folder)
     setup = measure.read_setup(folder / measure.SETUP)
     waves = measure.read_waves(folder / measure.WAVES)
-    extra = measure.read_waves(folder / PROBES)
-    if extra["time"].shape != waves["time"].shape or np.any(extra["time"] != waves["time"]):
-        raise measure.MeasureError(f"{PROBES} and {measure.WAVES} have different time points")
-    waves = {**waves, **extra}
+    missing = [recorded(name) for name in probes(found) if recorded(name) not in waves]
+    if missing:
+        raise measure.MeasureError(f"{measure.WAVES} lacks the probes {', '.join(missing)}")
     time = waves["time"]
     spans = windows(waves, setup, gap)
 
     rows = {}
     for name, fingers in found.items():
         node = "BOT" if any("BOT" in (drain, source) for _, drain, source, *_ in fingers) else "TOP"
-        current = sum(conduction(waves, probe, drain, source, node) for probe, drain, source, *_ in fingers)
+        current = sum(conduction(waves, recorded(probe), drain, source, node) for probe, drain, source, *_ in fingers)
         early = np.array([charge(time, current, low, off) for low, off, _, _, _ in spans])
         floating = np.array([charge(time, current, off, transfer) for _, off, transfer, _, _ in spans])
         rows[name] = {"node": node, "early": early, "float": floating}
@@ -173,7 +178,7 @@ def main(argv=None):
         netlists = cells(arguments.cells)
         found = devices(netlists["bootswitch"])
         folder = arguments.folder
-        if arguments.rerun or not (folder / PROBES).is_file():
+        if arguments.rerun or not (folder / measure.WAVES).is_file():
             corner = {"process": arguments.process, "temp": arguments.temp, "cap": arguments.cap}
             deck = bench.write(folder, standalone=True, cells=netlists, corner=corner,
                                probes=probes(found), early=arguments.early)

@@ -4,8 +4,9 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
-WAVES = "waves.txt"
+WAVES = "waves.raw"
 SETUP = "setup.txt"
 SETUP_KEYS = (
     "period",
@@ -79,28 +80,28 @@ def read_setup(path):
 
 
 def read_waves(path):
+    """Vectors of an ngspice raw file, each checked finite, on an increasing time axis."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"missing {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = lines[0].split()
+    try:
+        raw = RawRead(str(path), verbose=False)
+        names = raw.get_trace_names()
+        waves = {name: np.array(raw.get_trace(name).get_wave()) for name in names}
+        points = raw.get_raw_property("No. Points")
+    # spicelib raises assorted exceptions on a damaged file
+    except Exception as error:
+        raise MeasureError(f"{path}: cannot read as a raw file: {error}") from None
     if not names or names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header must start with time and name each vector once")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} values, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot parse '{line.strip()}'") from None
-    if len(rows) < 2:
+        raise MeasureError(f"{path}: the first vector must be time and each vector named once")
+    for name, values in waves.items():
+        if np.iscomplexobj(values):
+            raise MeasureError(f"{path}: {name} is complex, not a transient")
+    if not str(points).strip().isdigit() or int(points) != waves["time"].size:
+        raise MeasureError(f"{path}: holds {waves['time'].size} points, its header says {points}")
+    if waves["time"].size < 2:
         raise MeasureError(f"{path} holds fewer than two time points")
-    table = np.array(rows)
-    waves = {name: finite(f"{path.name} {name}", table[:, index]) for index, name in enumerate(names)}
+    waves = {name: finite(f"{path.name} {name}", values) for name, values in waves.items()}
     if np.any(np.diff(waves["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return waves

@@ -84,15 +84,11 @@ tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ simulation.step|spice 
 let charge_supply = -integ(i(vsupply))
 let charge_clk = -integ(i(vclk))
 let charge_clkp = -integ(i(vclkp))
-{% set vectors = "v(vin) v(top) v(out) v(vdd) v(clk)" ~ ("" if ideal else " v(xdut.gate)") ~ " charge_supply charge_clk charge_clkp" %}
-linearize {{ vectors }}{% if probes %} {{ probes|join(" ") }}{% endif %}
-
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt {{ vectors }}
-{% if probes %}
-wrdata probes.txt {{ probes|join(" ") }}
-{% endif %}
+settype charge charge_supply charge_clk charge_clkp
+{% set vectors = "v(vin) v(top) v(out) v(vdd) v(clk)" ~ ("" if ideal else " v(xdut.gate)") ~ " charge_supply charge_clk charge_clkp" ~ ((" " ~ probes|join(" ")) if probes else "") %}
+linearize {{ vectors }}
+set filetype=binary
+write waves.raw {{ vectors }}
 echo period {{ bench.period|spice }} > setup.txt
 echo edge {{ bench.edge|spice }} >> setup.txt
 echo early {{ bench.early|spice }} >> setup.txt

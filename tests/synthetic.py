@@ -93,10 +93,29 @@ def write_run(
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = list(data)
-    table = np.column_stack([data[name] for name in names])
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
-    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
+    write_raw(folder / "waves.raw", data)
     (folder / "setup.txt").write_text("".join(f"{key} {value}\n" for key, value in setup.items()))
     return folder
+
+
+def write_raw(path, data, points=None):
+    """Vectors in ngspice's binary raw format, time first; points overrides the header's count."""
+    names = list(data)
+    count = len(data[names[0]])
+    kinds = {"time": "time"}
+    header = [
+        "Title: synthetic sampler record",
+        "Date: none",
+        "Command: ngspice raw format, written by tests/synthetic.py",
+        "Plotname: Transient Analysis (linearized)",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {count if points is None else points}",
+        "Variables:",
+    ]
+    for index, name in enumerate(names):
+        kind = kinds.get(name, "voltage" if name.startswith("v(") else "charge")
+        header.append(f"\t{index}\t{name}\t{kind}")
+    header.append("Binary:")
+    body = np.column_stack([np.asarray(data[name], dtype="<f8") for name in names]).tobytes()
+    Path(path).write_bytes(("\n".join(header) + "\n").encode() + body)

@@ -49,7 +49,7 @@ def test_floor(tmp_path):
     deck = bench.write(tmp_path, name="floor", ideal=True)
     bench.run(deck)
     setup = measure.read_setup(tmp_path / "setup.txt")
-    waves = measure.read_waves(tmp_path / "waves.txt")
+    waves = measure.read_waves(tmp_path / measure.WAVES)
     measure.check_length(waves, setup)
     measure.check_phases(waves, setup, measure.supply(waves))
     held = measure.held_values(waves, setup)

@@ -1,6 +1,6 @@
 import numpy as np
 import pytest
-from synthetic import SETUP, write_run
+from synthetic import SETUP, write_raw, write_run
 
 from segprim import leakage, measure
 from segprim.measure import MeasureError
@@ -66,26 +66,30 @@ def test_charge_by_hand():
     time = np.linspace(0, 20e-9, 41)
     current = np.full(time.size, -25e-9)
     assert leakage.charge(time, current, 2e-9, 12e-9) == pytest.approx(-25e-9 * 10e-9, rel=1e-9)
-    with pytest.raises(MeasureError, match="fewer than two"):
-        leakage.charge(time, current, 2.1e-9, 2.2e-9)
+    # ends between grid points count only the part of the step inside the window
+    ramp = time * 1e-1
+    assert leakage.charge(time, ramp, 2.1e-9, 2.2e-9) == pytest.approx(0.5 * 1e-1 * (2.2e-9 ** 2 - 2.1e-9 ** 2), rel=1e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        leakage.charge(time, current, 15e-9, 25e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        leakage.charge(time, current, 5e-9, 5e-9)
 
 
 def sine_input(folder):
     """The synthetic run with a sine at the input, so that samples fall on both slopes."""
-    waves = measure.read_waves(folder / measure.WAVES)
-    time = waves["time"]
-    waves["v(vin)"] = 0.6 + 0.4 * np.sin(2 * np.pi * 4.6875e6 * time)
-    names = list(waves)
-    lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in np.column_stack([waves[name] for name in names])]
-    (folder / measure.WAVES).write_text("\n".join(lines) + "\n")
+    path = folder / measure.WAVES
+    waves = measure.read_waves(path)
+    waves["v(vin)"] = 0.6 + 0.4 * np.sin(2 * np.pi * 4.6875e6 * waves["time"])
+    write_raw(path, waves)
     return folder
 
 
 def write_probes(folder, bot, current):
-    time = measure.read_waves(folder / measure.WAVES)["time"]
-    lines = ["time v(bot) probe"]
-    lines += [f"{value:.8e} {bot:.8e} {current:.8e}" for value in time]
-    (folder / leakage.PROBES).write_text("\n".join(lines) + "\n")
+    path = folder / measure.WAVES
+    waves = measure.read_waves(path)
+    waves["v(bot)"] = np.full(waves["time"].size, bot)
+    waves["i(probe)"] = np.full(waves["time"].size, current)
+    write_raw(path, waves)
 
 
 def test_study_by_hand(tmp_path):
@@ -105,16 +109,16 @@ def test_study_by_hand(tmp_path):
 
 def test_study_needs_probes(tmp_path):
     folder = write_run(tmp_path / "run")
-    with pytest.raises(MeasureError, match="missing"):
+    with pytest.raises(MeasureError, match="lacks the probes v\\(bot\\), i\\(probe\\)"):
         leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT", 1.0, 0.13)]}, 20e-9)
 
 
-def test_study_refuses_garbled_probes(tmp_path):
+def test_study_refuses_truncated_record(tmp_path):
     folder = write_run(tmp_path / "run")
     write_probes(folder, -0.05, 10e-9)
-    path = folder / leakage.PROBES
-    path.write_text(path.read_text().replace("-5.00000000e-02", "garbled", 1))
-    with pytest.raises(MeasureError, match="cannot parse"):
+    path = folder / measure.WAVES
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(MeasureError, match="cannot read"):
         leakage.study(folder, {"xbottom": [("probe", "VSS", "BOT", 1.0, 0.13)]}, 20e-9)
 
 
@@ -146,3 +150,8 @@ def test_off_current_rises_below_ground(tmp_path):
     # with BOT below VSS it is the source, and the channel sees a forward gate-source voltage
     assert 0 < above < below
     assert below == pytest.approx(24.3e-9, rel=0.5)
+
+
+def test_recorded_names():
+    assert leakage.recorded("v(bot)") == "v(bot)"
+    assert leakage.recorded("@n.xdut.x1.nsg13_lv_nmos[ids]") == "i(@n.xdut.x1.nsg13_lv_nmos[ids])"

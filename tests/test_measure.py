@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 import pytest
-from synthetic import LIMITS, sine_record, write_run
+from synthetic import LIMITS, sine_record, write_raw, write_run
 
 from segprim import measure
 from segprim.measure import MeasureError
@@ -152,7 +152,7 @@ def test_clock_current_by_hand(tmp_path):
 
 def test_missing_files(tmp_path):
     folder = write_run(tmp_path / "run")
-    (folder / "waves.txt").unlink()
+    (folder / measure.WAVES).unlink()
     with pytest.raises(MeasureError, match="missing"):
         figures(folder)
     folder = write_run(tmp_path / "again")
@@ -169,30 +169,64 @@ def test_missing_vector(tmp_path, column):
         figures(folder)
 
 
-def test_garbled_waves(tmp_path):
+def rewrite(folder, change, **options):
+    path = folder / measure.WAVES
+    waves = measure.read_waves(path)
+    change(waves)
+    write_raw(path, waves, **options)
+
+
+def test_garbled_header(tmp_path):
     folder = write_run(tmp_path)
-    lines = (folder / "waves.txt").read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    (folder / "waves.txt").write_text("\n".join(lines))
-    with pytest.raises(MeasureError, match="cannot parse"):
+    path = folder / measure.WAVES
+    path.write_bytes(path.read_bytes().replace(b"No. Variables: 10", b"No. Variables: ten", 1))
+    with pytest.raises(MeasureError, match="cannot read"):
+        figures(folder)
+
+
+def test_garbage_in_place_of_a_raw_file(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / measure.WAVES).write_bytes(b"time v(vin)\n0 0.6\n1e-9 0.6\n")
+    with pytest.raises(MeasureError):
+        figures(folder)
+
+
+def test_truncated_raw_file(tmp_path):
+    folder = write_run(tmp_path)
+    path = folder / measure.WAVES
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 1000])
+    with pytest.raises(MeasureError, match="cannot read"):
+        figures(folder)
+
+
+def test_header_count_differs_from_data(tmp_path):
+    folder = write_run(tmp_path)
+    rewrite(folder, lambda waves: None, points=7000)
+    with pytest.raises(MeasureError):
         figures(folder)
 
 
 def test_nan_in_waves(tmp_path):
     folder = write_run(tmp_path)
-    lines = (folder / "waves.txt").read_text().splitlines()
-    fields = lines[200].split()
-    fields[3] = "nan"
-    lines[200] = " ".join(fields)
-    (folder / "waves.txt").write_text("\n".join(lines))
+    rewrite(folder, lambda waves: np.put(waves["v(top)"], 200, math.nan))
     with pytest.raises(MeasureError, match="NaN"):
+        figures(folder)
+
+
+def test_time_must_increase(tmp_path):
+    folder = write_run(tmp_path)
+    rewrite(folder, lambda waves: np.put(waves["time"], 300, waves["time"][299]))
+    with pytest.raises(MeasureError, match="does not increase"):
         figures(folder)
 
 
 def test_short_record(tmp_path):
     folder = write_run(tmp_path)
-    lines = (folder / "waves.txt").read_text().splitlines()
-    (folder / "waves.txt").write_text("\n".join(lines[: len(lines) // 2]))
+    path = folder / measure.WAVES
+    waves = measure.read_waves(path)
+    half = waves["time"].size // 2
+    write_raw(path, {name: values[:half] for name, values in waves.items()})
     with pytest.raises(MeasureError, match="record ends"):
         figures(folder)
 

@@ -58,17 +58,17 @@ def test_no_folder(tmp_path):
 
 def test_missing_waves(tmp_path):
     folder = write_run(tmp_path)
-    (folder / "waves.txt").unlink()
+    (folder / "waves.raw").unlink()
     result = post(folder)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "waves.txt" in result.stderr
+    assert "waves.raw" in result.stderr
 
 
-def test_garbled_waves(tmp_path):
+def test_truncated_waves(tmp_path):
     folder = write_run(tmp_path)
-    with open(folder / "waves.txt", "a") as waves:
-        waves.write("3.76e-06 0.6 0.6\n")
+    path = folder / "waves.raw"
+    path.write_bytes(path.read_bytes()[:-8])
     result = post(folder)
     assert result.returncode != 0
     assert result.stdout == ""
