@@ -165,6 +165,36 @@ def test_bad_size_names_parameter(key, values, words):
         assert word in str(error.value)
 
 
+@pytest.mark.parametrize("key", ["delay1_n", "main", "bottom"])
+def test_finger_below_the_primitive_rule(key):
+    with pytest.raises(ValueError) as error:
+        bootswitch.check(resized(key, w=0.48))
+    for word in [f"{key}.w", "0.48", "0.49", "V1.c1"]:
+        assert word in str(error.value)
+    assert named_devices(bootswitch.build(resized(key, w=0.49)).script)[f"x{key}"][1] == 0.49
+
+
+def test_switches_drawn_by_the_primitive():
+    text = bootswitch.build().script
+    for name in bootswitch.SWITCHES:
+        call = text.split(f"# {name}\n", 1)[1].split("\n")[2]
+        assert "viasrc 0 viadrn 0" in call and "conn_gates" not in call, name
+
+
+def test_switch_outside_the_nmos_row(monkeypatch):
+    monkeypatch.setattr(bootswitch, "SWITCHES", bootswitch.SWITCHES + ("xpass",))
+    with pytest.raises(ValueError, match="xpass"):
+        bootswitch.build()
+
+
+def test_switch_source_only_below(monkeypatch):
+    devices = [("xmain", "main", "VIN", "gate", "clkb", "VSS") if name == "xmain" else (name, *rest)
+               for name, *rest in BOOTSWITCH_DEVICES]
+    monkeypatch.setattr(bootswitch, "BOOTSWITCH_DEVICES", devices)
+    with pytest.raises(ValueError, match="xmain has its source on clkb"):
+        bootswitch.build()
+
+
 def test_missing_size_names_key():
     sizes = copy.deepcopy(SIZES)
     del sizes["pass"]

@@ -5,7 +5,7 @@ import pytest
 
 from segprim import cells, cs_array
 from segprim.magic import Script
-from segprim.primitives import caparray, ring, switcharray
+from segprim.primitives import caparray, minimum_finger, ring, switcharray
 
 
 def raises(module, params, *words):
@@ -51,6 +51,14 @@ def test_switch_limits():
     raises(switcharray, {"switches": 1.5}, "switches")
     raises(switcharray, {"dummies": -1}, "dummies")
     raises(switcharray, {"device": "sg13_hv_nmos"}, "device")
+    raises(switcharray, {"ring": 0}, "ring")
+    raises(switcharray, {"ring": False, "dummies": 1}, "dummies", "ring")
+
+
+def test_finger_rule():
+    assert minimum_finger() == 0.49
+    raises(switcharray, {"width": 0.485}, "width", "0.485", "0.49", "M1.d")
+    assert switcharray.check({"width": 0.49})["width"] == 0.49
 
 
 def test_switch_edges_legal():
@@ -66,6 +74,23 @@ def test_switch_terminals():
     assert array.terminals["G1"].layer == "Metal1"
     assert array.terminals["D1"].x1 < array.terminals["D2"].x0
     assert array.terminals["G1"].y0 > array.terminals["D1"].y1 > array.terminals["S1"].y1
+
+
+def test_switch_without_ring():
+    script = Script("block_test")
+    params = {"width": 4.0, "fingers": 10, "dummies": 0, "ring": False}
+    array = switcharray.draw(script, params, 2.0, 1.5)
+    switch = array.switches[0]
+    assert set(array.terminals) == {"D", "G", "S"} and array.bulk is None
+    assert "paint ptapc" not in "\n".join(script.lines)
+    checked = switcharray.check(params)
+    assert switch.columns == switcharray.columns(checked, 10, 2.0)
+    assert switch.columns[0] - switcharray.span(checked, 0) == pytest.approx(2.0)
+    assert array.outer[0] == 2.0 and array.outer[1] < 1.5 < array.outer[3]
+    assert switch.source.y1 < 1.5 < 1.5 + 4.0 < switch.gate.y0
+    assert switcharray.ports(params) == ["D", "G", "S"]
+    with pytest.raises(ValueError, match="ring"):
+        switcharray.cell("lone", params)
 
 
 def test_switch_schematic():

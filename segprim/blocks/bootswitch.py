@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from segprim import kit, magic
 from segprim.magic import Rect, Script
 from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
-from segprim.primitives import at_least, at_most, caparray, ring, whole
+from segprim.primitives import at_least, at_most, caparray, finger, ring, switcharray, whole
 from segprim.sizing import SIZES
 
 CELL = "bootswitch"
@@ -48,10 +48,8 @@ ORDER = ["xbottom", "xmain", "xtrack", "xpgate_follow", "xcascode", "xpgate_cloc
          "xprecharge", "xpass",
          "xpgate_up", "xclock_p", "xcascode_up", "xcascode_hold", "xdelay1_p", "xdelay2_p"]
 
-
-def narrowest_finger():
-    """Finger width whose diffusion contact needs no dogbone (Cnt.a + 2 Cnt.c)."""
-    return kit.snap(kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c"))
+# devices drawn by the switch-array primitive, the rest by Device.draw
+SWITCHES = ("xmain", "xbottom")
 
 
 def centred(name, value):
@@ -73,7 +71,7 @@ def check(sizes=SIZES):
             centred(f"{key}.{part}", size[part])
             at_least(f"{key}.{part}", size[part], limits[0], rule)
             at_most(f"{key}.{part}", size[part], limits[1], rule)
-        at_least(f"{key}.w", size["w"], narrowest_finger(), "a finger contacted without a dogbone (Cnt.a + 2 Cnt.c)")
+        finger(f"{key}.w", size["w"])
         whole(f"{key}.fingers", size["fingers"])
 
     cap = sizes["cb"]
@@ -99,6 +97,8 @@ class Device:
     side: str = "right"
     left: float = 0.0
     base: float = 0.0
+    switch: bool = False
+    terminals: switcharray.Switch | None = None
 
     @property
     def pitch(self):
@@ -122,7 +122,14 @@ class Device:
 
     @property
     def contacts(self):
+        if self.switch:
+            return switcharray.columns(self.switch_params, self.fingers, self.left)
         return [kit.snap(self.first + index * self.pitch) for index in range(self.fingers + 1)]
+
+    @property
+    def switch_params(self):
+        return {"device": MODELS[self.kind], "width": self.width, "length": self.length, "fingers": self.fingers,
+                "dummies": 0, "ring": False, "bulk": self.nets["bulk"]}
 
     @property
     def right(self):
@@ -147,6 +154,11 @@ class Device:
         return self.nets["drain"] if index % 2 == 0 else self.nets["source"]
 
     def draw(self, script):
+        if self.switch:
+            script.add(f"# {self.name}")
+            self.terminals = switcharray.draw(script, self.switch_params, self.left, self.base).switches[0]
+            return
+
         above = self.width / 2 + kit.FET_GATE_TO_POLY_CONTACT + kit.FET_POLY_ABOVE_CONTACT
         below = self.width / 2 + kit.rule("Gat.c")
         top = self.kind == "nmos"
@@ -162,13 +174,6 @@ class Device:
         script.add(f"# {self.name}")
         script.generator(MODELS[self.kind], params, x, kit.snap(y + shift))
 
-        # a narrow finger leaves its contact's Metal1 under M1.d, so it grows away from the gate
-        height = max(self.width - 2 * kit.rule("Cnt.c"), VIA + 0.01)
-        if 2 * REACH * height < kit.rule("M1.d") + 0.005:
-            low, high = (y - 0.25, y + 0.1) if top else (y - 0.1, y + 0.25)
-            for contact in self.contacts:
-                script.paint("Metal1", contact - REACH, low, contact + REACH, high)
-
 
 @dataclass
 class Pin:
@@ -177,6 +182,7 @@ class Pin:
     way: str
     device: Device | None = None
     gate: bool = False
+    source: bool = False
 
 
 @dataclass
@@ -279,7 +285,7 @@ def devices(sizes):
     for name, key, drain, gate, source, bulk in BOOTSWITCH_DEVICES:
         size = sizes[key]
         nets = {"drain": drain, "gate": gate, "source": source, "bulk": bulk}
-        made.append(Device(name, size["device"], size["w"], size["l"], size["fingers"], nets))
+        made.append(Device(name, size["device"], size["w"], size["l"], size["fingers"], nets, switch=name in SWITCHES))
     made.sort(key=lambda device: (rank.get(device.name, len(ORDER)), device.name))
 
     rows = {"nmos": [], "boot": [], "supply": []}
@@ -287,6 +293,8 @@ def devices(sizes):
         bulk = device.nets["bulk"]
         if device.kind == "nmos" and bulk == GROUND:
             rows["nmos"].append(device)
+        elif device.switch:
+            raise ValueError(f"{device.name} is drawn by the switch array, which only the nmos row holds")
         elif device.kind == "pmos" and bulk == BOOT_TOP:
             rows["boot"].append(device)
         elif device.kind == "pmos" and bulk == SUPPLY:
@@ -325,7 +333,11 @@ def collect_pins(rows, lower):
             if net == BOOT_TOP:
                 raise ValueError(f"{device.name} reaches {BOOT_TOP}, which only the {BOOT_TOP} well carries")
             way = "ground" if net == GROUND else ("below" if net in lower else "above")
-            pins.append(Pin(net, x, way, device))
+            source = device.switch and index % 2 == 1
+            if source and way == "above":
+                raise ValueError(f"{device.name} has its source on {net}, whose riser to the channel above "
+                                 f"would cross the drain plate")
+            pins.append(Pin(net, x, way, device, source=source))
         pins.append(Pin(device.nets["gate"], device.pin_x, "above", device, gate=True))
     for row, own in (("boot", BOOT_TOP), ("supply", SUPPLY)):
         for device in rows[row]:
@@ -424,21 +436,31 @@ def draw_pin(script, pin, frame, channels):
         via(script, "Via1", pin.x, start)
     elif pin.gate:
         start = device.gate_y
-        script.paint("Metal1", min(device.centre[0], pin.x), start - kit.rule("M1.a") / 2,
-                     max(device.centre[0], pin.x), start + kit.rule("M1.a") / 2)
+        low, high = start - kit.rule("M1.a") / 2, start + kit.rule("M1.a") / 2
+        # a thinner wire off the end of the switch array's gate bar would leave a notch before the landing
+        if device.terminals:
+            low, high = device.terminals.gate.y0, device.terminals.gate.y1
+        script.paint("Metal1", min(device.centre[0], pin.x), low, max(device.centre[0], pin.x), high)
         script.paint("Metal1", pin.x - REACH, start - LANDING / 2, pin.x + REACH, start + LANDING / 2)
+        via(script, "Via1", pin.x, start)
+    elif pin.source:
+        # the switch array joins its sources on a Metal1 bar below the channel
+        start = device.terminals.source.center[1]
         via(script, "Via1", pin.x, start)
     else:
         start = device.centre[1]
+    reach = REACH if pin.gate or pin.source or device is None else 0
 
     if pin.way in channels:
         end = channels[pin.way].track_y(pin.net)
         sign = 1 if end > start else -1
-        column(script, "Metal2", pin.x, start - sign * (REACH if pin.gate or device is None else 0),
-               end + sign * REACH)
+        # a riser from a source bar just above the tracks is short, so it is widened to the Metal2 area
+        length = abs(end - start) + reach + REACH
+        width = max(PIN, 2 * kit.ceil_grid(kit.rule("Mn.d") / length / 2))
+        column(script, "Metal2", pin.x, start - sign * reach, end + sign * REACH, width)
         via(script, "Via2", pin.x, end)
     elif pin.way == "ground":
-        column(script, "Metal2", pin.x, start, -TIE / 2 - REACH)
+        column(script, "Metal2", pin.x, start + reach, -TIE / 2 - REACH)
         via(script, "Via1", pin.x, -TIE / 2)
     elif pin.way == "supply":
         high = frame.supply_inner[3] + TIE / 2

@@ -21,6 +21,18 @@ def whole(name, value, low=1):
         raise ValueError(f"{name} = {value!r} must be a whole number of at least {low}")
 
 
+def minimum_finger():
+    """Narrowest contacted finger whose drain column takes a Via1 and holds the Metal1 area."""
+    column = kit.rule("M1.d") / (2 * kit.FET_CONTACT_HALF_METAL)
+    via = kit.rule("V1.a") + 2 * kit.rule("V1.c1") + 0.02
+    contact = max(kit.rule("Cnt.a"), column, via) + 2 * kit.rule("Cnt.c")
+    return max(kit.MOS_WIDTH[0], kit.ceil_grid(contact))
+
+
+def finger(name, value):
+    at_least(name, value, minimum_finger(), "a contacted finger with a drain Via1 (Cnt.a, Cnt.c, V1.a, V1.c1, M1.d)")
+
+
 def merged(defaults, params):
     unknown = set(params) - set(defaults)
     if unknown:

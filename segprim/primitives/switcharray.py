@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, at_most, merged, on_grid, ring, whole
+from segprim.primitives import at_least, at_most, finger, merged, on_grid, ring, whole
 
 SPACE = 0.6
 STRAP = 0.26
@@ -16,16 +16,10 @@ def defaults():
         "fingers": 2,
         "switches": 1,
         "dummies": 1,
+        "ring": True,
         "ring_width": 0.5,
         "bulk": "B",
     }
-
-
-def minimum_finger():
-    """Narrowest finger whose drain column takes a Via1 and holds the Metal1 area."""
-    column = kit.rule("M1.d") / (2 * kit.FET_CONTACT_HALF_METAL)
-    via = kit.rule("V1.a") + 2 * kit.rule("V1.c1") + 0.02
-    return max(kit.MOS_WIDTH[0], kit.ceil_grid(max(column, via) + 2 * kit.rule("Cnt.c")))
 
 
 def check(params):
@@ -36,7 +30,7 @@ def check(params):
         on_grid(name, params[name])
     low, high = kit.MOS_WIDTH
     at_least("width", params["width"], low, "the sg13_lv model (finger width)")
-    at_least("width", params["width"], minimum_finger(), "a finger with a drain Via1 (V1.c1, M1.d)")
+    finger("width", params["width"])
     at_most("width", params["width"], high, "the sg13_lv model (finger width)")
     low, high = kit.MOS_LENGTH
     at_least("length", params["length"], low, f"the sg13_lv model and {kit.describe('Gat.a')}")
@@ -44,6 +38,10 @@ def check(params):
     whole("fingers", params["fingers"])
     whole("switches", params["switches"])
     whole("dummies", params["dummies"], 0)
+    if not isinstance(params["ring"], bool):
+        raise ValueError(f"ring = {params['ring']!r} must be True or False")
+    if params["dummies"] and not params["ring"]:
+        raise ValueError(f"dummies = {params['dummies']} needs the ring, which ties the dummies to the bulk")
     at_least("ring_width", params["ring_width"], ring.minimum_width(), "Cnt.a + 2 Cnt.c (a contacted tie)")
     return params
 
@@ -60,12 +58,13 @@ class Switch:
     drain: Rect
     gate: Rect
     source: Rect
+    columns: list = field(default_factory=list)
 
 
 @dataclass
 class Array:
     switches: list
-    bulk: Rect
+    bulk: Rect | None
     outer: tuple
     terminals: dict = field(default_factory=dict)
 
@@ -79,55 +78,64 @@ def span(params, fingers):
     return fingers * pitch(params) / 2 + kit.rule("Cnt.a") / 2 + kit.rule("Cnt.c")
 
 
-def device(script, params, fingers, x, tied):
+def columns(params, fingers, left):
+    """Contact columns of a device whose Activ starts at left; drains are the even ones."""
+    first = left + span(params, 0)
+    return [kit.snap(first + index * pitch(params)) for index in range(fingers + 1)]
+
+
+def device(script, params, fingers, left, y, tied):
+    """Draw one device with its Activ from left and its channel centred on y."""
     width, length = params["width"], params["length"]
-    step = pitch(params)
     half = width / 2
     metal = kit.FET_CONTACT_HALF_METAL
-    columns = [x + (index - fingers / 2) * step for index in range(fingers + 1)]
+    places = columns(params, fingers, left)
+    x = kit.snap((places[0] + places[-1]) / 2)
 
     # the generator centres its bounding box, which reaches further above the channel than below
     above = half + kit.FET_GATE_TO_POLY_CONTACT + kit.FET_POLY_ABOVE_CONTACT
     below = half + kit.rule("Gat.c")
     generator = {"w": width, "l": length, "nf": fingers, "m": 1, "guard": 0, "doports": 0,
                  "viasrc": 0, "viadrn": 0, "viagate": 0, "topc": 1, "botc": 0}
-    script.generator(params["device"], generator, x, (above - below) / 2)
+    script.generator(params["device"], generator, x, y + (above - below) / 2)
 
-    contact = kit.FET_GATE_TO_POLY_CONTACT + half
-    gate = Rect("Metal1", columns[0] - metal, contact - 0.105, columns[-1] + metal, contact + 0.105)
+    contact = y + kit.FET_GATE_TO_POLY_CONTACT + half
+    gate = Rect("Metal1", places[0] - metal, contact - 0.105, places[-1] + metal, contact + 0.105)
     script.rect(gate)
 
     top = half - kit.rule("Cnt.c")
-    bar = Rect("Metal1", columns[0] - metal, -half - 0.55, columns[-1] + metal, -half - 0.25)
+    bar = Rect("Metal1", places[0] - metal, y - half - 0.55, places[-1] + metal, y - half - 0.25)
     script.rect(bar)
-    for index, column in enumerate(columns):
+    for index, place in enumerate(places):
         if tied or index % 2 == 1:
-            script.paint("Metal1", column - metal, bar.y0, column + metal, -top + 0.1)
+            script.paint("Metal1", place - metal, bar.y0, place + metal, y - top + 0.1)
 
     if tied:
         if tied == "left":
-            strap = Rect("Metal1", columns[0] - metal - 0.22 - STRAP, bar.y0, columns[0] - metal - 0.22, gate.y1)
+            strap = Rect("Metal1", places[0] - metal - 0.22 - STRAP, bar.y0, places[0] - metal - 0.22, gate.y1)
         else:
-            strap = Rect("Metal1", columns[-1] + metal + 0.22, bar.y0, columns[-1] + metal + 0.22 + STRAP, gate.y1)
+            strap = Rect("Metal1", places[-1] + metal + 0.22, bar.y0, places[-1] + metal + 0.22 + STRAP, gate.y1)
         script.rect(strap)
         script.paint("Metal1", min(strap.x0, gate.x0), gate.y0, max(strap.x1, gate.x1), gate.y1)
         script.paint("Metal1", min(strap.x0, bar.x0), bar.y0, max(strap.x1, bar.x1), bar.y1)
-        return None
+        return Switch(strap, gate, bar, places)
 
-    drains = columns[0::2]
+    drains = places[0::2]
     cut = top - kit.rule("V1.c1")
-    for column in drains:
-        script.paint("Via1", column - 0.1, -cut, column + 0.1, cut)
-    left, right = drains[0] - 0.15, drains[-1] + 0.15
-    height = 2 * top
-    right = max(right, left + kit.ceil_grid(0.15 / height))
-    plate = Rect("Metal2", left, -top, right, top)
+    for place in drains:
+        script.paint("Via1", place - 0.1, y - cut, place + 0.1, y + cut)
+    low, high = drains[0] - 0.15, drains[-1] + 0.15
+    high = max(high, low + kit.ceil_grid(0.15 / (2 * top)))
+    plate = Rect("Metal2", low, y - top, high, y + top)
     script.rect(plate)
-    return Switch(plate, gate, bar)
+    return Switch(plate, gate, bar, places)
 
 
 def draw(script: Script, params, x0, y0):
-    """Draw the array with its ring's inner lower-left corner at (x0, y0); returns terminals."""
+    """Draw the array with its ring's inner lower-left corner at (x0, y0); returns terminals.
+
+    Without the ring, (x0, y0) is the lower-left corner of the first Activ and the block ties the bulk.
+    """
     params = check(params)
     fingers, dummies = params["fingers"], params["dummies"]
     order = []
@@ -141,73 +149,60 @@ def draw(script: Script, params, x0, y0):
     extra = 0.22 + STRAP + kit.FET_CONTACT_HALF_METAL - span(params, 0)
     low_y = -half - 0.55
     high_y = half + kit.FET_GATE_TO_POLY_CONTACT + kit.FET_POLY_ABOVE_CONTACT
-    margin = SPACE
+    margin = SPACE if params["ring"] else 0.0
 
     cursor = x0 + margin + (extra if dummies else 0)
-    shift_y = y0 + margin - low_y
+    centre_y = y0 + margin - low_y if params["ring"] else y0 + half
     placed = []
     for kind, count in order:
-        reach = span(params, count)
-        centre = cursor + reach
-        placed.append((kind, count, centre))
-        cursor = centre + reach + SPACE
+        placed.append((kind, count, kit.snap(cursor)))
+        cursor += 2 * span(params, count) + SPACE
     if dummies:
         cursor += extra
     inner_right = cursor - SPACE + margin
-    inner_top = shift_y + high_y + margin
+    inner_top = centre_y + high_y + margin
 
-    bulk_ring = {"kind": "ptap" if params["device"].endswith("nmos") else "ntap",
-                 "inner_width": kit.snap(inner_right - x0), "inner_height": kit.snap(inner_top - y0),
-                 "ring_width": params["ring_width"], "net": params["bulk"]}
-    drawn = ring.draw(script, bulk_ring, x0, y0)
+    drawn = None
+    if params["ring"]:
+        bulk_ring = {"kind": "ptap" if params["device"].endswith("nmos") else "ntap",
+                     "inner_width": kit.snap(inner_right - x0), "inner_height": kit.snap(inner_top - y0),
+                     "ring_width": params["ring_width"], "net": params["bulk"]}
+        drawn = ring.draw(script, bulk_ring, x0, y0)
+        outer = drawn.outer
+    else:
+        outer = (x0, kit.snap(centre_y + low_y), kit.snap(inner_right), kit.snap(inner_top))
 
-    offset = Offset(script, shift_y)
     switches = []
-    for position, (kind, count, centre) in enumerate(placed):
+    for position, (kind, count, left) in enumerate(placed):
         side = None if kind == "switch" else ("left" if position == 0 else "right")
-        result = device(offset, params, count, kit.snap(centre), side)
+        result = device(script, params, count, left, centre_y, side)
         if kind == "switch":
-            switches.append(Switch(*(terminal.moved(0, shift_y) for terminal in
-                                     (result.drain, result.gate, result.source))))
+            switches.append(result)
         else:
-            bar_y = (shift_y - half - 0.55, shift_y - half - 0.25)
-            if position == 0:
-                script.paint("Metal1", x0, bar_y[0], centre, bar_y[1])
-            else:
-                script.paint("Metal1", centre, bar_y[0], x0 + bulk_ring["inner_width"], bar_y[1])
+            bar, centre = result.source, kit.snap(result.source.center[0])
+            low, high = (x0, centre) if position == 0 else (centre, x0 + bulk_ring["inner_width"])
+            script.paint("Metal1", low, bar.y0, high, bar.y1)
 
-    array = Array(switches, drawn.bottom, drawn.outer)
+    array = Array(switches, drawn.bottom if drawn else None, outer)
     for switch, (drain, gate, source) in zip(switches, names(params)):
         array.terminals[drain] = switch.drain
         array.terminals[gate] = switch.gate
         array.terminals[source] = switch.source
-    array.terminals[params["bulk"]] = drawn.bottom
+    if drawn:
+        array.terminals[params["bulk"]] = drawn.bottom
     return array
-
-
-class Offset:
-    """Moves everything a device drawing paints up by a fixed amount."""
-
-    def __init__(self, script, dy):
-        self.script, self.dy = script, dy
-
-    def paint(self, layer, x0, y0, x1, y1):
-        self.script.paint(layer, x0, y0 + self.dy, x1, y1 + self.dy)
-
-    def rect(self, rect):
-        self.script.rect(rect.moved(0, self.dy))
-
-    def generator(self, device, params, x, y):
-        self.script.generator(device, params, x, y + self.dy)
 
 
 def ports(params):
     params = check(params)
-    return [name for triple in names(params) for name in triple] + [params["bulk"]]
+    found = [name for triple in names(params) for name in triple]
+    return found + [params["bulk"]] if params["ring"] else found
 
 
 def cell(name, params, gds=None):
     params = check(params)
+    if not params["ring"]:
+        raise ValueError("ring = False leaves the bulk untied, so a cell of its own needs the ring")
     script = Script(name)
     array = draw(script, params, 0.0, 0.0)
     for index, port in enumerate(ports(params), start=1):
