@@ -2,7 +2,8 @@ import argparse
 import os
 import sys
 
-from segprim import cs_array, kit, magic
+from segprim import kit, magic
+from segprim.blocks import cs_array
 from segprim.magic import Rect, Script
 from segprim.primitives import caparray, ring, switcharray
 

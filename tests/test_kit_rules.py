@@ -1,6 +1,7 @@
 import pytest
 
-from segprim import cs_array, kit
+from segprim import kit
+from segprim.blocks import cs_array
 
 
 def test_mim_rules():

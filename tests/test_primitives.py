@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from segprim import cells, cs_array
+from segprim import cells
+from segprim.blocks import cs_array
 from segprim.magic import Script
 from segprim.primitives import caparray, minimum_finger, ring, switcharray
 
