@@ -444,9 +444,15 @@ def draw_pin(script, pin, frame, channels):
         script.paint("Metal1", pin.x - REACH, start - LANDING / 2, pin.x + REACH, start + LANDING / 2)
         via(script, "Via1", pin.x, start)
     elif pin.source:
-        # the switch array joins its sources on a Metal1 bar below the channel
-        start = device.terminals.source.center[1]
-        via(script, "Via1", pin.x, start)
+        # the switch array joins its sources on a Metal1 bar below the channel; a Via1 cut extracts at 9 ohm,
+        # so the riser takes two, the lower one on a Metal1 tab under the bar
+        bar = device.terminals.source
+        top = bar.y1 - kit.rule("V1.c1")
+        bottom = kit.snap(top - 2 * VIA - kit.rule("V1.b"))
+        metal = kit.FET_CONTACT_HALF_METAL
+        script.paint("Metal1", pin.x - metal, bottom - kit.rule("V1.c1"), pin.x + metal, bar.y0)
+        script.paint("Via1", pin.x - VIA / 2, bottom, pin.x + VIA / 2, top)
+        start = top - VIA / 2
     else:
         start = device.centre[1]
     reach = REACH if pin.gate or pin.source or device is None else 0
@@ -454,10 +460,12 @@ def draw_pin(script, pin, frame, channels):
     if pin.way in channels:
         end = channels[pin.way].track_y(pin.net)
         sign = 1 if end > start else -1
+        far = end + sign * REACH
+        if pin.source:
+            far = min(far, bottom - kit.rule("V1.c1"))
         # a riser from a source bar just above the tracks is short, so it is widened to the Metal2 area
-        length = abs(end - start) + reach + REACH
-        width = max(PIN, 2 * kit.ceil_grid(kit.rule("Mn.d") / length / 2))
-        column(script, "Metal2", pin.x, start - sign * reach, end + sign * REACH, width)
+        width = max(PIN, 2 * kit.ceil_grid(kit.rule("Mn.d") / abs(far - start + sign * reach) / 2))
+        column(script, "Metal2", pin.x, start - sign * reach, far, width)
         via(script, "Via2", pin.x, end)
     elif pin.way == "ground":
         column(script, "Metal2", pin.x, start + reach, -TIE / 2 - REACH)
