@@ -5,9 +5,9 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches commit-views edges extracted crossings leakage test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges extracted crossings leakage turnoff test unit signoff pending clean
 
-all: views cases benches
+all: views cases benches analysis
 
 .venv/bin/python: pyproject.toml
 	$(BASE_PYTHON) -m venv .venv
@@ -25,6 +25,15 @@ cases: $(PYTHON) views
 
 benches: $(PYTHON)
 	$(PYTHON) -m segprim.bench build/benches
+
+# sizes from the hand analysis; signoff compares them with segprim/sizing.py
+build/analysis/sizing.py: $(PYTHON) $(SOURCES) signoff/segprim.toml signoff/segprim.limits.toml
+	$(PYTHON) -m segprim.analysis build/analysis --jobs $(JOBS)
+
+analysis: build/analysis/sizing.py
+
+commit-sizes: analysis
+	cp build/analysis/sizing.py segprim/sizing.py
 
 # copies the built netlists over the committed views
 commit-views: views
@@ -44,6 +53,11 @@ extracted: all
 # the short bench at the crossings outside CI, on the extracted netlists
 crossings: extracted
 	$(PYTHON) -m segprim.crossings build/crossings --cells build/extracted --jobs $(JOBS)
+
+# instants at which the bottom and main switches open, at the six corners
+turnoff: extracted
+	$(PYTHON) -m segprim.turnoff build/turnoff --cells build/extracted --jobs $(JOBS)
+	$(PYTHON) -m segprim.turnoff build/turnoff_aligned --cells build/extracted --jobs $(JOBS) --early 0
 
 # channel charge of the plate devices over the float, at ff and 125 C
 leakage: extracted

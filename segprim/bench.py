@@ -9,6 +9,9 @@ from pathlib import Path
 
 import jinja2
 
+from segprim import kit
+from segprim.sizing import SIZES, TIMING
+
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "templates"
 
@@ -27,7 +30,7 @@ SIMULATION = {
 SAMPLER = {
     "period": 100e-9,
     "edge": 1e-9,
-    "early": 1e-9,
+    "early": TIMING["early"],
     # longest delay from the fall of CLK to the charge transfer
     "gap": 20e-9,
     "levels": [0.2, 0.4, 0.6, 0.8, 1.0],
@@ -36,7 +39,7 @@ SAMPLER = {
     "cycles": 15,
     "offset": 0.6,
     "amplitude": 0.4,
-    "cs": 1.09e-12,
+    "cs": kit.mim_capacitance(SIZES["cs"]["w"], SIZES["cs"]["l"]) * SIZES["cs"]["units"] * 1e-15,
     "gain": 1e6,
     "conductance": 1e-3,
     "source_resistance": 10.0,

@@ -7,6 +7,7 @@ from segprim import cells
 from segprim.blocks import cs_array
 from segprim.magic import Script
 from segprim.primitives import caparray, minimum_finger, ring, switcharray
+from segprim.sizing import SIZES
 
 
 def raises(module, params, *words):
@@ -138,8 +139,9 @@ def test_cap_sub_part():
 def test_cs_array():
     text = cs_array.schematic()
     assert ".subckt cs_array TOP BOT VSS" in text.splitlines()
-    assert text.count("TOP BOT cap_cmim w=13.425u l=13.425u") == 4
-    assert text.count("TOP VSS cap_cmim w=13.425u l=13.425u") == 2
+    side = f"w={SIZES['cs']['w']:g}u l={SIZES['cs']['l']:g}u"
+    assert text.count(f"TOP BOT cap_cmim {side}") == SIZES["cs"]["units"] == 4
+    assert text.count(f"TOP VSS cap_cmim {side}") == SIZES["ch"]["units"] == 2
     assert "sg13g2::cap_cmim_draw" in cs_array.cell()
 
 

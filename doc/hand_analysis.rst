@@ -1,0 +1,214 @@
+Hand analysis
+=============
+
+``segprim.analysis`` sizes the sampler from the binding rows of the
+specification, the input range and a noise target. It reads the device
+parameters it needs from ngspice operating points of single ``sg13_lv_nmos``
+and ``sg13_lv_pmos`` devices, biased as they sit in the track phase, and the
+n-well capacitance of ``boot_top`` from the kit's NWell-to-substrate diode
+(``ddnwpsub``) with the drawn well, by a 1 MHz small signal. Everything else
+is arithmetic. ``make analysis`` writes the report to
+``build/analysis/report.txt`` and the sizes to ``build/analysis/sizing.py``.
+``make commit-sizes`` copies them over ``segprim/sizing.py``, which the
+netlist writer, the layout and the benches read, and signoff compares the
+two in its ``rebuilt`` check.
+
+Inputs
+------
+
+=================  ============  =================================================
+input              value         reason
+=================  ============  =================================================
+VDD                1.08 V        the lowest supply, where every row is judged
+input range        0.2 to 1.0 V  0.8 Vpp at 0.6 V
+fin                5 MHz         near fs/2 (the short bench uses 15/32 fs)
+noise target       71.0 uV rms   kT/C at 125 C, 6 dB below the spur that the
+                                 sfdr row allows (0.4 V at -66 dB, as rms)
+HD2 target         50 uV         a third of the residual row, because the
+                                 off bottom switch takes up to 80 uV at ff
+                                 and 125 C and mismatch needs the rest
+Vgs target         0.91 VDD      0.03 for what the analysis leaves out
+                                 (wiring, MIM plates) and 0.03 for mismatch
+                                 and margin
+track time         46 ns         half a period less t_early, the CLK edge and
+                                 the rise of the gate
+BOT bound          50 mV         BOT excursion before the main switch opens
+                                 (design review, finding 5)
+turn-off delay     4.5 ns        latest main turn-off after CLK starts to
+                                 fall, from the crossings study
+counts             10 and 4      main fingers, units of Cs and Cb, so that
+                                 the planted faults cut a count
+Ch                 2 units       half of Cs (hold_cap_removed study)
+=================  ============  =================================================
+
+The sizes of the clock inverters, the delay chain, the pass and precharge
+devices and the discharge path are carried over from the first cut, because
+no row sets them. The bottom-plate switch is carried over from the leakage
+study of the second repair (2 um, the width that kept the worst corner
+lowest). The analysis checks its on-resistance against the track time.
+
+Equations
+---------
+
+The sampling capacitor comes from kT/C at 125 C::
+
+    vn = A * 10^(-SFDR/20) / sqrt(2) * 10^(-6/20)
+    Cs = k * T / vn^2
+
+and is split into four square MIM units. It must also settle within the
+track time, to the HD2 target, from the largest step between samples (2A),
+which bounds it from above::
+
+    (Ron + Ron,bottom) * (Cs + Ch) <= t_track / ln(2A / e)
+
+The boosted node (main gate and top of Cb) holds Cb and the device
+capacitances listed below. A capacitance whose far side follows VIN in the
+track phase is uncharged before the gate rises. One to a fixed node starts
+at 0 V on the gate side and at VDD on the Cb side. Charge conservation then
+gives the gate-source voltage of the main switch::
+
+    Vgs(VIN) = (Cb*VDD + Ctop*(VDD - VIN) - Cgate*VIN) / (Cb + Ctop + Cgate + Cin)
+
+=================  ==========================================  ===============
+device             capacitance taken                           class
+=================  ==========================================  ===============
+main, track,       cgg - cgb + cgsol + cgdol                   follows VIN
+pgate follower     cgb                                         gate, fixed
+pass PMOS          cgg + cgsol + cgdol (gate on ``pgate``)     follows VIN
+precharge PMOS     cgd + cgdol (drain at VDD)                  gate, fixed
+                   cjd (drain to its n-well)                   top, fixed
+cascode            cgd + cgdol + cjd                           gate, fixed
+``boot_top`` well  NWell to substrate at VIN + Vgs              top, fixed
+=================  ==========================================  ===============
+
+PSP reports the overlap capacitances (cgsol, cgdol) apart from cgg. Their
+sum agrees with the gate current of a 1 MHz small signal within 3% (unit
+test). Cb follows from the same equation at the top of the input range, at
+cap_bcs, for the Vgs target, and the largest value over the six corners is
+drawn.
+
+On-resistance is ``1/gds`` of the whole main switch at Vds = 0, with its
+gate at VIN + Vgs(VIN) and its bulk at VSS. The held value carries a
+tracking error of ``(Cs + Ch) * Ron(VIN) * dVIN/dt``, whose part that varies
+with VIN is a second harmonic::
+
+    HD2 = pi * fin * (Cs + Ch) * (Ron,max - Ron,min) / 2
+
+The main switch is the wider of the width that meets the ron row at ss_hot
+and the width whose spread gives the HD2 target at ss_hot with Cs and Ch at
+cap_wcs and Cb at cap_bcs. Both scale as the inverse of the width, and the
+loop repeats until width, Cb and the well agree.
+
+The main switch leaves charge on the floating top plate as it opens, half
+its channel charge and the charge through the source overlap as its gate
+falls from VIN + Vth::
+
+    Q = (cgg - cgb) * (Vgs - Vth) / 2 + cgsol * (VIN + Vth)
+
+Both plates drop by about Q / Ch, which Ch limits.
+
+On the falling edge of CLK the cascode first sees VIN + Vgs - VDD (gate
+boosted, source at VDD) and then about Vgs once the bottom of Cb is
+grounded and its source is pulled to VSS. The larger of the two at 1.32 V
+is held against 1.5 V.
+
+t_early must be at least the CLKP edge, so that the bottom switch is open
+before CLK starts to fall. From above, BOT follows the input slope while
+both the early fall and the turn-off delay run::
+
+    2 * pi * fin * A * (t_early + t_off) <= 50 mV
+
+The charge drawn each cycle is split by node. The boosted node takes
+``C * dV`` for every capacitance above (Cb returns it from VDD in hold),
+each clock node inside the cell takes its gate and junction capacitance
+times VDD, and the clock inputs are counted the same way.
+
+Results
+-------
+
+The figures below are from ``make analysis`` on the commit that brought in
+the analysis (with ``JOBS=6``, 14 s).
+
+====================================  ==========  =========  =====================
+quantity                              analysis    reference  row met by hand
+====================================  ==========  =========  =====================
+Cs                                    1089.2 fF   500 fF     4 x 13.42 um
+Cb needed at cap_bcs, nominal         996.3 fF
+Cb drawn                              997.4 fF    700 fF     4 x 12.84 um
+Cb / Cs                               0.916       1.4
+Cpar of the boosted node (ff_cold)    86.8 fF
+Cb / (Cb + Cpar)                      0.920
+main switch for the ron row           2.95 um                ron
+largest Ron spread for 50 uV          8.86 ohm
+main switch for linearity             35.68 um               sfdr, residual
+main switch drawn                     35.7 um                10 x 3.57 um
+bottom switch Ron at ss_hot           534 ohm
+track time constants (needed 9.7)     44.5
+bottom switch channel charge          0.80 fC                signal independent
+charge left on TOP at turn-off        30.8 fC
+drop of the floating plates on Ch     56.5 mV
+cascode drain-source peak at 1.32 V   1.224 V                under 1.5 V
+t_early, lower bound                  1.00 ns
+t_early, upper bound                  -0.52 ns               not met
+t_early chosen                        1.00 ns     20 ns
+BOT excursion at t_early              69.1 mV     308 mV
+====================================  ==========  =========  =====================
+
+The BOT bound of 50 mV can't be met at any t_early, because the main switch
+opens up to 4.5 ns after CLK starts to fall. t_early is therefore the
+shortest that keeps the bottom switch open first, and the charge that the
+larger excursion costs is measured by the leakage study and the residual
+row. The reference's 20 ns would let BOT follow the input by about 0.3 V.
+
+Per corner, at typical capacitance and the bench's fin of 4.6875 MHz:
+
+=======  =========  =========  ============  ========  ========
+corner   Vgs (VDD)  Ron (ohm)  spread (ohm)  HD2 (uV)  HD2 (dB)
+=======  =========  =========  ============  ========  ========
+tt       0.9214     32.99      7.56          36.37     80.83
+ss_hot   0.9247     40.53      8.48          40.79     79.83
+ff_cold  0.9183     29.06      6.68          32.14     81.90
+ff_hot   0.9202     33.32      5.40          25.99     83.75
+fs_hot   0.9215     34.72      6.12          29.45     82.66
+tt_hot   0.9226     36.41      6.95          33.46     81.55
+=======  =========  =========  ============  ========  ========
+
+By hand, vgs, ron, residual and sfdr are met at every corner, the last two
+counting the tracking error alone, and the drawn ``bootswitch`` is 932.8 um2
+against 1500 um2.
+
+Second opinion
+--------------
+
+``tests/test_analysis_bench.py`` runs the sampler bench on the schematic at
+tt and 1.08 V, once with the drawn sizes and once with the main switch cut
+to two fingers, where the tracking error is the largest error, and compares
+the analysis of the same sizes. The bench's HD2 is the alias bin of the
+second harmonic in the 32-sample record.
+
+==================  ==========  ==========  ===========  ===========
+figure              drawn,      drawn,      2 fingers,   2 fingers,
+                    analysis    bench       analysis     bench
+==================  ==========  ==========  ===========  ===========
+Vgs (VDD)           0.9214      0.9106      0.9611       0.9515
+largest Ron (ohm)   32.99       34.00       148.39       150.85
+HD2 (uV)            36.37       42.22       150.82       145.34
+==================  ==========  ==========  ===========  ===========
+
+The test holds the Vgs loss (1 - Vgs/VDD) within 25%, Ron within 10% and the
+HD2 of the two-finger switch within 25%, so a factor of 2 in Cb, Cpar, the
+width or the capacitance on TOP fails it. The analysis sees about 0.011 VDD
+less loss than the schematic and about 0.03 VDD less than the extracted
+layout, which is the wiring and MIM plate capacitance that its Vgs target
+allows for.
+
+Charge per cycle
+----------------
+
+At tt the analysis counts 156.6 fC per cycle, 1.57 uA at 10 MS/s: 80.6 fC
+for the boosted node (57 fC of it the main gate), 62 fC for the clock nodes
+inside the cell (30 fC on the inverted clock) and 13.5 fC for the clock
+inputs. The sampler bench measures 3.71 uA on the schematic and 5.49 uA on
+the extracted first cut at tt. The rest is current through the clock
+inverters and the delay chain while their inputs cross, which a charge
+count does not see, and the wiring of the clock nets.
