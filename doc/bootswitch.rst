@@ -68,47 +68,50 @@ starts to fall, which leaves 26 ns of the hold phase for the transfer.
 Sizes
 -----
 
-The sizes come from ``segprim.sizing`` and are written into
-``views/bootswitch.spice`` and ``views/cs_array.spice`` by
-``segprim.netlist``. They are a first cut from schematic runs, with the
-bottom-plate switch narrowed after extraction (see `Leakage of the floating
-plates`_). The hand analysis will replace them.
+The sizes come from the hand analysis (see the hand analysis document),
+which writes ``segprim/sizing.py``. ``segprim.netlist`` renders
+``views/bootswitch.spice`` and ``views/cs_array.spice`` from them, and the
+layout and the benches read the same file.
 
 ===============================  ========================================
 part                             size
 ===============================  ========================================
-main switch                      10 fingers of 4 um, L 0.13 um
+main switch                      10 fingers of 3.57 um, L 0.13 um
 bottom-plate switch              2 fingers of 1 um, L 0.13 um
-Cb                               4 units of 13 x 13 um, about 1.02 pF
-Cs                               4 units of 13.425 x 13.425 um, 1.09 pF
-Ch                               2 units of 13.425 x 13.425 um, 0.545 pF
-``boot_top`` n-well              3.20 x 3.31 um (10.6 um2)
-``bootswitch`` cell              30.14 x 31.27 um (942.5 um2)
+Cb                               4 units of 12.84 x 12.84 um, 997.4 fF
+Cs                               4 units of 13.42 x 13.42 um, 1089.2 fF
+Ch                               2 units of 13.42 x 13.42 um, 544.6 fF
+``boot_top`` n-well              3.20 x 3.31 um (10.6 um2), 7.6 fF
+``bootswitch`` cell              932.8 um2
+``cs_array`` cell                6746.6 um2
 ===============================  ========================================
+
+The other devices keep the sizes of the first cut (see
+``segprim.analysis.GIVEN``).
 
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/segprim.toml --only spec``
-on commit ea6702e, on 8 cores, which took 1415 s (180 CPU-minutes). Every
-cell is extracted with wire resistance (``parasitics = "rc"``). The bench is
-the short form (five staircase levels, 32 held samples, fin = 15/32 fs) at
-1.08 V, with t_early = 1 ns and the 20 ns transfer gap.
+The figures below come from ``signoff run signoff/segprim.toml`` on commit
+507d448, on 8 cores, which took 1394 s in all and 1048 s for the spec check.
+Every cell is extracted with wire resistance (``parasitics = "rc"``). The
+bench is the short form (five staircase levels, 32 held samples,
+fin = 15/32 fs) at 1.08 V, with t_early = 1 ns and the 20 ns transfer gap.
+The margin is the distance to the limit at the worst corner.
 
-==================  =============  ======  ======  =======  ======  ======  ======
-figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot
-==================  =============  ======  ======  =======  ======  ======  ======
-SFDR (dB)           at least 66    78.96   76.81   80.33    76.70   77.25   77.79
-residual (uV)       at most 150    45.66   59.15   38.99    80.18   67.11   58.33
-smallest Vgs (VDD)  at least 0.85  0.8915  0.8943  0.8877   0.8846  0.8884  0.8901
-largest Ron (ohm)   at most 500    37.65   44.86   33.82    37.64   38.97   40.74
-clock current (uA)  stretch, 1.0   5.49    5.73    5.38     6.76    6.05    6.15
-==================  =============  ======  ======  =======  ======  ======  ======
+==================  =============  ======  ======  =======  ======  ======  ======  ========
+figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  margin
+==================  =============  ======  ======  =======  ======  ======  ======  ========
+SFDR (dB)           at least 66    78.31   76.30   79.65    77.54   77.44   77.52   10.30 dB
+residual (uV)       at most 150    49.63   62.79   42.45    72.36   65.42   60.16   77.6 uV
+smallest Vgs (VDD)  at least 0.85  0.8956  0.8983  0.8920   0.8886  0.8925  0.8941  0.0386
+largest Ron (ohm)   at most 500    41.81   49.92   37.50    41.80   43.30   45.29   450 ohm
+clock current (uA)  stretch, 1.0   5.39    5.63    5.28     6.65    5.94    6.05    missed
+==================  =============  ======  ======  =======  ======  ======  ======  ========
 
-ff_hot, fs_hot and tt_hot are at 125 C. The smallest margin is on the
-residual at ff_hot, 80.2 uV against 150 uV. The SFDR stretch row (74 dB) is
-met at every corner, and the clock-current stretch row is missed by a factor
-of five to seven.
+ff_hot, fs_hot and tt_hot are at 125 C. The SFDR stretch row (74 dB) is met
+at every corner, and the clock-current stretch row is missed by a factor of
+five to seven (see the hand analysis document for the charge per cycle).
 
 The mismatch rows run 40 fixed-seed samples at tt and at each hot corner, in
 the same run. Every sample meets the four binding rows together, so both
@@ -118,20 +121,70 @@ spread over the samples, read from each sample's post log, is:
 =========  ==============  ==============  ================  ==============
 corner     SFDR (dB)       residual (uV)   Vgs (VDD)         Ron (ohm)
 =========  ==============  ==============  ================  ==============
-tt         78.65 to 79.17  44.80 to 46.96  0.8892 to 0.8936  37.24 to 38.02
-ff_hot     75.59 to 78.06  62.44 to 95.58  0.8821 to 0.8869  37.15 to 38.07
-fs_hot     76.58 to 77.92  58.26 to 78.22  0.8862 to 0.8906  38.46 to 39.43
-tt_hot     77.48 to 78.12  55.29 to 61.76  0.8880 to 0.8922  40.18 to 41.22
+tt         77.95 to 78.53  48.44 to 51.10  0.8924 to 0.8982  41.32 to 42.21
+ff_hot     76.38 to 78.31  58.42 to 89.01  0.8849 to 0.8917  41.32 to 42.06
+fs_hot     76.81 to 77.77  57.92 to 74.88  0.8893 to 0.8952  42.78 to 43.58
+tt_hot     77.30 to 77.72  58.11 to 65.29  0.8911 to 0.8968  44.73 to 45.59
 =========  ==============  ==============  ================  ==============
 
-The area of ``bootswitch`` is 942.5 um2 against 1500 um2. The crossings
-outside CI are in the crossings document.
+The area of ``bootswitch`` is 932.8 um2 against 1500 um2.
 
-One sampler run on the extracted netlists at tt takes 60.2 s on one thread
-of an idle machine (``python3 -m segprim.bench RUN --standalone --cells
-build/extracted``, then ngspice timed alone). Wire resistance made the run
-slower: the first cut took 50.7 s with capacitance-only extraction. Both are
-over the 30 s that the budget allows.
+Against the hand analysis, the extracted layout loses 0.025 to 0.03 VDD
+more gate drive (0.8956 against 0.9214 at tt) and adds about 9 ohm of wiring
+to Ron (41.81 against 32.99 ohm at tt), which is signal independent. The
+crossings outside CI, run on the same layout, are in the crossings document.
+
+One sampler run on the extracted netlists at tt takes 44.6 s on one thread
+on the layout of 507d448 (``python3 -m segprim.bench RUN --standalone
+--cells build/extracted``, then ngspice timed alone, with the unit tests
+running on other cores), and took 60.2 s on an idle machine on the layout of
+ea6702e. Both are over the 30 s that the budget allows.
+
+Turn-off instants
+-----------------
+
+``make turnoff`` runs the sampler bench on the extracted netlists at the six
+sign-off corners with a 0.05 ns output grid and reads, at each of the 32
+sampling edges, when each switch opens. A switch counts as open once its
+gate drive is below 0.3 V: CLKP over the lower of BOT and VSS for the
+bottom switch, the main gate over the higher of VIN and TOP for the main
+switch. Times are from the start of the CLK fall. The figures below are
+from the run on commit 507d448.
+
+=======  ==============  ============  ============  ============  =================
+corner   t_early (ns)    bottom (ns)   main (ns)     skew (ns)     BOT (mV)
+=======  ==============  ============  ============  ============  =================
+tt       1               -0.28         2.93 to 3.40  3.20 to 3.68  -61.4 to +36.8
+ss_hot   1               -0.28         3.74 to 4.35  4.02 to 4.63  -69.9 to +48.8
+ff_cold  1               -0.28         2.36 to 2.71  2.63 to 2.98  -54.4 to +28.4
+ff_hot   1               -0.28         2.92 to 3.32  3.20 to 3.60  -60.3 to +37.0
+fs_hot   1               -0.28         3.30 to 3.85  3.58 to 4.13  -64.9 to +42.6
+tt_hot   1               -0.28         3.28 to 3.78  3.55 to 4.06  -63.7 to +42.4
+=======  ==============  ============  ============  ============  =================
+
+The bottom switch opens first at every edge. Its instant is fixed by the
+CLKP ramp: 1.08 V falling over 1 ns crosses 0.3 V after 0.722 ns, which is
+-0.278 ns with t_early = 1 ns, as measured. The main switch opens 2.4 to
+4.4 ns after CLK starts to fall, latest at low VIN at ss 125 C, where the
+gate waits for the delayed clock. BOT is the lowest and highest bottom-plate
+voltage between the two instants, which is the excursion that the plan
+bounds at 50 mV (design review, finding 5). It is not met: BOT reaches
+-69.9 mV at ss_hot, against 69.1 mV by hand for the latest turn-off.
+
+With CLKP falling with CLK (``--early 0``, the clkp_no_early fault), the
+bottom switch opens at 0.72 to 0.73 ns and still first at every edge, 1.63
+to 3.63 ns before the main switch:
+
+=======  ============  ============  ============  =================
+corner   bottom (ns)   main (ns)     skew (ns)     BOT (mV)
+=======  ============  ============  ============  =================
+tt       0.72          2.93 to 3.40  2.20 to 2.68  -50.4 to +26.1
+ss_hot   0.72          3.74 to 4.35  3.02 to 3.63  -59.0 to +38.1
+ff_cold  0.72          2.36 to 2.71  1.63 to 1.98  -43.6 to +17.7
+ff_hot   0.72          2.92 to 3.32  2.20 to 2.60  -49.3 to +26.4
+fs_hot   0.72          3.30 to 3.85  2.58 to 3.13  -53.9 to +31.9
+tt_hot   0.72          3.28 to 3.78  2.55 to 3.06  -52.8 to +31.7
+=======  ============  ============  ============  =================
 
 Leakage of the floating plates
 ------------------------------
@@ -161,32 +214,33 @@ against a DC operating point of the drawn bottom switch at the lowest BOT.
 The first cut was measured with ``python3 -m segprim.leakage RUN --cells
 FOLDER --early 2e-9 --rerun`` on the first cut's layout, extracted with wire
 resistance, and the repaired design with ``python3 -m segprim.leakage RUN
---rerun`` on the layout of commit ea6702e. Both runs used the study as it
-stands after the benches moved to raw files, which integrates each window
-between its exact end points.
+--rerun`` on the layout of commit ea6702e and on the layout that the hand
+analysis resized (commit 507d448). Every run used the study as it stands
+after the benches moved to raw files, which integrates each window between
+its exact end points.
 
-=================================================  ===========  ===========
-quantity at ff, 125 C, 1.08 V                      first cut    repaired
-=================================================  ===========  ===========
-bottom-plate switch                                2 x 5 um     2 x 1 um
-t_early                                            2 ns         1 ns
-main switch off after CLK starts to fall           3.0-3.5 ns   3.0-3.5 ns
-BOT in the early window, rising input, highest     +38.9 mV     +37.0 mV
-BOT in the early window, falling input, lowest     -79.3 mV     -75.5 mV
-BOT in the float, rising input, highest            +26.7 mV     +21.6 mV
-BOT in the float, falling input, lowest            -89.5 mV     -86.5 mV
-bottom switch charge, early window, signal part    44.9 uV      5.2 uV
-bottom switch charge, float, largest               3.585 fC     0.464 fC
-bottom switch charge, float, signal part           642.4 uV     82.8 uV
-DC bound of the float charge at the lowest BOT     3.762 fC     0.486 fC
-main switch charge into TOP over the float, most   0.148 fC     0.172 fC
-residual of the sampler bench                      456.0 uV     80.2 uV
-SFDR of the sampler bench                          61.61 dB     76.70 dB
-=================================================  ===========  ===========
+=================================================  ===========  ===========  ===========
+quantity at ff, 125 C, 1.08 V                      first cut    repaired     resized
+=================================================  ===========  ===========  ===========
+bottom-plate switch                                2 x 5 um     2 x 1 um     2 x 1 um
+t_early                                            2 ns         1 ns         1 ns
+main switch off after CLK starts to fall           3.0-3.5 ns   3.0-3.5 ns   3.0-3.5 ns
+BOT in the early window, rising input, highest     +38.9 mV     +37.0 mV     +36.8 mV
+BOT in the early window, falling input, lowest     -79.3 mV     -75.5 mV     -75.4 mV
+BOT in the float, rising input, highest            +26.7 mV     +21.6 mV     +20.4 mV
+BOT in the float, falling input, lowest            -89.5 mV     -86.5 mV     -82.2 mV
+bottom switch charge, early window, signal part    44.9 uV      5.2 uV       5.2 uV
+bottom switch charge, float, largest               3.585 fC     0.464 fC     0.419 fC
+bottom switch charge, float, signal part           642.4 uV     82.8 uV      73.4 uV
+DC bound of the float charge at the lowest BOT     3.762 fC     0.486 fC     0.430 fC
+main switch charge into TOP over the float, most   0.148 fC     0.172 fC     0.221 fC
+residual of the sampler bench                      456.0 uV     80.2 uV      72.4 uV
+SFDR of the sampler bench                          61.61 dB     76.70 dB     77.54 dB
+=================================================  ===========  ===========  ===========
 
 The bottom-plate switch is the cause. The float carries almost all of the
 signal-dependent charge, and the DC bound agrees with the integrated charge
-within 5% in both designs. The main switch leaks well under 1 fC into TOP
+within 5% in every design. The main switch leaks well under 1 fC into TOP
 over the float, and that charge stays on the top plate, which the reference
 drives at the transfer. In an exploratory run that is not committed, with the
 bottom switch of the extracted first cut (capacitance only, ff at 125 C,
@@ -212,15 +266,19 @@ over 32 edges each at 0.5 ns steps.
 Changes from the first cut
 --------------------------
 
-========================  ===========  ========
+========================  ===========  ============================
 item                      first cut    now
-========================  ===========  ========
+========================  ===========  ============================
+sizes                     by hand      from the hand analysis
+main switch               10 x 4 um    10 x 3.57 um
+Cb                        1022.3 fF    997.4 fF
+Cs                        1090.0 fF    1089.2 fF
 bottom-plate switch       2 x 5 um     2 x 1 um
 t_early                   2 ns         1 ns
 extraction                C only       R and C
 sign-off corners          3            6
 mismatch rows             tt           tt and the three hot corners
-========================  ===========  ========
+========================  ===========  ============================
 
 The first cut's figures at the six corners, extracted with wire resistance
 and run standalone with ``--early 2e-9`` on its own layout, were:
@@ -236,3 +294,10 @@ pass                1       1       1        0       0       0
 The repair costs 2.5 to 2.9 dB of SFDR and 7 to 8 uV of residual at tt and
 ff_cold, and gains 15 dB and 376 uV at ff_hot. The worst SFDR over the six
 corners rises from 61.6 dB to 76.7 dB.
+
+The hand analysis then narrowed the main switch by 11% and Cb by 2.4%.
+Against the repaired layout before it (the spec check of ``.ci/run`` on
+commit 59b0860), the worst residual fell from 77.80 to 72.36 uV (ff_hot),
+the worst Vgs rose from 0.8843 to 0.8886 VDD (ff_hot), the worst SFDR fell
+from 76.82 to 76.30 dB (ss_hot) and the largest Ron rose from 45.11 to
+49.92 ohm (ss_hot).

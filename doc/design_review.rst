@@ -29,13 +29,18 @@ First review
        input range gives a second harmonic that fails the residual and SFDR
        rows while Ron passes.
      - serious
-     - First cut sizes the main switch at ten fingers of 4 um (40 um), about
-       thirteen times the Ron row's need, so that the spread stays small.
-       Schematic at 1.08 V gives Ron 30.3 ohm at tt and 37.1 ohm at ss 125 C.
-       The hand analysis with the predicted harmonic per corner is not built
-       yet.
-     - sfdr and residual rows after extraction at tt, ss_hot and ff_cold in
-       the sign-off run; the hand analysis prediction is not covered yet
+     - The hand analysis sizes the main switch as the wider of the width for
+       the Ron row (2.95 um at ss_hot) and the width whose Ron spread gives
+       a second harmonic of 50 uV at ss_hot with Cs and Ch at cap_wcs
+       (spread 8.86 ohm, 35.68 um). It is drawn as ten fingers of 3.57 um.
+       The predicted harmonic at the bench's fin is 26.0 to 40.8 uV over the
+       six corners. On the schematic at tt the bench gives 145.3 uV against
+       150.8 uV predicted with the switch cut to two fingers, and 42.2 uV
+       against 36.4 uV as drawn. After extraction (sign-off run on commit
+       507d448) the worst SFDR is 76.30 dB and the worst residual 72.36 uV.
+     - hand analysis report (``make analysis``) and
+       ``tests/test_analysis_bench.py``; sfdr and residual rows after
+       extraction at six corners in the sign-off run
    * - 2
      - Falling edge of CLK at VIN = 1.0 V: a single cascode with its gate at
        VDD sees its source pulled down while the main gate is still near
@@ -86,10 +91,15 @@ First review
        it stands on the pending list as a miss. clkp_late, with CLKP falling
        6 ns after CLK starts to fall, after the slowest turn-off of the main
        switch (row 5), gives 4.7 to 13.2 mV and is caught.
-       The turn-off order and skew at t_early = 0 are not measured yet. The
-       design is not weakened to catch the aligned fault.
-     - faults check of the sign-off run (clkp_no_early, clkp_late); the
-       turn-off skew table is not covered yet
+       On the resized layout (sign-off run on commit 507d448) clkp_no_early
+       gives 48.9, 61.5, 41.9, 45.1, 52.9 and 55.5 uV and clkp_late 4.8 to
+       13.2 mV. ``make turnoff`` with ``--early 0`` shows why: the bottom
+       switch opens 0.72 ns after CLK starts to fall and the main switch
+       1.63 to 3.63 ns after it, first at every one of the 32 edges at every
+       corner (table in the datasheet). The design is not weakened to catch
+       the aligned fault.
+     - faults check of the sign-off run (clkp_no_early, clkp_late); turn-off
+       table of ``make turnoff`` in the datasheet
    * - 5
      - t_early of 20 ns at fin near fs/2 lets BOT follow VIN below VSS and
        leak through the off bottom switch.
@@ -105,8 +115,13 @@ First review
        -75.5 to +37.0 mV in the early window and down to -86.5 mV in the
        float before the transfer, so the 50 mV bound is not met. The
        residual row holds what that excursion costs, 80.2 uV at ff 125 C.
+       The hand analysis gives t_early at least the 1 ns CLKP edge and at
+       most -0.52 ns from the bound, so the bound can't be met at any
+       t_early, and predicts 69.1 mV. On the resized layout ``make turnoff``
+       measures BOT between the two turn-offs from -54.4 mV (ff_cold) to
+       -69.9 mV (ss_hot), and the residual is 72.36 uV at ff_hot.
      - sampler bench at t_early = 1 ns in the sign-off run; BOT excursion
-       from ``make leakage``
+       from ``make turnoff`` and ``make leakage``
    * - 6
      - CI and make mc budgets at 60 s per run do not fit.
      - moderate
@@ -115,7 +130,10 @@ First review
        capacitance only and takes 60.2 s with wire resistance, over the 30 s
        budget. The spec check of the sign-off run, with six corners and 160
        mismatch samples, took 1415 s on 8 cores (180 CPU-minutes), which
-       does not fit the budget of 60 minutes for CI on two cores.
+       does not fit the budget of 60 minutes for CI on two cores. On the
+       resized layout (commit 507d448) the whole sign-off run took 1394 s on
+       8 cores, 1048 s of it in the spec check and 346 s in the faults
+       check.
        ``make mc`` is not built yet, so its budget is not measured.
      - timed ``.ci/run`` on 8 cores, recorded in the datasheet
    * - 7
@@ -136,9 +154,14 @@ First review
        model nor Magic's extraction.
      - moderate
      - The well holds only the precharge and pass PMOS and is 3.20 x 3.31 um
-       (10.6 um2, perimeter 13.0 um), tied by a tap strip. Its capacitance is
-       not yet added to the hand analysis.
-     - not covered yet (hand analysis)
+       (10.6 um2, perimeter 13.0 um), tied by a tap strip. The hand analysis
+       adds its capacitance, 7.6 fF from the kit's NWell-to-substrate diode
+       at the boosted voltage, to the boosted node, and sizes Cb for
+       0.91 VDD. After extraction the smallest Vgs is 0.8886 VDD (ff_hot), a
+       margin of 0.0386 VDD to the row. At VIN = 1.0 V one femtofarad from
+       the boosted node to ground costs about (VIN + Vgs) / (Cb + Cpar),
+       1.8 mV, so the margin covers about 23 fF that sign-off can't see.
+     - hand analysis report; vgs row in the sign-off run
    * - 10
      - A transient that starts with CLK high, or an operating point in hold,
        hides the start-up of Cb.
@@ -154,7 +177,7 @@ First review
        cap_wcs, ff at -40 C with cap_wcs, ff at 125 C with cap_bcs and
        cap_wcs, and sf at 125 C after extraction. Every crossing meets the
        binding rows, the worst being a residual of 85.0 uV at ff 125 C with
-       cap_wcs. Mismatch is held at tt and at the three hot corners. The
+       cap_wcs (77.3 uV on the resized layout of commit 507d448). Mismatch is held at tt and at the three hot corners. The
        stress case is not covered yet.
      - crossings document; mc_yield and mc_yield_hot rows in the sign-off
        run; the device voltage test is not covered yet
@@ -170,7 +193,11 @@ First review
        row by 0.55 dB at one corner. switch_tenth gives Ron of 261 to
        356 ohm over the six corners, so the Ron row does not catch it: the
        main switch is sized for linearity at about fourteen times the width
-       that the Ron row needs. It stands on the pending list as a miss.
+       that the Ron row needs. It stands on the pending list as a miss. On
+       the resized layout (commit 507d448), cb_quarter gives 0.655 to
+       0.680 VDD and an SFDR of 65.78 dB at tt and 64.94 dB at ss_hot, and
+       switch_tenth gives Ron of 296 to 403 ohm, still a miss, since the
+       switch is twelve times the Ron row's width.
      - faults check of the sign-off run (cb_quarter_vgs, cb_quarter_sfdr,
        switch_tenth); ``tests/test_bootswitch_layout.py`` builds the Tcl of
        both cuts
@@ -186,9 +213,16 @@ First review
        gate node.
      - moderate
      - The row stays a stretch row and is reported as missed. The main
-       switch is never narrowed for it.
-     - sampler figure ``clock_current_ua``; the per-cycle charge split of the
-       hand analysis is not covered yet
+       switch is never narrowed for it. The hand analysis counts 156.6 fC
+       per cycle at tt (1.57 uA), 80.6 fC of it for the boosted node, which
+       matches the 80.1 fC that the precharge device draws in the bench. The
+       bench measures 3.71 uA on the schematic and 5.39 uA after extraction
+       at tt, most of the rest being crossing current through the pull-up of
+       the pass device gate. Three changes tried on the schematic reached
+       2.87 uA at best, so the row stays on the open items.
+     - sampler figure ``clock_current_ua``; charge split of the hand
+       analysis against the precharge current in
+       ``tests/test_analysis_bench.py``
 
 Second review
 -------------

@@ -184,7 +184,8 @@ Second opinion
 tt and 1.08 V, once with the drawn sizes and once with the main switch cut
 to two fingers, where the tracking error is the largest error, and compares
 the analysis of the same sizes. The bench's HD2 is the alias bin of the
-second harmonic in the 32-sample record.
+second harmonic in the 32-sample record. The figures below are from two runs
+of the same benches outside the test.
 
 ==================  ==========  ==========  ===========  ===========
 figure              drawn,      drawn,      2 fingers,   2 fingers,
@@ -202,13 +203,65 @@ less loss than the schematic and about 0.03 VDD less than the extracted
 layout, which is the wiring and MIM plate capacitance that its Vgs target
 allows for.
 
+After extraction, the second harmonic of the sign-off run on commit 507d448
+(``python3 -m segprim.harmonics`` on its run folders) is larger than the
+tracking error alone:
+
+=======  ==============  ===============  =====
+corner   predicted (uV)  extracted (uV)   ratio
+=======  ==============  ===============  =====
+tt       36.37           48.83            1.34
+ss_hot   40.79           61.57            1.51
+ff_cold  32.14           41.83            1.30
+ff_hot   25.99           53.37            2.05
+fs_hot   29.45           54.02            1.83
+tt_hot   33.46           53.48            1.60
+=======  ==============  ===============  =====
+
+The rest is the charge of the off bottom switch over the float, which is
+even in the input as well (see the leakage section of the datasheet), and
+it is largest at the hot corners with a fast or typical NMOS, where the ratio
+is largest. That is why the HD2 target is a third of the residual row.
+
 Charge per cycle
 ----------------
 
 At tt the analysis counts 156.6 fC per cycle, 1.57 uA at 10 MS/s: 80.6 fC
-for the boosted node (57 fC of it the main gate), 62 fC for the clock nodes
-inside the cell (30 fC on the inverted clock) and 13.5 fC for the clock
-inputs. The sampler bench measures 3.71 uA on the schematic and 5.49 uA on
-the extracted first cut at tt. The rest is current through the clock
-inverters and the delay chain while their inputs cross, which a charge
-count does not see, and the wiring of the clock nets.
+for the boosted node (57 fC of it the main gate), 62.5 fC for the clock
+nodes inside the cell (30 fC on the inverted clock) and 13.5 fC for the
+clock inputs. The boosted node's share is what the precharge device returns
+from VDD each cycle. A run of the sampler bench with the drawn sizes on the
+schematic at tt measures 80.1 fC through it, and the second-opinion test
+holds the two within 25%.
+
+The sampler bench measures 3.71 uA on the schematic and 5.39 uA on the
+extracted layout (sign-off run on commit 507d448) at tt. Saving the current
+of every PMOS in the schematic run shows where the rest goes: 210 fC per
+cycle through the pull-up of the pass device gate (``xpgate_up``). When CLK
+falls, it turns on while the main gate is still high, and the gate follower
+(``xpgate_follow``) still connects ``pgate`` to the bottom of Cb, which the
+inverted clock has just grounded. The wiring of the clock nets adds the
+difference after extraction.
+
+The clock-current stretch row (1.0 uA) is out of reach with this circuit,
+because the charge that the analysis counts is 1.57 uA by itself. Three
+changes were tried on the schematic at tt (exploratory runs with the sizes
+or the netlist edited, not committed):
+
+==========================================  ============  =============
+change                                      clock (uA)    Vgs (VDD)
+==========================================  ============  =============
+none                                        3.71          0.9106
+pass gate pull-up 0.5 um long               3.32          0.9114
+pass gate pull-up gated by the main gate    3.75          0.9116
+gate follower 1 um long                     2.93          0.9047
+both lengths                                2.87          0.9055
+==========================================  ============  =============
+
+A longer pull-up moves the current into the precharge and pass devices,
+because the pass device then stays on while the gate discharges. Gating
+the pull-up by the main gate does the same. A longer follower cuts the
+crossing current but adds its gate to the boosted node and costs 0.006 VDD
+of gate drive. None of them is adopted, because none reaches the row and
+each costs margin or adds a path. The row stays on the open items with
+its best figure.

@@ -572,6 +572,7 @@ def report(inputs, limits, sizes, found, rows, bottom, plates, discharge, early,
     cpar = rows[worst]["cpar"]
     row(f"Cpar of the boosted node at {worst} (fF)", f"{cpar * 1e15:.1f}")
     row("boot_top n-well, drawn (um)", f"{design['well'][0]:g} x {design['well'][1]:g}")
+    row(f"boot_top n-well at {worst} (fF)", f"{found['tracks'][worst].well * 1e15:.2f}")
     row("Cb / (Cb + Cpar)", f"{cb / (cb + cpar):.4f}")
     row("main switch width for Ron at ss_hot (um)", f"{found['width_ron']:.2f}", "", "ron")
     row("largest Ron spread for the HD2 target (ohm)", f"{found['spread_allowed']:.2f}")
