@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from segprim import bench, kit, netlist
+from segprim import bench, kit, measure, netlist
 from segprim.primitives import minimum_finger
 
 BOLTZMANN = 1.380649e-23
@@ -174,12 +174,9 @@ def parse_points(text, probes, wells):
 
 def parse_number(text, line):
     try:
-        number = float(text)
-    except ValueError:
-        raise AnalysisError(f"{text!r} is not a number in {line!r}") from None
-    if not math.isfinite(number):
-        raise AnalysisError(f"{text!r} is not finite in {line!r}")
-    return number
+        return measure.number(text, repr(line))
+    except measure.MeasureError as error:
+        raise AnalysisError(str(error)) from None
 
 
 class Simulator:

@@ -79,7 +79,7 @@ def test_points_read():
     (None, ("op main_1000 gds 1.5E-15", "op main_1000 gds"), "unreadable"),
     (None, ("op main_1000 gds 1.5E-15", "op main_1000 gds 1.5E-15 V"), "unreadable"),
     (None, ("op main_1000 gds 1.5E-15", "op main_1000 gds nan"), "not finite"),
-    (None, ("op main_1000 gds 1.5E-15", "op main_1000 gds 1,5E-15"), "not a number"),
+    (None, ("op main_1000 gds 1.5E-15", "op main_1000 gds 1,5E-15"), "cannot parse"),
     (None, ("op main_1000 gds", "op other_1000 gds"), "unreadable"),
     (None, ("well w1000 9.1E-15", ""), "no capacitance"),
     (None, ("well w1000 9.1E-15", "well w1000 -9.1E-15"), "not positive"),
