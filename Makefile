@@ -5,7 +5,7 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges extracted crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges extracted stress crossings leakage turnoff test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -46,6 +46,10 @@ unit: all
 edges: views
 	$(PYTHON) -m segprim.edges build/edges
 
+# every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
+stress: extracted
+	$(PYTHON) -m segprim.stress build/stress --extracted build/extracted --jobs $(JOBS)
+
 # netlists of the drawn cells with wire resistance, as signoff simulates them
 extracted: all
 	$(SIGNOFF) extract signoff/segprim.toml bootswitch cs_array
@@ -58,6 +62,7 @@ crossings: extracted
 turnoff: extracted
 	$(PYTHON) -m segprim.turnoff build/turnoff --cells build/extracted --jobs $(JOBS)
 	$(PYTHON) -m segprim.turnoff build/turnoff_aligned --cells build/extracted --jobs $(JOBS) --early 0
+	$(PYTHON) -m segprim.turnoff build/turnoff_crossings --cells build/extracted --jobs $(JOBS) --crossings
 
 # channel charge of the plate devices over the float, at ff and 125 C
 leakage: extracted
@@ -66,7 +71,7 @@ leakage: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit edges signoff
+test: unit edges stress signoff
 
 pending:
 	@cat signoff/pending

@@ -43,8 +43,8 @@ INPUTS = {
     "edge": (1e-9, "rise and fall time of CLK and CLKP"),
     "excursion_bound": (0.05, "largest BOT excursion while BOT floats before the main switch opens "
                               "(design review, finding 5)"),
-    "turn_off_delay": (4.5e-9, "longest time from the start of the CLK fall until the main gate is below "
-                               "VIN + 0.3 V, over the six corners and seven crossings (crossings study)"),
+    "turn_off_delay": (2.01e-9, "latest opening of the main switch after CLK starts to fall, over the six "
+                                "corners and seven crossings (make turnoff)"),
     "main_fingers": (10, "ten equal fingers, so that the switch_tenth fault cuts a count"),
     "cap_units": (4, "Cs and Cb in four equal units, so that the cb_quarter fault cuts a count"),
     "hold_units": (2, "Ch of half of Cs keeps the floating plates near VSS while the main gate falls "
@@ -74,8 +74,12 @@ GIVEN = {
     "clock_p": ({"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 1}, "clock inverter"),
     "delay1_n": ({"device": "nmos", "w": 0.5, "l": 1.6, "fingers": 1}, "slow fall of the delayed clock"),
     "delay1_p": ({"device": "pmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "delay inverter"),
-    "delay2_n": ({"device": "nmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "delay inverter"),
-    "delay2_p": ({"device": "pmos", "w": 0.5, "l": 1.6, "fingers": 1}, "slow rise of the delayed clock"),
+    "delay2_n": ({"device": "nmos", "w": 3.0, "l": LENGTH, "fingers": 1},
+                 "loads the delay node so that CLK rising can't pull it far below VSS through delay1_n "
+                 "(device voltage test)"),
+    "delay2_p": ({"device": "pmos", "w": 3.0, "l": LENGTH, "fingers": 1},
+                 "holds the delayed clock at VDD; a long weak pull-up let the discharge path lift it to 2.04 V "
+                 "at ss, -40 C and 1.32 V (device voltage test)"),
 }
 
 # Fully Bootstrapped Sampling Switch with Reduced Charge Injection, Table 1

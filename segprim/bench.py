@@ -138,7 +138,10 @@ def view_cells():
     return {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")}
 
 
-def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), **changes):
+def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), linear=True, uncharged=False,
+           **changes):
+    """The sampler deck; linear=False keeps every time step of the simulator in the raw file, and uncharged
+    starts the transient from an operating point with both plates of Cb at 0 V."""
     unknown = set(changes) - set(SAMPLER)
     if unknown:
         raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
@@ -158,6 +161,8 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), **
         cells=cells or view_cells(),
         corner={**STANDALONE, **(corner or {})},
         probes=list(probes),
+        linear=linear,
+        uncharged=uncharged,
     )
 
 

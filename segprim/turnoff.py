@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from segprim import bench, measure
-from segprim.crossings import CORNERS, cells
+from segprim.crossings import CORNERS, CROSSINGS, cells
 
 # a switch counts as open once its gate drive is below this
 OFF_DRIVE = 0.3
@@ -83,9 +83,9 @@ def span(pair, scale=1e9):
 
 def table(results, early):
     lines = [f"t_early {early * 1e9:g} ns; times in ns after CLK starts to fall; skew is main minus bottom",
-             f"{'corner':<10}{'bottom off':>16}{'main off':>16}{'skew':>16}{'bottom first':>14}{'BOT (mV)':>20}"]
+             f"{'corner':<12}{'bottom off':>16}{'main off':>16}{'skew':>16}{'bottom first':>14}{'BOT (mV)':>20}"]
     for name, item in results.items():
-        lines.append(f"{name:<10}{span(item['bottom']):>16}{span(item['main']):>16}{span(item['skew']):>16}"
+        lines.append(f"{name:<12}{span(item['bottom']):>16}{span(item['main']):>16}{span(item['skew']):>16}"
                      f"{item['bottom_first']:>8} of {item['edges']:<3}{span(item['bot'], 1e3):>20}")
     return "\n".join(lines)
 
@@ -97,7 +97,9 @@ def main(argv=None):
     parser.add_argument("--early", type=float, default=bench.SAMPLER["early"])
     parser.add_argument("--vdd", type=float, default=1.08)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--crossings", action="store_true", help="run the crossings instead of the six corners")
     arguments = parser.parse_args(argv)
+    corners = CROSSINGS if arguments.crossings else CORNERS
     try:
         netlists = cells(arguments.cells)
     except FileNotFoundError as error:
@@ -107,7 +109,7 @@ def main(argv=None):
     begin = clock.monotonic()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         runs = {corner["name"]: pool.submit(simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.early)
-                for corner in CORNERS}
+                for corner in corners}
         results, failures = {}, []
         for name, run in runs.items():
             try:

@@ -74,6 +74,10 @@ rbleed_bottom BOT VSS {{ bench.bleed|spice }}
 {% if ideal %}
 .model ideal sw vt=0.5 vh=0 ron=1 roff=1e12
 {% endif %}
+{% if uncharged %}
+* Cb holds no charge when the transient starts
+.ic v(xdut.boot_top)=0 v(xdut.boot_bot)=0
+{% endif %}
 
 .control
 set num_threads={{ simulation.threads }}
@@ -86,7 +90,9 @@ let charge_clk = -integ(i(vclk))
 let charge_clkp = -integ(i(vclkp))
 settype charge charge_supply charge_clk charge_clkp
 {% set vectors = "v(vin) v(top) v(out) v(vdd) v(clk)" ~ ("" if ideal else " v(xdut.gate)") ~ " charge_supply charge_clk charge_clkp" ~ ((" " ~ probes|join(" ")) if probes else "") %}
+{% if linear %}
 linearize {{ vectors }}
+{% endif %}
 set filetype=binary
 write waves.raw {{ vectors }}
 echo period {{ bench.period|spice }} > setup.txt

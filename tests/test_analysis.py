@@ -145,7 +145,8 @@ def test_hd2_by_hand():
 
 def test_early_fall_by_hand():
     # slope 2 pi 5 MHz 0.4 V = 12.57 mV/ns; 50 mV allows 3.98 ns, less 4.5 ns of turn-off delay
-    early = analysis.early_fall(analysis.INPUTS)
+    inputs = {**analysis.INPUTS, "turn_off_delay": (4.5e-9, "test")}
+    early = analysis.early_fall(inputs)
     assert early["upper"] == pytest.approx(3.979e-9 - 4.5e-9, abs=2e-12)
     assert early["excursion"] == pytest.approx(12.566e-3 * 5.5, rel=1e-3)
     assert not early["met"]

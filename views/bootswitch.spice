@@ -18,8 +18,8 @@ xclock_n clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xclock_p clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xdelay1_n clkbb clkb VSS VSS sg13_lv_nmos w=0.5u l=1.6u ng=1
 xdelay1_p clkbb clkb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xdelay2_n clkd clkbb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xdelay2_p clkd clkbb VDD VDD sg13_lv_pmos w=0.5u l=1.6u ng=1
+xdelay2_n clkd clkbb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xdelay2_p clkd clkbb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 xcb1 boot_top boot_bot cap_cmim w=12.84u l=12.84u
 xcb2 boot_top boot_bot cap_cmim w=12.84u l=12.84u
 xcb3 boot_top boot_bot cap_cmim w=12.84u l=12.84u
