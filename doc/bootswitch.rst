@@ -27,7 +27,9 @@ of Cb first, which brings the main gate down to about VDD through the pass
 PMOS. Then the source of the cascode is pulled to VSS and the gate is
 discharged. The cascode source is the output of a NAND of the inverted clock
 and a delayed copy of it, so the cascode never sees more than about VDD
-across it. The top-plate hold capacitor keeps the floating plates near VSS
+across it. The delayed copy comes from two inverters. The first has a long
+NMOS, so its output falls slowly, and the second is a normal inverter that
+holds the delayed clock firmly in both states. The top-plate hold capacitor keeps the floating plates near VSS
 while the main gate falls, so the off bottom switch does not conduct before
 the charge transfer.
 
@@ -81,37 +83,41 @@ bottom-plate switch              2 fingers of 1 um, L 0.13 um
 Cb                               4 units of 12.84 x 12.84 um, 997.4 fF
 Cs                               4 units of 13.42 x 13.42 um, 1089.2 fF
 Ch                               2 units of 13.42 x 13.42 um, 544.6 fF
+delay inverters                  NMOS 0.5 x 1.6 um and PMOS 1 um, then
+                                 NMOS and PMOS of 3 um, L 0.13 um
 ``boot_top`` n-well              3.20 x 3.31 um (10.6 um2), 7.6 fF
-``bootswitch`` cell              932.8 um2
+``bootswitch`` cell              963.0 um2
 ``cs_array`` cell                6746.6 um2
 ===============================  ========================================
 
-The other devices keep the sizes of the first cut (see
-``segprim.analysis.GIVEN``).
+The second delay inverter is sized for the device voltage test (see
+`Device voltages`_), and the other devices keep the sizes of the first cut
+(``segprim.analysis.GIVEN`` gives the reason for each).
 
 Results after extraction
 ------------------------
 
 The figures below come from ``signoff run signoff/segprim.toml`` on commit
-507d448, on 8 cores, which took 1394 s in all and 1048 s for the spec check.
-Every cell is extracted with wire resistance (``parasitics = "rc"``). The
-bench is the short form (five staircase levels, 32 held samples,
-fin = 15/32 fs) at 1.08 V, with t_early = 1 ns and the 20 ns transfer gap.
-The margin is the distance to the limit at the worst corner.
+ed8bc95, on 8 cores, which took 1685 s in all, 1271 s for the spec check
+and 414 s for the faults. Every cell is extracted with wire resistance
+(``parasitics = "rc"``). The bench is the short form (five staircase levels,
+32 held samples, fin = 15/32 fs) at 1.08 V, with t_early = 1 ns and the
+20 ns transfer gap. The margin is the distance to the limit at the worst
+corner.
 
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  margin
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
-SFDR (dB)           at least 66    78.31   76.30   79.65    77.54   77.44   77.52   10.30 dB
-residual (uV)       at most 150    49.63   62.79   42.45    72.36   65.42   60.16   77.6 uV
-smallest Vgs (VDD)  at least 0.85  0.8956  0.8983  0.8920   0.8886  0.8925  0.8941  0.0386
-largest Ron (ohm)   at most 500    41.81   49.92   37.50    41.80   43.30   45.29   450 ohm
-clock current (uA)  stretch, 1.0   5.39    5.63    5.28     6.65    5.94    6.05    missed
+SFDR (dB)           at least 66    78.33   76.48   79.65    83.93   80.45   78.70   10.48 dB
+residual (uV)       at most 150    49.42   60.57   42.49    35.62   43.86   49.80   89.4 uV
+smallest Vgs (VDD)  at least 0.85  0.8954  0.8981  0.8917   0.8883  0.8922  0.8939  0.0383
+largest Ron (ohm)   at most 500    41.83   49.95   37.52    41.83   43.33   45.32   450 ohm
+clock current (uA)  stretch, 1.0   3.09    3.23    3.05     3.91    3.46    3.48    missed
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 
 ff_hot, fs_hot and tt_hot are at 125 C. The SFDR stretch row (74 dB) is met
 at every corner, and the clock-current stretch row is missed by a factor of
-five to seven (see the hand analysis document for the charge per cycle).
+three to four (see the hand analysis document for the charge per cycle).
 
 The mismatch rows run 40 fixed-seed samples at tt and at each hot corner, in
 the same run. Every sample meets the four binding rows together, so both
@@ -121,17 +127,17 @@ spread over the samples, read from each sample's post log, is:
 =========  ==============  ==============  ================  ==============
 corner     SFDR (dB)       residual (uV)   Vgs (VDD)         Ron (ohm)
 =========  ==============  ==============  ================  ==============
-tt         77.95 to 78.53  48.44 to 51.10  0.8924 to 0.8982  41.32 to 42.21
-ff_hot     76.38 to 78.31  58.42 to 89.01  0.8849 to 0.8917  41.32 to 42.06
-fs_hot     76.81 to 77.77  57.92 to 74.88  0.8893 to 0.8952  42.78 to 43.58
-tt_hot     77.30 to 77.72  58.11 to 65.29  0.8911 to 0.8968  44.73 to 45.59
+tt         77.95 to 78.55  48.14 to 51.07  0.8922 to 0.8980  41.34 to 42.24
+ff_hot     81.40 to 87.11  33.92 to 39.60  0.8847 to 0.8915  41.34 to 42.08
+fs_hot     79.30 to 81.46  42.13 to 46.86  0.8891 to 0.8949  42.81 to 43.60
+tt_hot     77.96 to 79.22  48.26 to 52.85  0.8908 to 0.8965  44.75 to 45.62
 =========  ==============  ==============  ================  ==============
 
-The area of ``bootswitch`` is 932.8 um2 against 1500 um2.
+The area of ``bootswitch`` is 963.0 um2 against 1500 um2.
 
 Against the hand analysis, the extracted layout loses 0.025 to 0.03 VDD
-more gate drive (0.8956 against 0.9214 at tt) and adds about 9 ohm of wiring
-to Ron (41.81 against 32.99 ohm at tt), which is signal independent. The
+more gate drive (0.8954 against 0.9214 at tt) and adds about 9 ohm of wiring
+to Ron (41.83 against 32.99 ohm at tt), which is signal independent. The
 crossings outside CI, run on the same layout, are in the crossings document.
 
 One sampler run on the extracted netlists at tt takes 44.6 s on one thread
@@ -149,42 +155,82 @@ sampling edges, when each switch opens. A switch counts as open once its
 gate drive is below 0.3 V: CLKP over the lower of BOT and VSS for the
 bottom switch, the main gate over the higher of VIN and TOP for the main
 switch. Times are from the start of the CLK fall. The figures below are
-from the run on commit 507d448.
+from the run on the layout of commit ed8bc95.
 
 =======  ==============  ============  ============  ============  =================
 corner   t_early (ns)    bottom (ns)   main (ns)     skew (ns)     BOT (mV)
 =======  ==============  ============  ============  ============  =================
-tt       1               -0.28         2.93 to 3.40  3.20 to 3.68  -61.4 to +36.8
-ss_hot   1               -0.28         3.74 to 4.35  4.02 to 4.63  -69.9 to +48.8
-ff_cold  1               -0.28         2.36 to 2.71  2.63 to 2.98  -54.4 to +28.4
-ff_hot   1               -0.28         2.92 to 3.32  3.20 to 3.60  -60.3 to +37.0
-fs_hot   1               -0.28         3.30 to 3.85  3.58 to 4.13  -64.9 to +42.6
-tt_hot   1               -0.28         3.28 to 3.78  3.55 to 4.06  -63.7 to +42.4
+tt       1               -0.28         1.42 to 1.63  1.69 to 1.91  -44.9 to +21.4
+ss_hot   1               -0.28         1.73 to 2.00  2.01 to 2.28  -49.4 to +26.2
+ff_cold  1               -0.28         1.21 to 1.38  1.49 to 1.66  -43.7 to +19.9
+ff_hot   1               -0.28         1.39 to 1.59  1.67 to 1.87  -45.3 to +20.0
+fs_hot   1               -0.28         1.57 to 1.81  1.85 to 2.08  -47.6 to +22.2
+tt_hot   1               -0.28         1.54 to 1.77  1.81 to 2.05  -46.4 to +22.5
 =======  ==============  ============  ============  ============  =================
 
 The bottom switch opens first at every edge. Its instant is fixed by the
 CLKP ramp: 1.08 V falling over 1 ns crosses 0.3 V after 0.722 ns, which is
--0.278 ns with t_early = 1 ns, as measured. The main switch opens 2.4 to
-4.4 ns after CLK starts to fall, latest at low VIN at ss 125 C, where the
+-0.278 ns with t_early = 1 ns, as measured. The main switch opens 1.2 to
+2.0 ns after CLK starts to fall, latest at low VIN at ss 125 C, where the
 gate waits for the delayed clock. BOT is the lowest and highest bottom-plate
 voltage between the two instants, which is the excursion that the plan
-bounds at 50 mV (design review, finding 5). It is not met: BOT reaches
--69.9 mV at ss_hot, against 69.1 mV by hand for the latest turn-off.
+bounds at 50 mV (design review, finding 5). It stays inside, at -49.4 mV
+at ss_hot, against 37.8 mV by hand for the slope alone. The seven crossings
+(``--crossings``) give the main switch at 1.22 to 2.01 ns and BOT down to
+-49.5 mV (ss 125 C, cap_wcs). Before the delayed clock was driven by a
+normal inverter (commit 507d448), the main switch opened 2.36 to 4.35 ns
+after CLK and BOT reached -69.9 mV.
 
 With CLKP falling with CLK (``--early 0``, the clkp_no_early fault), the
-bottom switch opens at 0.72 to 0.73 ns and still first at every edge, 1.63
-to 3.63 ns before the main switch:
+bottom switch opens at 0.72 to 0.73 ns and still first at every edge, 0.49
+to 1.28 ns before the main switch:
 
 =======  ============  ============  ============  =================
 corner   bottom (ns)   main (ns)     skew (ns)     BOT (mV)
 =======  ============  ============  ============  =================
-tt       0.72          2.93 to 3.40  2.20 to 2.68  -50.4 to +26.1
-ss_hot   0.72          3.74 to 4.35  3.02 to 3.63  -59.0 to +38.1
-ff_cold  0.72          2.36 to 2.71  1.63 to 1.98  -43.6 to +17.7
-ff_hot   0.72          2.92 to 3.32  2.20 to 2.60  -49.3 to +26.4
-fs_hot   0.72          3.30 to 3.85  2.58 to 3.13  -53.9 to +31.9
-tt_hot   0.72          3.28 to 3.78  2.55 to 3.06  -52.8 to +31.7
+tt       0.72          1.42 to 1.63  0.69 to 0.91  -34.2 to +10.6
+ss_hot   0.72          1.73 to 2.00  1.01 to 1.28  -38.6 to +15.6
+ff_cold  0.72          1.21 to 1.38  0.49 to 0.66  -32.9 to +9.1
+ff_hot   0.72          1.39 to 1.59  0.67 to 0.87  -34.4 to +9.0
+fs_hot   0.72          1.57 to 1.81  0.85 to 1.08  -36.6 to +11.5
+tt_hot   0.72          1.54 to 1.77  0.81 to 1.05  -35.4 to +11.8
 =======  ============  ============  ============  =================
+
+Device voltages
+---------------
+
+``make stress`` runs a short sampler bench (the five staircase levels and
+eight held samples) on the schematic and on the extracted netlists at tt,
+ss 125 C, ss -40 C and ff -40 C, each at 1.08 V and 1.32 V, and once on the
+schematic at 1.32 V from an operating point with both plates of Cb at 0 V.
+At every time step of the simulator it takes, for every sg13_lv device,
+gate-source, gate-drain and drain-source, and gate-bulk while the channel
+is off (gate less than 0.3 V above the lower of source and drain for an
+NMOS, the mirror for a PMOS). The limits are 1.65 V for the gate pairs
+(SG13G2 Process Specification, sections 2.1 and 2.2) and 1.5 V for
+drain-source (the header of the kit's low-voltage MOS corner library). The
+largest of each kind over the 17 runs, from ``make stress`` on commit
+ed8bc95:
+
+==============  ===========  ==========  =====================  =======================
+pair            largest (V)  margin (V)  device                 run
+==============  ===========  ==========  =====================  =======================
+gate-source     1.5789       0.0711      bottom switch          extracted, ss_hot, 1.32 V
+gate-drain      1.5789       0.0711      bottom switch          extracted, ss_hot, 1.32 V
+gate-bulk, off  1.3201       0.3299      cascode                extracted, ss_hot, 1.32 V
+drain-source    1.4932       0.0068      pass gate pull-up      extracted, ss -40 C, 1.32 V
+==============  ===========  ==========  =====================  =======================
+
+The gate pairs of the bottom switch peak at the start of the first track
+phase, when TOP steps from the 0.6 V reference to VIN and pulls the still
+floating BOT to about -0.26 V while CLKP rises. The pass gate pull-up sees
+its drain-source peak when CLK rises: the bottom of Cb, released by the
+inverted clock before the track device takes it to VIN, dips to -0.19 V
+as Cb starts to charge the main gate, and ``pgate`` follows it. That margin
+of 7 mV is the thinnest of the design. Before the second delay inverter was
+changed (commit 62bfdeb), the same test gave 2.04 V drain-source on its
+NMOS on the schematic and 1.66 V after extraction (see the design review,
+row 2).
 
 Leakage of the floating plates
 ------------------------------
@@ -214,29 +260,32 @@ against a DC operating point of the drawn bottom switch at the lowest BOT.
 The first cut was measured with ``python3 -m segprim.leakage RUN --cells
 FOLDER --early 2e-9 --rerun`` on the first cut's layout, extracted with wire
 resistance, and the repaired design with ``python3 -m segprim.leakage RUN
---rerun`` on the layout of commit ea6702e and on the layout that the hand
-analysis resized (commit 507d448). Every run used the study as it stands
-after the benches moved to raw files, which integrates each window between
-its exact end points.
+--rerun`` on the layout of commit ea6702e, on the layout that the hand
+analysis resized (commit 507d448) and on the layout with the second delay
+inverter changed (commit ed8bc95, "now"). Every run used the study as it
+stands after the benches moved to raw files, which integrates each window
+between its exact end points. The early window here runs from the end of
+the CLKP fall to the first 0.5 ns point after the main switch opens, so it
+takes in more of the turn-off than the window of ``make turnoff``.
 
-=================================================  ===========  ===========  ===========
-quantity at ff, 125 C, 1.08 V                      first cut    repaired     resized
-=================================================  ===========  ===========  ===========
-bottom-plate switch                                2 x 5 um     2 x 1 um     2 x 1 um
-t_early                                            2 ns         1 ns         1 ns
-main switch off after CLK starts to fall           3.0-3.5 ns   3.0-3.5 ns   3.0-3.5 ns
-BOT in the early window, rising input, highest     +38.9 mV     +37.0 mV     +36.8 mV
-BOT in the early window, falling input, lowest     -79.3 mV     -75.5 mV     -75.4 mV
-BOT in the float, rising input, highest            +26.7 mV     +21.6 mV     +20.4 mV
-BOT in the float, falling input, lowest            -89.5 mV     -86.5 mV     -82.2 mV
-bottom switch charge, early window, signal part    44.9 uV      5.2 uV       5.2 uV
-bottom switch charge, float, largest               3.585 fC     0.464 fC     0.419 fC
-bottom switch charge, float, signal part           642.4 uV     82.8 uV      73.4 uV
-DC bound of the float charge at the lowest BOT     3.762 fC     0.486 fC     0.430 fC
-main switch charge into TOP over the float, most   0.148 fC     0.172 fC     0.221 fC
-residual of the sampler bench                      456.0 uV     80.2 uV      72.4 uV
-SFDR of the sampler bench                          61.61 dB     76.70 dB     77.54 dB
-=================================================  ===========  ===========  ===========
+=================================================  ===========  ===========  ===========  ===========
+quantity at ff, 125 C, 1.08 V                      first cut    repaired     resized  now
+=================================================  ===========  ===========  ===========  ===========
+bottom-plate switch                                2 x 5 um     2 x 1 um     2 x 1 um     2 x 1 um
+t_early                                            2 ns         1 ns         1 ns         1 ns
+main switch off after CLK starts to fall           3.0-3.5 ns   3.0-3.5 ns   3.0-3.5 ns   1.5-2.0 ns
+BOT in the early window, rising input, highest     +38.9 mV     +37.0 mV     +36.8 mV     +18.3 mV
+BOT in the early window, falling input, lowest     -79.3 mV     -75.5 mV     -75.4 mV     -65.0 mV
+BOT in the float, rising input, highest            +26.7 mV     +21.6 mV     +20.4 mV     +10.5 mV
+BOT in the float, falling input, lowest            -89.5 mV     -86.5 mV     -82.2 mV     -68.0 mV
+bottom switch charge, early window, signal part    44.9 uV      5.2 uV       5.2 uV       3.7 uV
+bottom switch charge, float, largest               3.585 fC     0.464 fC     0.419 fC     0.304 fC
+bottom switch charge, float, signal part           642.4 uV     82.8 uV      73.4 uV      35.3 uV
+DC bound of the float charge at the lowest BOT     3.762 fC     0.486 fC     0.430 fC     0.309 fC
+main switch charge into TOP over the float, most   0.148 fC     0.172 fC     0.221 fC     0.563 fC
+residual of the sampler bench                      456.0 uV     80.2 uV      72.4 uV      35.6 uV
+SFDR of the sampler bench                          61.61 dB     76.70 dB     77.54 dB     83.93 dB
+=================================================  ===========  ===========  ===========  ===========
 
 The bottom-plate switch is the cause. The float carries almost all of the
 signal-dependent charge, and the DC bound agrees with the integrated charge
@@ -259,7 +308,7 @@ width edited into the extracted netlists at t_early = 1 ns, a total width of
 leaves more of the tracking current's drop on BOT when CLKP falls. 2 um keeps the worst corner lowest. t_early = 1 ns still
 opens the bottom switch well before the main switch at every corner, since
 the main gate falls below VIN + 0.3 V only 2.5 to 4.5 ns after CLK starts to
-fall. That span was read from the waveforms of ``python3 -m segprim.crossings``
+fall on that layout. That span was read from the waveforms of ``python3 -m segprim.crossings``
 at the six corners (``--corners``) and the seven crossings on this design,
 over 32 edges each at 0.5 ns steps.
 
@@ -270,6 +319,7 @@ Changes from the first cut
 item                      first cut    now
 ========================  ===========  ============================
 sizes                     by hand      from the hand analysis
+second delay inverter     long PMOS    3 um NMOS and PMOS
 main switch               10 x 4 um    10 x 3.57 um
 Cb                        1022.3 fF    997.4 fF
 Cs                        1090.0 fF    1089.2 fF
@@ -295,9 +345,20 @@ The repair costs 2.5 to 2.9 dB of SFDR and 7 to 8 uV of residual at tt and
 ff_cold, and gains 15 dB and 376 uV at ff_hot. The worst SFDR over the six
 corners rises from 61.6 dB to 76.7 dB.
 
-The hand analysis then narrowed the main switch by 11% and Cb by 2.4%.
-Against the repaired layout before it (the spec check of ``.ci/run`` on
-commit 59b0860), the worst residual fell from 77.80 to 72.36 uV (ff_hot),
-the worst Vgs rose from 0.8843 to 0.8886 VDD (ff_hot), the worst SFDR fell
-from 76.82 to 76.30 dB (ss_hot) and the largest Ron rose from 45.11 to
-49.92 ohm (ss_hot).
+Since then, the hand analysis has narrowed the main switch by 11% and Cb by
+2.4%, and the device voltage test has made the second delay inverter a
+normal one, which opens the main switch about 2 ns earlier.
+
+==================  ===========  ===========  ===========
+worst over six      repaired     resized      now
+corners             (59b0860)    (507d448)    (ed8bc95)
+==================  ===========  ===========  ===========
+SFDR (dB)           76.82        76.30        76.48
+residual (uV)       77.80        72.36        60.57
+Vgs (VDD)           0.8843       0.8886       0.8883
+Ron (ohm)           45.11        49.92        49.95
+clock current (uA)  6.76         6.65         3.91
+==================  ===========  ===========  ===========
+
+The figures are the worst corner of the spec check of ``.ci/run`` on
+59b0860 and of ``signoff run`` on 507d448 and ed8bc95.

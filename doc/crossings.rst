@@ -23,37 +23,37 @@ Results
 
 The table below is the output of ``python3 -m segprim.crossings
 build/crossings --cells build/extracted --jobs 7`` on the layout of commit
-507d448 (sizes from the hand analysis), extracted by ``make extracted``, on
-8 cores. Each run took 43 to 50 s with seven runs at once.
+ed8bc95, extracted by ``make extracted``, on 8 cores. Each run took 55 to
+61 s with seven runs at once.
 
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 crossing      process  temp C  cap   SFDR    residual     Vgs       Ron (ohm)  pass
                                      (dB)    (uV)         (VDD)
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
-ss_cold       ss       -40     typ   75.96   65.47        0.8992    46.80      1
-ss_hot_bcs    ss       125     bcs   77.12   52.65        0.8882    51.28      1
-ss_hot_wcs    ss       125     wcs   75.48   75.14        0.9067    48.84      1
-ff_cold_wcs   ff       -40     wcs   78.98   49.93        0.9009    36.71      1
-ff_hot_bcs    ff       125     bcs   77.38   68.58        0.8776    42.68      1
-ff_hot_wcs    ff       125     wcs   77.45   77.28        0.8977    41.11      1
-sf_hot        sf       125     typ   77.09   59.41        0.8958    47.51      1
+ss_cold       ss       -40     typ   75.94   65.61        0.8991    46.83      1
+ss_hot_bcs    ss       125     bcs   77.33   49.89        0.8879    51.31      1
+ss_hot_wcs    ss       125     wcs   75.63   73.63        0.9065    48.87      1
+ff_cold_wcs   ff       -40     wcs   78.97   50.11        0.9007    36.73      1
+ff_hot_bcs    ff       125     bcs   85.40   29.77        0.8773    42.70      1
+ff_hot_wcs    ff       125     wcs   82.62   43.23        0.8975    41.13      1
+sf_hot        sf       125     typ   77.48   54.94        0.8955    47.54      1
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 
 Every crossing meets the four binding rows (SFDR at least 66 dB, residual at
 most 150 uV, Vgs at least 0.85 VDD, Ron at most 500 ohm). The largest
-residual is 77.3 uV at ff 125 C with cap_wcs, where the larger Cs adds to the
-charge that the main switch carries while it tracks. The smallest Vgs is
-0.878 VDD at ff 125 C with cap_bcs, where the smaller Cb shares its charge
-with the gate node less well. The lowest SFDR is 75.48 dB at ss 125 C with
-cap_wcs. fs at 125 C is a corner of the sign-off run and is not repeated
-here. No crossing missed a row, so none is kept as a further corner or
-listed as a miss.
+residual is 73.6 uV and the lowest SFDR 75.63 dB, both at ss 125 C with
+cap_wcs, where the larger Cs and Ch and the highest Ron give the largest
+tracking error. The smallest Vgs is 0.877 VDD at ff 125 C with cap_bcs,
+where the smaller Cb shares its charge with the gate node less well. fs at
+125 C is a corner of the sign-off run and is not repeated here. No crossing
+missed a row, so none is kept as a further corner or listed as a miss.
 
-On the layout of commit ea6702e, before the hand analysis narrowed the main
-switch from 40 to 35.7 um and Cb from 1022 to 997 fF, the same crossings
-gave 75.95 to 79.62 dB, 45.9 to 85.0 uV, 0.873 to 0.903 VDD and 33.1 to
-46.1 ohm, the largest residual and the smallest Vgs at the same crossings
-as now.
+Earlier layouts gave, over the same crossings, 75.95 to 79.62 dB, 45.9 to
+85.0 uV, 0.873 to 0.903 VDD and 33.1 to 46.1 ohm (commit ea6702e, main
+switch 40 um), and 75.48 to 78.98 dB, 49.9 to 77.3 uV, 0.878 to 0.907 VDD
+and 36.7 to 51.3 ohm (commit 507d448, before the second delay inverter was
+changed). The largest residual moved from ff 125 C to ss 125 C once the
+main switch opened earlier and the off bottom switch leaked less.
 
 Before the repair of the hot corners, the review ran the same bench on the
 first cut (10 um bottom switch, t_early = 2 ns, capacitance-only extraction)

@@ -37,7 +37,8 @@ First review
        six corners. On the schematic at tt the bench gives 145.3 uV against
        150.8 uV predicted with the switch cut to two fingers, and 42.2 uV
        against 36.4 uV as drawn. After extraction (sign-off run on commit
-       507d448) the worst SFDR is 76.30 dB and the worst residual 72.36 uV.
+       ed8bc95) the worst SFDR is 76.48 dB and the worst residual 60.57 uV,
+       both at ss_hot.
      - hand analysis report (``make analysis``) and
        ``tests/test_analysis_bench.py``; sfdr and residual rows after
        extraction at six corners in the sign-off run
@@ -49,8 +50,9 @@ First review
      - The source of the cascode (gate at VDD) is the output of a NAND of
        the inverted clock and a delayed copy of it. Its pull-down is two
        series devices, one gated by each clock, and its pull-up two parallel
-       PMOS to VDD. The delayed clock comes from two skewed inverters, so its
-       rising edge is late and its falling edge prompt. On the falling edge
+       PMOS to VDD. The delayed clock comes from two inverters, the first
+       with a long NMOS, so its rising edge is late and its falling edge
+       prompt. On the falling edge
        of CLK the inverted clock grounds the bottom plate of Cb first, and
        the gate falls to about VDD through the pass PMOS before the cascode
        source is pulled down. On the rising edge the cascode source returns
@@ -65,18 +67,36 @@ First review
        -40 C and 1.32 V. Two earlier forms were rejected on this bench: with
        the cascode source floating in the track phase, the cascode reached
        1.41 V at the start of track, and with one pull-up PMOS on the
-       inverted clock, the clkd device reached 1.52 V.
-     - ``make edges`` in ``make test``, with its unit test at tt and 1.32 V;
-       the device voltage test over every device and pair is not covered yet
+       inverted clock, the clkd device reached 1.52 V. The device voltage
+       test then found what the edge bench did not measure. The second
+       inverter had a long weak pull-up (0.5 x 1.6 um), and when CLK rose,
+       the delayed clock, held high only by that device, was lifted to
+       2.04 V on the schematic and 1.66 V after extraction (ss -40 C,
+       1.32 V). Two paths lift it: the discharge device, whose drain and
+       source rise with the cascode source while its gate is high, and the
+       rising input of the inverter through the gate of the long device. In
+       exploratory runs on the schematic that are not committed, removing
+       either path alone still left 1.72 V. The second inverter is now a
+       normal one (3 um NMOS and PMOS,
+       L 0.13 um), which also loads the first stage so that CLK rising pulls
+       its output less far below VSS. The main switch now opens 1.2 to
+       2.0 ns after CLK starts to fall instead of 2.4 to 4.4 ns, and the
+       edge bench gives 1.25 V on the cascode and 1.37 V on the clkd device
+       (``make edges`` on commit ed8bc95).
+     - ``make edges`` and ``make stress`` in ``make test``, with unit tests
    * - 3
      - A stress check at 1.65 V for drain-source would pass a device at
        1.55 V.
      - serious
      - Limits are 1.65 V for gate pairs (SG13G2 Process Specification,
        sections 2.1 and 2.2) and 1.5 V for drain-source (header of the kit's
-       low-voltage MOS corner library). The edge bench holds the discharge
-       path to 1.5 V.
-     - not covered yet (the device voltage test)
+       low-voltage MOS corner library). ``make stress`` holds every
+       sg13_lv device of the schematic and of the extracted netlist to both,
+       at every time step of the short sampler bench at 1.08 and 1.32 V at
+       tt, ss 125 C, ss -40 C and ff -40 C.
+     - ``tests/test_stress.py`` (1.49 and 1.51 V drain-source, 1.64 and
+       1.66 V gate pairs, both orders, missing and garbled waveforms);
+       ``make stress`` in ``make test``
    * - 4
      - clkp_no_early may not fail its row, because CLKP drives the bottom
        switch directly while the main gate waits on an inverter and the
@@ -96,7 +116,11 @@ First review
        13.2 mV. ``make turnoff`` with ``--early 0`` shows why: the bottom
        switch opens 0.72 ns after CLK starts to fall and the main switch
        1.63 to 3.63 ns after it, first at every one of the 32 edges at every
-       corner (table in the datasheet). The design is not weakened to catch
+       corner (table in the datasheet). With the second delay inverter
+       changed (row 2, sign-off run on commit ed8bc95) the main switch opens
+       0.49 to 1.28 ns after the bottom switch at t_early = 0, still last at
+       every edge, and clkp_no_early gives 39.9 to 60.4 uV, a miss, while
+       clkp_late gives 1.5 to 3.0 mV. The design is not weakened to catch
        the aligned fault.
      - faults check of the sign-off run (clkp_no_early, clkp_late); turn-off
        table of ``make turnoff`` in the datasheet
@@ -119,7 +143,13 @@ First review
        most -0.52 ns from the bound, so the bound can't be met at any
        t_early, and predicts 69.1 mV. On the resized layout ``make turnoff``
        measures BOT between the two turn-offs from -54.4 mV (ff_cold) to
-       -69.9 mV (ss_hot), and the residual is 72.36 uV at ff_hot.
+       -69.9 mV (ss_hot), and the residual is 72.36 uV at ff_hot. Since the
+       second delay inverter changed (row 2, commit ed8bc95) the main switch
+       opens at most 2.01 ns after CLK over the six corners and seven
+       crossings. The analysis then allows t_early up to 1.97 ns and
+       predicts 37.8 mV at 1 ns, and ``make turnoff`` measures BOT down to
+       -49.4 mV (ss_hot) and -49.5 mV (ss 125 C, cap_wcs), inside the
+       bound. The residual at ff_hot fell to 35.62 uV.
      - sampler bench at t_early = 1 ns in the sign-off run; BOT excursion
        from ``make turnoff`` and ``make leakage``
    * - 6
@@ -133,7 +163,7 @@ First review
        does not fit the budget of 60 minutes for CI on two cores. On the
        resized layout (commit 507d448) the whole sign-off run took 1394 s on
        8 cores, 1048 s of it in the spec check and 346 s in the faults
-       check.
+       check, and on commit ed8bc95 1685 s (spec 1271 s, faults 414 s).
        ``make mc`` is not built yet, so its budget is not measured.
      - timed ``.ci/run`` on 8 cores, recorded in the datasheet
    * - 7
@@ -157,8 +187,8 @@ First review
        (10.6 um2, perimeter 13.0 um), tied by a tap strip. The hand analysis
        adds its capacitance, 7.6 fF from the kit's NWell-to-substrate diode
        at the boosted voltage, to the boosted node, and sizes Cb for
-       0.91 VDD. After extraction the smallest Vgs is 0.8886 VDD (ff_hot), a
-       margin of 0.0386 VDD to the row. At VIN = 1.0 V one femtofarad from
+       0.91 VDD. After extraction the smallest Vgs is 0.8883 VDD (ff_hot,
+       sign-off run on commit ed8bc95), a margin of 0.0383 VDD to the row. At VIN = 1.0 V one femtofarad from
        the boosted node to ground costs about (VIN + Vgs) / (Cb + Cpar),
        1.8 mV, so the margin covers about 23 fF that sign-off can't see.
      - hand analysis report; vgs row in the sign-off run
@@ -166,9 +196,9 @@ First review
      - A transient that starts with CLK high, or an operating point in hold,
        hides the start-up of Cb.
      - moderate
-     - The sampler bench starts in hold.
-     - sampler bench; the start-up case of the device voltage test is not
-       covered yet
+     - The sampler bench starts in hold. The device voltage test adds one
+       run at 1.32 V whose operating point holds both plates of Cb at 0 V.
+     - sampler bench; start-up run of ``make stress``
    * - 11
      - Worst cases not covered: ss 125 C with cap_wcs, stress at ss -40 C and
        1.32 V, mismatch only at tt.
@@ -177,10 +207,11 @@ First review
        cap_wcs, ff at -40 C with cap_wcs, ff at 125 C with cap_bcs and
        cap_wcs, and sf at 125 C after extraction. Every crossing meets the
        binding rows, the worst being a residual of 85.0 uV at ff 125 C with
-       cap_wcs (77.3 uV on the resized layout of commit 507d448). Mismatch is held at tt and at the three hot corners. The
-       stress case is not covered yet.
+       cap_wcs (77.3 uV on the resized layout of commit 507d448). Mismatch
+       is held at tt and at the three hot corners. The device voltage test
+       runs ss at -40 C and 1.32 V among its corners.
      - crossings document; mc_yield and mc_yield_hot rows in the sign-off
-       run; the device voltage test is not covered yet
+       run; ``make stress``
    * - 12
      - Faults that divide a width can fall off the grid or under a rule.
      - moderate
@@ -197,7 +228,9 @@ First review
        the resized layout (commit 507d448), cb_quarter gives 0.655 to
        0.680 VDD and an SFDR of 65.78 dB at tt and 64.94 dB at ss_hot, and
        switch_tenth gives Ron of 296 to 403 ohm, still a miss, since the
-       switch is twelve times the Ron row's width.
+       switch is twelve times the Ron row's width. On commit ed8bc95 the
+       figures are 0.655 to 0.679 VDD, 65.72 dB at tt and 64.90 dB at
+       ss_hot, and 296 to 403 ohm.
      - faults check of the sign-off run (cb_quarter_vgs, cb_quarter_sfdr,
        switch_tenth); ``tests/test_bootswitch_layout.py`` builds the Tcl of
        both cuts
@@ -213,13 +246,16 @@ First review
        gate node.
      - moderate
      - The row stays a stretch row and is reported as missed. The main
-       switch is never narrowed for it. The hand analysis counts 156.6 fC
-       per cycle at tt (1.57 uA), 80.6 fC of it for the boosted node, which
-       matches the 80.1 fC that the precharge device draws in the bench. The
-       bench measures 3.71 uA on the schematic and 5.39 uA after extraction
-       at tt, most of the rest being crossing current through the pull-up of
-       the pass device gate. Three changes tried on the schematic reached
-       2.87 uA at best, so the row stays on the open items.
+       switch is never narrowed for it. The hand analysis counts 160.5 fC
+       per cycle at tt (1.60 uA), 80.6 fC of it for the boosted node, which
+       matches the 81.4 fC that the precharge device draws in the bench. On
+       commit 507d448 the bench measured 3.71 uA on the schematic and
+       5.39 uA after extraction at tt, most of the rest being crossing
+       current through the pull-up of the pass device gate, and three
+       changes tried on the schematic reached 2.87 uA at best. The change of
+       the second delay inverter (row 2) shortened that current: 3.05 to
+       3.91 uA after extraction on commit ed8bc95. The row stays on the open
+       items.
      - sampler figure ``clock_current_ua``; charge split of the hand
        analysis against the precharge current in
        ``tests/test_analysis_bench.py``

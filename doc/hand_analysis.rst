@@ -34,8 +34,9 @@ track time         46 ns         half a period less t_early, the CLK edge and
                                  the rise of the gate
 BOT bound          50 mV         BOT excursion before the main switch opens
                                  (design review, finding 5)
-turn-off delay     4.5 ns        latest main turn-off after CLK starts to
-                                 fall, from the crossings study
+turn-off delay     2.01 ns       latest opening of the main switch after
+                                 CLK starts to fall, over the six corners
+                                 and seven crossings (``make turnoff``)
 counts             10 and 4      main fingers, units of Cs and Cb, so that
                                  the planted faults cut a count
 Ch                 2 units       half of Cs (hold_cap_removed study)
@@ -126,8 +127,8 @@ times VDD, and the clock inputs are counted the same way.
 Results
 -------
 
-The figures below are from ``make analysis`` on the commit that brought in
-the analysis (with ``JOBS=6``, 14 s).
+The figures below are from ``make analysis`` on commit ed8bc95 (14 s with
+``JOBS=6`` on the commit that brought in the analysis).
 
 ====================================  ==========  =========  =====================
 quantity                              analysis    reference  row met by hand
@@ -149,16 +150,18 @@ charge left on TOP at turn-off        30.8 fC
 drop of the floating plates on Ch     56.5 mV
 cascode drain-source peak at 1.32 V   1.224 V                under 1.5 V
 t_early, lower bound                  1.00 ns
-t_early, upper bound                  -0.52 ns               not met
+t_early, upper bound                  1.97 ns                met
 t_early chosen                        1.00 ns     20 ns
-BOT excursion at t_early              69.1 mV     308 mV
+BOT excursion at t_early              37.8 mV     277 mV
 ====================================  ==========  =========  =====================
 
-The BOT bound of 50 mV can't be met at any t_early, because the main switch
-opens up to 4.5 ns after CLK starts to fall. t_early is therefore the
-shortest that keeps the bottom switch open first, and the charge that the
-larger excursion costs is measured by the leakage study and the residual
-row. The reference's 20 ns would let BOT follow the input by about 0.3 V.
+t_early is the shortest that opens the bottom switch before CLK starts to
+fall, and it meets the BOT bound, since the main switch opens at most
+2.01 ns after CLK starts to fall. Before the delayed clock was driven by a
+normal inverter (see the design review, row 2), the main switch opened up
+to 4.5 ns after CLK and the bound could not be met at any t_early (upper
+bound -0.52 ns, 69.1 mV at 1 ns). The reference's 20 ns would let BOT
+follow the input by about 0.28 V.
 
 Per corner, at typical capacitance and the bench's fin of 4.6875 MHz:
 
@@ -185,15 +188,15 @@ tt and 1.08 V, once with the drawn sizes and once with the main switch cut
 to two fingers, where the tracking error is the largest error, and compares
 the analysis of the same sizes. The bench's HD2 is the alias bin of the
 second harmonic in the 32-sample record. The figures below are from two runs
-of the same benches outside the test.
+of the same benches outside the test, on the netlists of commit ed8bc95.
 
 ==================  ==========  ==========  ===========  ===========
 figure              drawn,      drawn,      2 fingers,   2 fingers,
                     analysis    bench       analysis     bench
 ==================  ==========  ==========  ===========  ===========
-Vgs (VDD)           0.9214      0.9106      0.9611       0.9515
-largest Ron (ohm)   32.99       34.00       148.39       150.85
-HD2 (uV)            36.37       42.22       150.82       145.34
+Vgs (VDD)           0.9214      0.9106      0.9611       0.9516
+largest Ron (ohm)   32.99       34.00       148.39       150.81
+HD2 (uV)            36.37       42.14       150.82       145.27
 ==================  ==========  ==========  ===========  ===========
 
 The test holds the Vgs loss (1 - Vgs/VDD) within 25%, Ron within 10% and the
@@ -203,50 +206,50 @@ less loss than the schematic and about 0.03 VDD less than the extracted
 layout, which is the wiring and MIM plate capacitance that its Vgs target
 allows for.
 
-After extraction, the second harmonic of the sign-off run on commit 507d448
-(``python3 -m segprim.harmonics`` on its run folders) is larger than the
-tracking error alone:
+After extraction, the second harmonic of the sign-off run on commit ed8bc95
+(``python3 -m segprim.harmonics`` on its run folders) compares with the
+tracking error alone as follows:
 
 =======  ==============  ===============  =====
 corner   predicted (uV)  extracted (uV)   ratio
 =======  ==============  ===============  =====
-tt       36.37           48.83            1.34
-ss_hot   40.79           61.57            1.51
-ff_cold  32.14           41.83            1.30
-ff_hot   25.99           53.37            2.05
-fs_hot   29.45           54.02            1.83
-tt_hot   33.46           53.48            1.60
+tt       36.37           48.75            1.34
+ss_hot   40.79           60.32            1.48
+ff_cold  32.14           41.87            1.30
+ff_hot   25.99           25.58            0.98
+fs_hot   29.45           38.18            1.30
+tt_hot   33.46           46.68            1.40
 =======  ==============  ===============  =====
 
 The rest is the charge of the off bottom switch over the float, which is
 even in the input as well (see the leakage section of the datasheet), and
-it is largest at the hot corners with a fast or typical NMOS, where the ratio
-is largest. That is why the HD2 target is a third of the residual row.
+the gate drive that the wiring takes. On the layout before the second delay
+inverter was changed (commit 507d448), the main switch opened 2 ns later,
+BOT went further below VSS, and the extracted harmonic was 53.37 uV at
+ff_hot and 54.02 uV at fs_hot (ratios 2.05 and 1.83). That is why the HD2
+target is a third of the residual row.
 
 Charge per cycle
 ----------------
 
-At tt the analysis counts 156.6 fC per cycle, 1.57 uA at 10 MS/s: 80.6 fC
-for the boosted node (57 fC of it the main gate), 62.5 fC for the clock
+At tt the analysis counts 160.5 fC per cycle, 1.60 uA at 10 MS/s: 80.6 fC
+for the boosted node (57 fC of it the main gate), 66.4 fC for the clock
 nodes inside the cell (30 fC on the inverted clock) and 13.5 fC for the
 clock inputs. The boosted node's share is what the precharge device returns
 from VDD each cycle. A run of the sampler bench with the drawn sizes on the
-schematic at tt measures 80.1 fC through it, and the second-opinion test
-holds the two within 25%.
+schematic at tt (commit ed8bc95) measures 81.4 fC through it, and the
+second-opinion test holds the two within 25%.
 
-The sampler bench measures 3.71 uA on the schematic and 5.39 uA on the
-extracted layout (sign-off run on commit 507d448) at tt. Saving the current
-of every PMOS in the schematic run shows where the rest goes: 210 fC per
-cycle through the pull-up of the pass device gate (``xpgate_up``). When CLK
-falls, it turns on while the main gate is still high, and the gate follower
-(``xpgate_follow``) still connects ``pgate`` to the bottom of Cb, which the
-inverted clock has just grounded. The wiring of the clock nets adds the
-difference after extraction.
-
-The clock-current stretch row (1.0 uA) is out of reach with this circuit,
-because the charge that the analysis counts is 1.57 uA by itself. Three
-changes were tried on the schematic at tt (exploratory runs with the sizes
-or the netlist edited, not committed):
+On the layout before the second delay inverter was changed (commit
+507d448), the sampler bench measured 3.71 uA on the schematic and 5.39 uA
+after extraction at tt. Saving the current of every PMOS in the schematic
+run showed where the rest went: 210 fC per cycle through the pull-up of the
+pass device gate (``xpgate_up``). When CLK falls, it turns on while the main
+gate is still high, and the gate follower (``xpgate_follow``) still
+connects ``pgate`` to the bottom of Cb, which the inverted clock has just
+grounded. Three changes aimed at that current were tried on the schematic
+at tt (exploratory runs with the sizes or the netlist edited, not
+committed):
 
 ==========================================  ============  =============
 change                                      clock (uA)    Vgs (VDD)
@@ -262,6 +265,13 @@ A longer pull-up moves the current into the precharge and pass devices,
 because the pass device then stays on while the gate discharges. Gating
 the pull-up by the main gate does the same. A longer follower cuts the
 crossing current but adds its gate to the boosted node and costs 0.006 VDD
-of gate drive. None of them is adopted, because none reaches the row and
-each costs margin or adds a path. The row stays on the open items with
-its best figure.
+of gate drive. None of them was adopted.
+
+The change that the device voltage test required, a normal second delay
+inverter, discharges the main gate about 2 ns earlier and so shortens that
+crossing current: 2.35 uA on the schematic at tt (exploratory run before
+the commit) and 3.05 to 3.91 uA after extraction over the six corners
+(sign-off run on commit ed8bc95). The clock-current stretch row (1.0 uA)
+stays out of reach with this circuit, because the charge that the analysis
+counts is 1.60 uA by itself. The row stays on the open items with its best
+figure.

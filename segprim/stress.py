@@ -45,6 +45,22 @@ def devices(path):
     return found
 
 
+def base(net):
+    return net.split("__")[0]
+
+
+def named(found, schematic):
+    """Extracted devices renamed after the schematic device with the same model and nets, where one matches."""
+    renamed = []
+    for name, model, drain, gate, source, bulk in found:
+        matches = [other for other, kind, *nets in schematic
+                   if kind == model and nets[1] == base(gate) and nets[3] == base(bulk)
+                   and {nets[0], nets[2]} == {base(drain), base(source)}]
+        label = f"{name} ({matches[0]})" if len(set(matches)) == 1 and matches[0] != name else name
+        renamed.append((label, model, drain, gate, source, bulk))
+    return renamed
+
+
 def vector(net):
     """Name of a net's voltage in the bench, where the cell is instance xdut."""
     if net in BOOTSWITCH_PORTS:
@@ -107,10 +123,10 @@ def over(report):
 
 
 def runs_table(results):
-    lines = [f"{'run':<30}" + "".join(f"{kind:>16}" for kind in LIMITS)]
+    lines = [f"{'run':<30}" + "".join(f"{kind:<29}" for kind in LIMITS)]
     for found in results:
         label = next(iter(found.values()))[3]
-        lines.append(f"{label:<30}" + "".join(f"{found[kind][0]:>9.4f} {found[kind][1]:<6}" for kind in LIMITS))
+        lines.append(f"{label:<30}" + "".join(f"{found[kind][0]:>9.4f} {found[kind][1]:<19}" for kind in LIMITS))
     return "\n".join(lines)
 
 
@@ -137,7 +153,7 @@ def jobs(cells):
 
 def simulate(folder, label, netlists, corner, vdd, uncharged):
     run_folder = Path(folder) / label
-    found = devices(netlists["bootswitch"])
+    found = named(devices(netlists["bootswitch"]), devices(bench.view_cells()["bootswitch"]))
     deck = bench.write(run_folder, standalone=True, cells=netlists, probes=probes(found), linear=False,
                        uncharged=uncharged, corner={**corner, "vdd": vdd}, **SHORT)
     bench.run(deck, run_folder)

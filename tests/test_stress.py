@@ -149,3 +149,11 @@ def test_netlist_without_readable_devices_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         stress.devices(path)
+
+
+def test_extracted_devices_take_schematic_names():
+    schematic = stress.devices("views/bootswitch.spice")
+    extracted = [("x23", "sg13_lv_pmos", "VDD__label14xt6", "CLK__label12xt3", "pgate__label7xt1", "VDD__label14xt1"),
+                 ("x9", "sg13_lv_nmos", "TOP__label10xt1", "gate__label6xt15", "VIN__label9xt3", "VSS__label15xt1"),
+                 ("x99", "sg13_lv_nmos", "TOP__label10xt1", "clkb__label3xt1", "VIN__label9xt3", "VSS__label15xt1")]
+    assert [name for name, *_ in stress.named(extracted, schematic)] == ["x23 (xpgate_up)", "x9 (xmain)", "x99"]
