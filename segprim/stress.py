@@ -40,6 +40,9 @@ def devices(path):
                 if index != 5:
                     raise measure.MeasureError(f"{words[0]} in {path} does not have four nets before its model")
                 found.append((words[0].lower(), models[0], *words[1:5]))
+            elif "cap_cmim" not in words:
+                # a subcircuit instance would hide its devices from the test
+                raise measure.MeasureError(f"{words[0]} in {path} is neither a sg13_lv device nor a cap_cmim")
     if not found:
         raise measure.MeasureError(f"no sg13_lv device in the bootswitch subcircuit of {path}")
     return found

@@ -143,6 +143,7 @@ def test_extracted_devices(tmp_path):
     ".subckt bootswitch VDD\nX1 A B sg13_lv_nmos w=1u\n.ends\n",
     ".subckt bootswitch VDD\nC1 A B 1f\n.ends\n",
     ".subckt nokit VDD\nX1 A B C D sg13_lv_nmos w=1u\n.ends\n",
+    ".subckt bootswitch VDD\nX1 A B C D sg13_lv_nmos w=1u\nX2 A B inner\n.ends\n",
 ])
 def test_netlist_without_readable_devices_fails(tmp_path, text):
     path = tmp_path / "bootswitch.spice"
