@@ -5,7 +5,7 @@ import sys
 from segprim import kit, magic
 from segprim.blocks import cs_array
 from segprim.magic import Rect, Script
-from segprim.primitives import caparray, ring, switcharray
+from segprim.primitives import caparray, matchedpair, ring, switcharray
 
 
 class RingCase:
@@ -50,9 +50,16 @@ class CsCase:
 CASES = {
     "ring_ptap_small": (RingCase, {"kind": "ptap", "inner_width": 6.0, "inner_height": 6.0, "ring_width": 0.3,
                                    "unit": (3.0, 3.0)}),
+    "ring_ptap_large": (RingCase, {"kind": "ptap", "inner_width": 14.0, "inner_height": 10.0, "ring_width": 1.0,
+                                   "unit": (7.0, 5.0)}),
+    "ring_ntap_small": (RingCase, {"kind": "ntap", "inner_width": 6.0, "inner_height": 6.0, "ring_width": 0.3,
+                                   "net": "VDD", "unit": (3.0, 3.0)}),
     "ring_ntap_large": (RingCase, {"kind": "ntap", "inner_width": 12.0, "inner_height": 8.0, "ring_width": 1.0,
                                    "net": "VDD", "unit": (6.0, 4.0)}),
     "switch_nmos_small": (switcharray, {"device": "sg13_lv_nmos", "width": 1.0, "length": 0.13, "fingers": 2}),
+    "switch_nmos_large": (switcharray, {"device": "sg13_lv_nmos", "width": 5.0, "length": 0.5, "fingers": 6,
+                                        "switches": 2, "dummies": 2}),
+    "switch_pmos_small": (switcharray, {"device": "sg13_lv_pmos", "width": 1.0, "length": 0.13, "fingers": 2}),
     "switch_pmos_large": (switcharray, {"device": "sg13_lv_pmos", "width": 5.0, "length": 0.2, "fingers": 4,
                                         "switches": 2, "dummies": 2}),
     "cap_array_small": (caparray, {"unit_width": 5.0, "unit_length": 4.0,
@@ -60,6 +67,14 @@ CASES = {
     "cap_array_large": (caparray, {"unit_width": 12.0, "unit_length": 12.0, "dummy_ring": True,
                                    "groups": [{"units": 4, "top": "TA", "bottom": "BA"},
                                               {"units": 4, "top": "TB", "bottom": "BB"}]}),
+    "matched_pair_nmos_small": (matchedpair, {"device": "sg13_lv_nmos", "width": 1.0, "length": 0.13, "fingers": 2,
+                                              "pattern": "abba"}),
+    "matched_pair_nmos_large": (matchedpair, {"device": "sg13_lv_nmos", "width": 4.0, "length": 0.5, "fingers": 4,
+                                              "pattern": "centroid", "dummies": 2}),
+    "matched_pair_pmos_small": (matchedpair, {"device": "sg13_lv_pmos", "width": 1.0, "length": 0.13, "fingers": 2,
+                                              "pattern": "centroid"}),
+    "matched_pair_pmos_large": (matchedpair, {"device": "sg13_lv_pmos", "width": 4.0, "length": 0.5, "fingers": 4,
+                                              "pattern": "abba", "dummies": 2}),
     "cs_array": (CsCase, None),
 }
 
