@@ -1,0 +1,177 @@
+Layout primitives
+=================
+
+The primitives are the parts from which the analog blocks are drawn: a tap
+ring, a switch array, a cap_cmim unit array and a matched pair. Each is a
+Python module under ``segprim/primitives`` that checks its parameters, draws
+into a Magic script and writes a schematic whose ports are labelled on metal
+in the layout. A parameter that is off the 5 nm grid, below a kit minimum or
+above the sg13_lv model's range is refused with a ``ValueError`` that names
+the parameter, its value and the rule.
+
+Tap ring
+--------
+
+The ring is a closed loop of contacted tie, ptap on the substrate or ntap in
+an NWell that also covers everything inside the ring. Its Metal1 follows the
+Activ, and the bulk net is labelled on the bottom side.
+
+============  =======  =====================================================
+parameter     default  range
+============  =======  =====================================================
+kind          ptap     ptap or ntap
+inner_width   4.0 um   at least Act.b (0.21 um)
+inner_height  4.0 um   at least Act.b (0.21 um)
+ring_width    0.5 um   at least Cnt.a + 2 Cnt.c (0.30 um)
+net           VSS      name of the tie net
+============  =======  =====================================================
+
+Switch array
+------------
+
+The switch array is a row of equal sg13_lv_nmos or sg13_lv_pmos switches,
+each on its own Activ, flanked by dummy devices. Drains are joined on a
+Metal2 plate over the channel, sources on a Metal1 bar below it and gates on
+a Metal1 strip above it. Every terminal of a dummy is tied to the bulk
+through the ring.
+
+============  ============  ================================================
+parameter     default       range
+============  ============  ================================================
+device        sg13_lv_nmos  sg13_lv_nmos or sg13_lv_pmos
+width         2.0 um        0.49 um to 10 um per finger
+length        0.13 um       0.13 um to 10 um
+fingers       2             at least 1
+switches      1             at least 1
+dummies       1             at least 0, dummy fingers at each end
+ring          true          false only inside a block that ties the bulk
+ring_width    0.5 um        as for the tap ring
+bulk          B             name of the bulk net
+============  ============  ================================================
+
+The finger width of 0.49 um is the narrowest contacted finger whose drain
+column holds a Via1 and the Metal1 area (Cnt.a, Cnt.c, V1.a, V1.c1, M1.d).
+The upper limits are those of the sg13_lv model.
+
+Cap array
+---------
+
+The cap array places cap_cmim units of one size on a grid, groups of units
+about a common centroid, with an optional ring of dummy units. Bottom plates
+are joined on Metal3 buses below the array and top plates on TopMetal1 buses
+above it.
+
+============  ========  =====================================================
+parameter     default   range
+============  ========  =====================================================
+unit_width    10.0 um   2.04 um (MIM.a, TM1.a) to 28.8 um (Slt.c, MIM.c)
+unit_length   10.0 um   as unit_width
+groups        one of 4  units and top and bottom nets of each group
+dummy_ring    false     true adds a ring of dummy units
+dummy_net     VSS       net of both plates of the dummies
+============  ========  =====================================================
+
+A unit's area is at least 1.3 um2 (MIM.f) and at most 5625 um2 (MIM.g).
+With more than one group, every group must have an even number of units.
+
+Matched pair
+------------
+
+The matched pair holds two equal devices A and B with a shared source. Each
+device is split into two halves of ``fingers / 2`` fingers, and every half
+sits on its own Activ. With pattern ``abba`` the halves form one row, A at
+both ends and the two halves of B joined into one device in the middle. With
+pattern ``centroid`` they form a two-by-two, A and B in the bottom row and B
+and A in the row above, so that both devices have their centroid at the
+centre of the array. Every row ends in dummy fingers at both sides, tied to
+the bulk through the pair's own tap ring, ptap for sg13_lv_nmos and ntap in
+an NWell for sg13_lv_pmos.
+
+The finger orders for four fingers per device and one dummy finger at each
+end are, with d for a dummy:
+
+==========  ==============================
+pattern     rows, bottom first
+==========  ==============================
+abba        ``daabbbbaad``
+centroid    ``daabbd`` and ``dbbaad``
+==========  ==============================
+
+The source bars of all halves are joined on Metal1. In the ``abba`` row the
+outer halves of A are joined above the row, the gates on Metal1 and the
+drains on Metal2. In the ``centroid`` array the diagonals cross in a channel
+between the two columns, which holds one vertical line each for GA and DA on
+Metal2, S on Metal1, and DB and GB on Metal3.
+
+============  ============  ================================================
+parameter     default       range
+============  ============  ================================================
+device        sg13_lv_nmos  sg13_lv_nmos or sg13_lv_pmos
+width         2.0 um        0.49 um to 10 um per finger
+length        0.13 um       0.13 um to 10 um
+fingers       2             even, at least 2, fingers of each device
+pattern       abba          abba or centroid
+dummies       1             at least 1, dummy fingers at each end
+ring_width    0.5 um        as for the tap ring
+bulk          B             name of the bulk net, none of the other ports
+============  ============  ================================================
+
+======  =================================================
+port    function
+======  =================================================
+DA      drain of A, on the Metal2 plate of its first half
+DB      drain of B, on the Metal2 plate of its first half
+GA      gate of A, on a Metal1 gate strip
+GB      gate of B, on a Metal1 gate strip
+S       shared source, on the Metal1 source bar
+B       bulk, on the bottom side of the ring
+======  =================================================
+
+The schematic holds one instance per half (``XA1``, ``XA2``, ``XB1`` and,
+for ``centroid``, ``XB2``), each with the width and finger count that is
+drawn. The dummies are left out of the schematic, because the LVS check drops
+devices whose terminals are all shorted.
+
+Cells at two sizes
+------------------
+
+Every primitive is built at two sizes by ``make`` into ``tests/cases`` and
+listed in ``signoff/segprim.toml``. The signoff run needs a device in every
+schematic, so each ring cell holds one cap_cmim of the given sides inside
+the ring. Areas are from ``signoff run signoff/segprim.toml --only
+drc,lvs,pex`` on commit ba22f8b, in which every cell below passed DRC, LVS
+and extraction.
+
+=======================  =======================================================  ==========
+cell                     parameters                                               area (um2)
+=======================  =======================================================  ==========
+ring_ptap_small          ptap, 6 x 6 um inside, ring 0.3 um, cap 3 x 3            44.36
+ring_ptap_large          ptap, 14 x 10 um inside, ring 1 um, cap 7 x 5            193.68
+ring_ntap_small          ntap, 6 x 6 um inside, ring 0.3 um, cap 3 x 3            50.13
+ring_ntap_large          ntap, 12 x 8 um inside, ring 1 um, cap 6 x 4             151.75
+switch_nmos_small        W 1 um, L 0.13 um, 2 fingers, 1 switch                   30.60
+switch_nmos_large        W 5 um, L 0.5 um, 6 fingers, 2 switches, 2 dummies       165.73
+switch_pmos_small        W 1 um, L 0.13 um, 2 fingers, 1 switch                   35.60
+switch_pmos_large        W 5 um, L 0.2 um, 4 fingers, 2 switches, 2 dummies       116.62
+cap_array_small          5 x 4 um units, one group of 2                           135.2
+cap_array_large          12 x 12 um units, two groups of 4, dummy ring            6049.2
+matched_pair_nmos_small  W 1 um, L 0.13 um, 2 fingers, abba                       53.54
+matched_pair_nmos_large  W 4 um, L 0.5 um, 4 fingers, centroid, 2 dummies         234.82
+matched_pair_pmos_small  W 1 um, L 0.13 um, 2 fingers, centroid                   101.44
+matched_pair_pmos_large  W 4 um, L 0.5 um, 4 fingers, abba, 2 dummies             157.12
+=======================  =======================================================  ==========
+
+W is per finger, and fingers are per switch or per device. A cell without a
+dummy count has one dummy finger at each end.
+
+Not built yet
+-------------
+
+An own check that reads the built layout of every cap array and matched pair
+and measures how far the centroids of the groups lie apart is not built. The
+centroids above follow from the placement and are tested on the finger order
+only. The mismatch bench on the extracted matched pair, which is to give the
+standard deviation of the gate-voltage difference at equal drain currents
+against a Pelgrom hand calculation, is not built, so this document gives no
+mismatch figure. ``make random-primitives``, which draws random legal sizes
+of every primitive and runs DRC and LVS on them, is not built either.
