@@ -15,6 +15,7 @@ PAD = 0.38
 RISE = 0.5
 LIFT = 0.6
 CHANNEL = 0.8
+CHANNEL_LINES = ("GA", "DA", "S", "DB", "GB")
 ROW_GAP = 0.3
 
 
@@ -137,9 +138,10 @@ def draw(script: Script, params, x0, y0):
         for position, (kind, count) in enumerate(row):
             places.append((kind, count, kit.snap(cursor)))
             cursor += 2 * span(params, count)
-            cursor += CHANNEL * 6 if params["pattern"] == "centroid" and position == 1 else SPACE
+            between = params["pattern"] == "centroid" and position == 1
+            cursor += CHANNEL * (len(CHANNEL_LINES) + 1) if between else SPACE
         placed.append((centre, places))
-    inner_right = cursor - SPACE + extra + SPACE
+    inner_right = cursor + extra
     inner_top = placed[-1][0] + top + SPACE
 
     bulk_ring = {"kind": "ptap" if params["device"].endswith("nmos") else "ntap",
@@ -183,7 +185,7 @@ def draw(script: Script, params, x0, y0):
 def abba(script, built):
     """Join the outer halves of A over B: gate on Metal1, drain on Metal2."""
     centre, row = built
-    (_, left), (_, middle), (_, right) = row
+    (_, left), _, (_, right) = row
     gate_y = left.gate.center[1] + RISE
     drain_y = gate_y + LIFT
 
@@ -196,14 +198,12 @@ def abba(script, built):
 
 
 def centroid(script, built, edge):
-    """Join the diagonals through the channel between the columns.
+    """Join the diagonals through the channel between the columns, one vertical line per net.
 
-    From left to right the channel holds GA on Metal2, DA on Metal2, S on Metal1, DB on Metal3 and
-    GB on Metal3, one vertical each.
+    GA and DA run on Metal2, S on Metal1, DB and GB on Metal3.
     """
     (low_y, (bottom_a, bottom_b)), (high_y, (top_b, top_a)) = [(c, [r for _, r in row]) for c, row in built]
-    xs = [kit.snap(edge + CHANNEL * index) for index in range(1, 6)]
-    x_ga, x_da, x_s, x_db, x_gb = xs
+    x_ga, x_da, x_s, x_db, x_gb = (kit.snap(edge + CHANNEL * index) for index in range(1, len(CHANNEL_LINES) + 1))
 
     # source
     line(script, "Metal1", x_s, bottom_a.source.center[1], x_s, top_b.source.center[1])
