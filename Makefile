@@ -5,7 +5,7 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges extracted stress crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid extracted stress crossings leakage turnoff test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -46,6 +46,10 @@ unit: all
 edges: views
 	$(PYTHON) -m segprim.edges build/edges
 
+# group centroids of every cap array and matched pair, from Magic's extraction of the built cells
+centroid: cases
+	$(PYTHON) -m segprim.centroid build/centroid
+
 # every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
 stress: extracted
 	$(PYTHON) -m segprim.stress build/stress --extracted build/extracted --jobs $(JOBS)
@@ -71,7 +75,7 @@ leakage: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit edges stress signoff
+test: unit edges centroid stress signoff
 
 pending:
 	@cat signoff/pending

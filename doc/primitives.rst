@@ -164,13 +164,34 @@ matched_pair_pmos_large  W 4 um, L 0.5 um, 4 fingers, abba, 2 dummies           
 W is per finger, and fingers are per switch or per device. A cell without a
 dummy count has one dummy finger at each end.
 
+Centroids
+---------
+
+``make centroid`` extracts each built cap array and matched pair with Magic
+and reads the devices from the extraction, not from the generator. Devices
+are grouped by the nets they connect (the gate net of a MOS, the two plate
+nets of a cap_cmim), and dummies, whose terminals all sit on one net, are
+left out. Magic gives each device a corner point rather than its centre, so
+the check refuses a cell whose grouped devices differ in size. The centroid
+of each group is the area-weighted mean of those points, and the largest
+distance between two groups must stay within one 5 nm grid step. From
+``make centroid`` on the commit that adds the check:
+
+=======================  ======  ================  ===================
+cell                     groups  devices a group   centroids apart
+=======================  ======  ================  ===================
+cap_array_small          1       2                 (one group)
+cap_array_large          2       4                 0.0 nm
+matched_pair_nmos_small  2       2                 0.0 nm
+matched_pair_nmos_large  2       4                 0.0 nm
+matched_pair_pmos_small  2       2                 0.0 nm
+matched_pair_pmos_large  2       4                 0.0 nm
+=======================  ======  ================  ===================
+
 Not built yet
 -------------
 
-An own check that reads the built layout of every cap array and matched pair
-and measures how far the centroids of the groups lie apart is not built. The
-centroids above follow from the placement and are tested on the finger order
-only. The mismatch bench on the extracted matched pair, which is to give the
+The mismatch bench on the extracted matched pair, which is to give the
 standard deviation of the gate-voltage difference at equal drain currents
 against a Pelgrom hand calculation, is not built, so this document gives no
 mismatch figure. ``make random-primitives``, which draws random legal sizes
