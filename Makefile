@@ -5,7 +5,7 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid extracted stress crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid pair-mismatch extracted stress crossings leakage turnoff test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -50,6 +50,12 @@ edges: views
 centroid: cases
 	$(PYTHON) -m segprim.centroid build/centroid
 
+# gate-voltage mismatch of the extracted matched pairs against the Pelgrom figure
+PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small matched_pair_pmos_large
+pair-mismatch: all
+	$(SIGNOFF) extract signoff/segprim.toml $(PAIRS)
+	$(PYTHON) -m segprim.pairmismatch build/pairmismatch --cells build/extracted --jobs $(JOBS)
+
 # every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
 stress: extracted
 	$(PYTHON) -m segprim.stress build/stress --extracted build/extracted --jobs $(JOBS)
@@ -75,7 +81,7 @@ leakage: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit edges centroid stress signoff
+test: unit edges centroid pair-mismatch stress signoff
 
 pending:
 	@cat signoff/pending

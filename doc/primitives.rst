@@ -101,7 +101,10 @@ The source bars of all halves are joined on Metal1. In the ``abba`` row the
 outer halves of A are joined above the row, the gates on Metal1 and the
 drains on Metal2. In the ``centroid`` array the diagonals cross in a channel
 between the two columns, which holds one vertical line each for GA and DA on
-Metal2, S on Metal1, and DB and GB on Metal3.
+Metal2, S on Metal1, and DB and GB on Metal3. The wiring of A and B is
+therefore not alike (in ``abba`` the nets of A loop over B, while those of
+B stay local), so the two devices see different wire resistance and
+capacitance.
 
 ============  ============  ================================================
 parameter     default       range
@@ -188,11 +191,44 @@ matched_pair_pmos_small  2       2                 0.0 nm
 matched_pair_pmos_large  2       4                 0.0 nm
 =======================  ======  ================  ===================
 
+Matched pair mismatch
+---------------------
+
+``make pair-mismatch`` extracts the four matched pairs with wire
+resistance, connects each device as a diode at the same drain current
+(1 uA a square, VDD 1.2 V for the PMOS pairs), and runs an operating point
+at tt and 27 C with ``mos_tt_mismatch`` for 40 fixed seeds (1 to 40). The
+figure is the standard deviation of V(GA) - V(GB). Every extracted finger
+is its own instance and draws its own mismatch. The hand figure follows
+Pelgrom with the kit's one-sigma parameters (delvto, factuo, dw and dl of
+the low-voltage MOS mismatch library), for devices of n fingers of width W
+and length L::
+
+    sigma(dVt)       = delvto / sqrt(n W L)
+    sigma(dbeta/beta) = sqrt(factuo^2 / (n W L) + ((dl/L)^2 + (dw/W)^2) / n)
+    sigma(dVgs)      = sqrt(2 (sigma(dVt)^2 + (sigma(dbeta/beta) / (gm/Id))^2))
+
+with gm/Id read from the operating point of one finger of device A without
+mismatch. The check fails when the ratio of the two leaves 0.7 to 1.4,
+which still takes in the 11% spread of a 40-sample estimate and catches a
+factor of 2. From ``make pair-mismatch`` on the commit that adds the bench:
+
+=======================  ===============  =====  =========  ==========  =========  =====
+cell                     W x L x n (um)   gm/Id  mean (mV)  sigma (mV)  hand (mV)  ratio
+=======================  ===============  =====  =========  ==========  =========  =====
+matched_pair_nmos_small  1 x 0.13 x 2     13.50  -0.248     12.267      10.929     1.12
+matched_pair_nmos_large  4 x 0.5 x 4      17.41  -0.034     1.895       1.962      0.97
+matched_pair_pmos_small  1 x 0.13 x 2     11.21  -0.733     6.378       6.317      1.01
+matched_pair_pmos_large  4 x 0.5 x 4      11.14  -0.216     1.331       1.140      1.17
+=======================  ===============  =====  =========  ==========  =========  =====
+
+The unit test runs the same bench on the schematic of the large NMOS pair,
+whose halves are single instances, and holds it to the same band.
+
 Not built yet
 -------------
 
-The mismatch bench on the extracted matched pair, which is to give the
-standard deviation of the gate-voltage difference at equal drain currents
-against a Pelgrom hand calculation, is not built, so this document gives no
-mismatch figure. ``make random-primitives``, which draws random legal sizes
-of every primitive and runs DRC and LVS on them, is not built either.
+``make random-primitives``, which draws random legal sizes of every
+primitive and runs DRC and LVS on them, is not built. The mismatch bench
+does not separate the part of the spread that the unequal wiring of A and B
+adds (see the matched pair section).
