@@ -5,7 +5,7 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid pair-mismatch extracted stress crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid pair-mismatch random-primitives extracted stress crossings leakage turnoff test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -55,6 +55,12 @@ PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small
 pair-mismatch: all
 	$(SIGNOFF) extract signoff/segprim.toml $(PAIRS)
 	$(PYTHON) -m segprim.pairmismatch build/pairmismatch --cells build/extracted --jobs $(JOBS)
+
+# random legal sizes of every primitive through DRC and LVS; a score, not part of make test
+SEED ?= 1
+COUNT ?= 4
+random-primitives: $(PYTHON) benches
+	$(PYTHON) -m segprim.randomcells --seed $(SEED) --count $(COUNT)
 
 # every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
 stress: extracted

@@ -225,10 +225,21 @@ matched_pair_pmos_large  4 x 0.5 x 4      11.14  -0.216     1.331       1.140   
 The unit test runs the same bench on the schematic of the large NMOS pair,
 whose halves are single instances, and holds it to the same band.
 
-Not built yet
--------------
+Random sizes
+------------
 
-``make random-primitives``, which draws random legal sizes of every
-primitive and runs DRC and LVS on them, is not built. The mismatch bench
-does not separate the part of the spread that the unequal wiring of A and B
-adds (see the matched pair section).
+``make random-primitives SEED=N COUNT=K`` draws K legal parameter sets of
+each primitive with a fixed seed (a set that the primitive refuses is drawn
+again), builds them into ``build/random``, writes a sign-off configuration
+for them and runs its DRC and LVS. It is a score and not part of
+``make test``. With ``SEED=20261225 COUNT=8`` on the commit that adds it,
+all 32 draws were clean in DRC and LVS: rings of 5 to 20 um inside with
+ring widths of 0.30 to 1.5 um, switch arrays and matched pairs of 0.5 to
+10 um fingers and 0.13 to 1 um lengths, and cap arrays of 2.1 to 20 um
+units in one or two groups, with and without the dummy ring.
+
+Open points
+-----------
+
+The mismatch bench does not separate the part of the spread that the
+unequal wiring of A and B adds (see the matched pair section).
