@@ -38,3 +38,18 @@ def merged(defaults, params):
     if unknown:
         raise ValueError(f"unknown parameter {sorted(unknown)[0]}")
     return {**defaults, **params}
+
+
+def device_size(params):
+    """The device, finger width and length of a MOS primitive, against the sg13_lv model and the kit rules."""
+    if params["device"] not in kit.MOS_DEVICES:
+        raise ValueError(f"device = {params['device']!r} must be one of {', '.join(kit.MOS_DEVICES)}")
+    for name in ("width", "length"):
+        on_grid(name, params[name])
+    low, high = kit.MOS_WIDTH
+    at_least("width", params["width"], low, "the sg13_lv model (finger width)")
+    finger("width", params["width"])
+    at_most("width", params["width"], high, "the sg13_lv model (finger width)")
+    low, high = kit.MOS_LENGTH
+    at_least("length", params["length"], low, f"the sg13_lv model and {kit.describe('Gat.a')}")
+    at_most("length", params["length"], high, "the sg13_lv model")

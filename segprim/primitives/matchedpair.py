@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, at_most, finger, merged, on_grid, ring, whole
+from segprim.primitives import at_least, device_size, merged, on_grid, ring, whole
 from segprim.primitives.switcharray import SPACE, STRAP, device, span
 
 PATTERNS = ("abba", "centroid")
@@ -34,19 +34,10 @@ def defaults():
 
 def check(params):
     params = merged(defaults(), params)
-    if params["device"] not in kit.MOS_DEVICES:
-        raise ValueError(f"device = {params['device']!r} must be one of {', '.join(kit.MOS_DEVICES)}")
+    device_size(params)
     if params["pattern"] not in PATTERNS:
         raise ValueError(f"pattern = {params['pattern']!r} must be one of {', '.join(PATTERNS)}")
-    for name in ("width", "length", "ring_width"):
-        on_grid(name, params[name])
-    low, high = kit.MOS_WIDTH
-    at_least("width", params["width"], low, "the sg13_lv model (finger width)")
-    finger("width", params["width"])
-    at_most("width", params["width"], high, "the sg13_lv model (finger width)")
-    low, high = kit.MOS_LENGTH
-    at_least("length", params["length"], low, f"the sg13_lv model and {kit.describe('Gat.a')}")
-    at_most("length", params["length"], high, "the sg13_lv model")
+    on_grid("ring_width", params["ring_width"])
     whole("fingers", params["fingers"], 2)
     if params["fingers"] % 2:
         raise ValueError(f"fingers = {params['fingers']} is odd, so a device cannot be split into two halves")
