@@ -1,11 +1,13 @@
 PYTHON ?= .venv/bin/python
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 SIGNOFF ?= signoff
+# the ring check needs the klayout module, which only this interpreter has
+PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid pair-mismatch random-primitives extracted stress crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -50,6 +52,10 @@ edges: views
 centroid: cases
 	$(PYTHON) -m segprim.centroid build/centroid
 
+# every ptap and ntap ring closed in Activ, Cont and Metal1 around its devices, from the built GDS
+rings: cases
+	$(PYTHON_EXE) -m segprim.rings --config signoff/segprim.toml --gds build/gds --misses signoff/ring_misses
+
 # gate-voltage mismatch of the extracted matched pairs against the Pelgrom figure
 PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small matched_pair_pmos_large
 pair-mismatch: all
@@ -87,7 +93,7 @@ leakage: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit edges centroid pair-mismatch stress signoff
+test: unit edges centroid rings pair-mismatch stress signoff
 
 pending:
 	@cat signoff/pending
