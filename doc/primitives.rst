@@ -225,6 +225,54 @@ matched_pair_pmos_large  4 x 0.5 x 4      11.14  -0.216     1.331       1.140   
 The unit test runs the same bench on the schematic of the large NMOS pair,
 whose halves are single instances, and holds it to the same band.
 
+Ring closure
+------------
+
+``make rings`` reads each built GDS of the sign-off configuration and finds
+the tap rings from the layout alone. A ptap ring is Activ under pSD outside
+NWell, and an ntap ring is Activ inside NWell without pSD. A merged tap shape
+is a ring when its bounding box, less the shape, leaves a part that touches at
+most one side of the box, which is the inside of the ring whether it is closed
+or not. The ring is closed in a layer when that layer's merged shapes on the
+ring form a polygon whose hole takes in the inside. Activ and Metal1 are
+judged as drawn. Each contact is grown by half of Cnt.a + 2 Cnt.b (0.52 um),
+less 1 nm, so a space between neighbouring contacts that could hold one more
+contact at minimum spacing breaks the row. Kissing corners do not join. Every
+MOS gate (GatPoly over Activ) outside NWell must lie inside a ptap ring, and
+every one inside NWell inside an ntap ring. A cell that cannot be read fails,
+as does a listed miss that no longer occurs. The listed misses stand in
+``signoff/ring_misses`` with their reasons.
+
+From ``make rings`` on the commit that adds the check (cfb9ee9):
+
+=======================  =====  ===========  ======================  =====  =========
+cell                     rings  kind         Activ, Cont, Metal1     width  MOS gates
+=======================  =====  ===========  ======================  =====  =========
+ring_ptap_small          1      ptap         closed                  0.30   0
+ring_ptap_large          1      ptap         closed                  1.00   0
+ring_ntap_small          1      ntap         closed                  0.30   0
+ring_ntap_large          1      ntap         closed                  1.00   0
+switch_nmos_small        1      ptap         closed                  0.50   4
+switch_nmos_large        1      ptap         closed                  0.50   16
+switch_pmos_small        1      ntap         closed                  0.50   4
+switch_pmos_large        1      ntap         closed                  0.50   12
+cap_array_small          0                                                  0
+cap_array_large          0                                                  0
+matched_pair_nmos_small  1      ptap         closed                  0.50   6
+matched_pair_nmos_large  1      ptap         closed                  0.50   16
+matched_pair_pmos_small  1      ntap         closed                  0.50   8
+matched_pair_pmos_large  1      ntap         closed                  0.50   12
+cs_array                 1      ptap         closed                  1.00   0
+bootswitch               2      ptap, ntap   closed                  0.36   33, 3 listed
+=======================  =====  ===========  ======================  =====  =========
+
+Widths are the smallest Activ width of the ring in um. The three PMOS gates of
+the boot_top well in ``bootswitch`` are a listed miss. Their NWell is tied by
+one ntap strip of 2.58 x 0.36 um above them, not by a ring, and lies inside
+the cell's ptap ring. The fault ``ring_open`` leaves out the top right corner
+of every tap ring in the generator, and the check then fails with
+``open ring``.
+
 Random sizes
 ------------
 
