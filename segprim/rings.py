@@ -115,6 +115,8 @@ class Ring:
 
 
 def find_rings(kind, tap, dbu):
+    # a notch narrower than the Activ space, such as one left between two contact surrounds, is no ring inside
+    narrow = int(round(kit.rule("Act.b") / dbu)) // 2
     rings = []
     for polygon in tap.each():
         piece = db.Region(polygon)
@@ -122,8 +124,9 @@ def find_rings(kind, tap, dbu):
         rest = db.Region(outer) - piece
         rest.min_coherence = True
         for part in rest.merged().each():
-            if sides_touched(part.bbox(), outer) <= 1:
-                rings.append(Ring(kind, piece, db.Region(part), dbu))
+            inside = db.Region(part)
+            if sides_touched(part.bbox(), outer) <= 1 and not inside.sized(-narrow).is_empty():
+                rings.append(Ring(kind, piece, inside, dbu))
     return rings
 
 
