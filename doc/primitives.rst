@@ -243,7 +243,7 @@ every one inside NWell inside an ntap ring. A cell that cannot be read fails,
 as does a listed miss that no longer occurs. The listed misses stand in
 ``signoff/ring_misses`` with their reasons.
 
-From ``make rings`` on the commit that adds the check (cfb9ee9):
+From ``make rings`` on commit 3713058:
 
 =======================  =====  ===========  ======================  =====  =========
 cell                     rings  kind         Activ, Cont, Metal1     width  MOS gates
