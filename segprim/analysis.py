@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 import threading
 import tomllib
@@ -343,8 +342,7 @@ def compose(design, inputs):
     return sizes
 
 
-def cap_total(size):
-    return kit.mim_capacitance(size["w"], size["l"]) * size["units"] * 1e-15
+cap_total = kit.mim_total
 
 
 def drawn_well(sizes):

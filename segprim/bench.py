@@ -5,11 +5,12 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 
-from segprim import kit
+from segprim import kit, measure
 from segprim.sizing import SIZES, TIMING
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,7 +40,7 @@ SAMPLER = {
     "cycles": 15,
     "offset": 0.6,
     "amplitude": 0.4,
-    "cs": kit.mim_capacitance(SIZES["cs"]["w"], SIZES["cs"]["l"]) * SIZES["cs"]["units"] * 1e-15,
+    "cs": kit.mim_total(SIZES["cs"]),
     "gain": 1e6,
     "conductance": 1e-3,
     "source_resistance": 10.0,
@@ -134,6 +135,26 @@ def load(name):
     return environment.get_template(name)
 
 
+def written(ideal=False, probes=()):
+    """Vectors that the sampler deck writes to its raw file."""
+    found = ["v(vin)", "v(top)", "v(out)", "v(vdd)", "v(clk)"] + ([] if ideal else ["v(xdut.gate)"])
+    return found + ["charge_supply", "charge_clk", "charge_clkp"] + list(probes)
+
+
+def parallel(calls, jobs):
+    """Run every (function, *arguments) of calls on jobs threads; returns the results by label and the
+    failures as 'label: error' lines."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {label: pool.submit(function, *arguments) for label, (function, *arguments) in calls.items()}
+        results, failures = {}, []
+        for label, future in futures.items():
+            try:
+                results[label] = future.result()
+            except (RuntimeError, measure.MeasureError) as error:
+                failures.append(f"{label}: {error}")
+    return results, failures
+
+
 def view_cells():
     return {name: ROOT / "views" / f"{name}.spice" for name in ("bootswitch", "cs_array")}
 
@@ -161,6 +182,7 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), li
         cells=cells or view_cells(),
         corner={**STANDALONE, **(corner or {})},
         probes=list(probes),
+        vectors=" ".join(written(ideal, probes)),
         linear=linear,
         uncharged=uncharged,
     )

@@ -1,7 +1,6 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from segprim import bench, measure
@@ -81,16 +80,10 @@ def main(argv=None):
         return 2
 
     begin = time.monotonic()
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = [pool.submit(simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.limits)
-                for corner in corners]
-        results, failures = {}, []
-        for corner, run in zip(corners, runs):
-            try:
-                name, result = run.result()
-                results[name] = result
-            except (RuntimeError, measure.MeasureError) as error:
-                failures.append(f"{corner['name']}: {error}")
+    found, failures = bench.parallel(
+        {corner["name"]: (simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.limits)
+         for corner in corners}, arguments.jobs)
+    results = {name: result for name, result in found.values()}
 
     if failures:
         print("\n".join(failures), file=sys.stderr)

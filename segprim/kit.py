@@ -131,6 +131,11 @@ def mim_capacitance(width, length):
     return MIM_AREA_FF * width * length + 2 * MIM_PERIMETER_FF * (width + length)
 
 
+def mim_total(size):
+    """Capacitance in F of size["units"] cap_cmim of sides size["w"] and size["l"] in um."""
+    return mim_capacitance(size["w"], size["l"]) * size["units"] * 1e-15
+
+
 def mim_square_side(capacitance):
     """Side in um of the square cap_cmim nearest to capacitance in fF, on the grid."""
     area, perimeter = MIM_AREA_FF, 4 * MIM_PERIMETER_FF

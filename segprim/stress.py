@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,6 @@ LIMITS = {"gate-source": 1.65, "gate-drain": 1.65, "gate-bulk, off": 1.65, "drai
 OFF_DRIVE = 0.3
 # a short sampler record: the staircase of five levels and eight held samples
 SHORT = {"record": 8, "cycles": 3}
-WRITTEN = {"v(vin)", "v(top)", "v(out)", "v(vdd)", "v(clk)", "v(xdut.gate)"}
 
 
 def devices(path):
@@ -73,7 +71,7 @@ def vector(net):
 
 def probes(found):
     """Voltages to save beyond those that the sampler bench writes anyway."""
-    return sorted({vector(net) for _, _, *nets in found for net in nets} - WRITTEN)
+    return sorted({vector(net) for _, _, *nets in found for net in nets} - set(bench.written()))
 
 
 def pairs(model, drain, gate, source, bulk):
@@ -182,16 +180,10 @@ def main(argv=None):
         print(f"stress: no netlist {', '.join(missing)}", file=sys.stderr)
         return 2
 
-    runs = jobs(cells)
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [(label, pool.submit(simulate, arguments.folder, label, cells[view], corner, vdd, uncharged))
-                   for label, view, corner, vdd, uncharged in runs]
-        results, failures = [], []
-        for label, future in futures:
-            try:
-                results.append(future.result())
-            except (RuntimeError, measure.MeasureError) as error:
-                failures.append(f"{label}: {error}")
+    calls = {label: (simulate, arguments.folder, label, cells[view], corner, vdd, uncharged)
+             for label, view, corner, vdd, uncharged in jobs(cells)}
+    found, failures = bench.parallel(calls, arguments.jobs)
+    results = list(found.values())
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 import argparse
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -107,15 +106,9 @@ def main(argv=None):
         return 2
 
     begin = clock.monotonic()
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = {corner["name"]: pool.submit(simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.early)
-                for corner in corners}
-        results, failures = {}, []
-        for name, run in runs.items():
-            try:
-                results[name] = run.result()
-            except (RuntimeError, measure.MeasureError) as error:
-                failures.append(f"{name}: {error}")
+    results, failures = bench.parallel(
+        {corner["name"]: (simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.early)
+         for corner in corners}, arguments.jobs)
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1

@@ -89,7 +89,6 @@ let charge_supply = -integ(i(vsupply))
 let charge_clk = -integ(i(vclk))
 let charge_clkp = -integ(i(vclkp))
 settype charge charge_supply charge_clk charge_clkp
-{% set vectors = "v(vin) v(top) v(out) v(vdd) v(clk)" ~ ("" if ideal else " v(xdut.gate)") ~ " charge_supply charge_clk charge_clkp" ~ ((" " ~ probes|join(" ")) if probes else "") %}
 {% if linear %}
 linearize {{ vectors }}
 {% endif %}
