@@ -7,7 +7,7 @@ JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff mc mc-study mc-agree test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -93,7 +93,23 @@ leakage: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-test: unit edges centroid rings pair-mismatch stress signoff
+# 500 mismatch samples at 1.08 V on the extracted netlists, one ngspice process per seed; resumes where a run
+# stopped. Not part of make test: make mc JOBS=8, make mc CORNER=ff_hot
+CORNER ?= tt
+SAMPLES ?= 500
+mc: extracted
+	$(PYTHON) -m segprim.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
+
+# seeds 1 to 3 at tt, ff_hot and ss_hot at five largest time steps, for the steps that make mc adopts
+mc-study: extracted
+	$(PYTHON) -m segprim.montecarlo study build/mc/study --corners tt,ff_hot,ss_hot --seeds 1-3 \
+		--steps 50e-12,100e-12,150e-12,200e-12,300e-12 --jobs $(JOBS)
+
+# seed 1 of make mc at the sign-off bench's step against signoff's own sample of seed 1; after signoff
+mc-agree:
+	$(PYTHON) -m segprim.montecarlo agree build/mc --corner tt --seed 1
+
+test: unit edges centroid rings pair-mismatch stress signoff mc-agree
 
 pending:
 	@cat signoff/pending

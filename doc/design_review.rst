@@ -164,8 +164,13 @@ First review
        resized layout (commit 507d448) the whole sign-off run took 1394 s on
        8 cores, 1048 s of it in the spec check and 346 s in the faults
        check, and on commit ed8bc95 1685 s (spec 1271 s, faults 414 s).
-       ``make mc`` is not built yet, so its budget is not measured.
-     - timed ``.ci/run`` on 8 cores, recorded in the datasheet
+       ``make mc`` at tt took about 72 minutes for 500 samples on 8 cores
+       (68.4 s a sample with eight at once), against its budget of 20
+       minutes. A largest time step of 200 ps gave 26.5 s a sample but moved
+       12 of the 500 samples by 0.2 dB or 2 uV or more, so the runs keep
+       50 ps and the budget stays open.
+     - timed ``.ci/run`` on 8 cores, recorded in the datasheet; timed
+       ``make mc`` and its step study, recorded in the yield document
    * - 7
      - A bench floor of 120 dB with ngspice switches on 1 ns edges is out of
        reach, because the switch control overshoots within a time step.

@@ -160,9 +160,17 @@ def view_cells():
 
 
 def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), linear=True, uncharged=False,
-           **changes):
+           seed=None, draws=(), step=None, **changes):
     """The sampler deck; linear=False keeps every time step of the simulator in the raw file, and uncharged
-    starts the transient from an operating point with both plates of Cb at 0 V."""
+    starts the transient from an operating point with both plates of Cb at 0 V. A seed makes a standalone deck
+    one mismatch sample, draws are device parameters that it prints after the transient, and step replaces
+    the largest time step of the simulator settings."""
+    if seed is not None and not (standalone and not ideal):
+        raise ValueError("a mismatch seed needs a standalone deck of the drawn cells")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"seed {seed!r} is not a positive whole number")
+    if step is not None and not 0 < step < SAMPLER["period"]:
+        raise ValueError(f"largest time step {step!r} is not between 0 and one clock period")
     unknown = set(changes) - set(SAMPLER)
     if unknown:
         raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
@@ -185,6 +193,9 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), li
         vectors=" ".join(written(ideal, probes)),
         linear=linear,
         uncharged=uncharged,
+        seed=seed,
+        draws=list(draws),
+        step=SIMULATION["step"] if step is None else step,
     )
 
 

@@ -7,8 +7,15 @@ sampler bench of bootswitch and cs_array
 {% if standalone %}
 * standalone corner
 {% if not ideal %}
+{% if seed is none %}
 .lib cornerMOSlv.lib mos_{{ corner.process }}
 .lib cornerCAP.lib cap_{{ corner.cap }}
+{% else %}
+* one mismatch sample: the kit draws each device's deviations while it parses the models
+.lib cornerMOSlv.lib mos_{{ corner.process }}_mismatch
+.lib cornerCAP.lib cap_{{ corner.cap }}_mismatch
+.option seed={{ seed }}
+{% endif %}
 .include {{ cells.bootswitch }}
 .include {{ cells.cs_array }}
 {% endif %}
@@ -84,7 +91,10 @@ set num_threads={{ simulation.threads }}
 {% if probes %}
 save all {{ probes|join(" ") }}
 {% endif %}
-tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ simulation.step|spice }}
+tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ step|spice }}
+{% for draw in draws %}
+print {{ draw }}
+{% endfor %}
 let charge_supply = -integ(i(vsupply))
 let charge_clk = -integ(i(vclk))
 let charge_clkp = -integ(i(vclkp))
