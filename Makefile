@@ -100,7 +100,7 @@ SAMPLES ?= 500
 mc: extracted
 	$(PYTHON) -m segprim.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
-# seeds 1 to 3 at tt, ff_hot and ss_hot at five largest time steps, for the steps that make mc adopts
+# seeds 1 to 3 at tt, ff_hot and ss_hot at five largest time steps, against the bench step that make mc keeps
 mc-study: extracted
 	$(PYTHON) -m segprim.montecarlo study build/mc/study --corners tt,ff_hot,ss_hot --seeds 1-3 \
 		--steps 50e-12,100e-12,150e-12,200e-12,300e-12 --jobs $(JOBS)

@@ -135,7 +135,9 @@ tt_hot     77.96 to 79.22  48.26 to 52.85  0.8908 to 0.8965  44.75 to 45.62
 
 ``make mc`` repeats the tt row with 500 samples. All 500 meet the four rows,
 a yield of 1 with a 95% interval of 0.9926 to 1, and the worst values are
-77.95 dB, 51.07 uV, 0.8911 VDD and 42.52 ohm (see the yield document).
+77.95 dB, 51.07 uV, 0.8911 VDD and 42.52 ohm. At ff_hot all 500 meet them
+too, with worst values of 81.40 dB, 39.60 uV, 0.8835 VDD and 42.49 ohm (see
+the yield document).
 
 The area of ``bootswitch`` is 963.0 um2 against 1500 um2.
 

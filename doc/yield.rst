@@ -44,7 +44,10 @@ the first sg13_lv_nmos of the extracted ``bootswitch`` (``x0``, the 1 um by
 
 and seeds 1, 2 and 3 drew 8.606, 2.050 and 9.565 mV. The gather step fails
 when two samples hold the same draw, because then a seed did not reach the
-models. Over the 500 samples of the tt run below, the draws of ``x0`` have a
+models. The runs below printed the draw to seven digits, and every draw of
+each run is distinct. At that resolution two honest draws of 500 share a
+value with a probability of a few percent, so the deck now prints 16 digits
+(``set numdgt=15``). Over the 500 samples of the tt run below, the draws of ``x0`` have a
 sigma of 11.41 mV, against 3.9 mV / sqrt(1 um x 0.13 um) = 10.82 mV from the
 kit's mismatch library.
 
@@ -155,6 +158,34 @@ the 500 samples by 0.2 dB or 2 uV or more, the largest being seed 345
 (-0.61 dB, +40.47 uV), seed 43 (+8.85 uV) and seed 398 (+7.85 uV). Its
 residual sigma was 1.94 uV against 0.587 uV here, so the step error, not the
 mismatch, set the spread of that run.
+
+Results at ff_hot
+-----------------
+
+``make mc CORNER=ff_hot JOBS=8`` on the same layout and netlist hash ran the
+500 samples in 3940 s on eight cores, 62.6 s a sample on average with eight
+at once (49.8 to 85.2 s). No sample failed to simulate. The seeds are those
+of the tt run, and so are the draws, so the two tables compare the same
+devices at two corners.
+
+==========  ===========  ==========  =====  =================  ========  =======  ========
+row         limit        passed      yield  95% interval       mean      sigma    worst
+==========  ===========  ==========  =====  =================  ========  =======  ========
+sfdr        >= 66 dB     500 of 500  1      0.9926 to 1        84.13     1.07     81.403
+ron         <= 500 ohm   500 of 500  1      0.9926 to 1        41.821    0.236    42.49
+vgs         >= 0.85 VDD  500 of 500  1      0.9926 to 1        0.88824   0.00161  0.88346
+residual    <= 150 uV    500 of 500  1      0.9926 to 1        35.688    1.04     39.602
+all four                 500 of 500  1      0.9926 to 1
+==========  ===========  ==========  =====  =================  ========  =======  ========
+
+The residual and SFDR spread about twice as much as at tt. In both runs
+they follow the threshold shift drawn for the bottom switch ``x0``: over
+the 500 samples its correlation with the residual is 0.45 at tt and 0.53 at
+ff_hot, and with the SFDR -0.53 and -0.71. The worst residual is still
+110 uV inside its limit. ss_hot, where the plan expects the thinnest
+margins, has not been run with 500 samples, and the sign-off run holds no
+mismatch samples there (its mismatch rows run at tt and at the three hot
+corners with a typical or fast NMOS).
 
 Cluster runs
 ------------

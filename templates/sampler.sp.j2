@@ -92,6 +92,10 @@ set num_threads={{ simulation.threads }}
 save all {{ probes|join(" ") }}
 {% endif %}
 tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ step|spice }}
+{% if draws %}
+* all digits, so that two samples never share a draw by rounding
+set numdgt=15
+{% endif %}
 {% for draw in draws %}
 print {{ draw }}
 {% endfor %}

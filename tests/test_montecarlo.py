@@ -197,7 +197,7 @@ def test_a_seeded_deck_reads_the_mismatch_libraries():
     assert ".lib cornerMOSlv.lib mos_ss_mismatch" in deck
     assert ".lib cornerCAP.lib cap_typ_mismatch" in deck
     assert ".option seed=17" in deck
-    assert "print @n.xdut.x0.nsg13_lv_nmos[delvto]" in deck
+    assert "set numdgt=15\nprint @n.xdut.x0.nsg13_lv_nmos[delvto]" in deck
     assert " 0 2e-10\n" in deck
     plain = bench.render(standalone=True)
     assert "mismatch" not in plain and "seed" not in plain
