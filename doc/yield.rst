@@ -24,13 +24,12 @@ with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``). The deck
 is the sampler bench of the sign-off run, short form (five staircase levels,
 32 held samples, fin = 15/32 fs), at the sign-off bench's largest time step
 of 50 ps. Its header reads the mismatch sections of the kit's MOS and MIM
-libraries and sets the seed, as in this deck of seed 43::
+libraries and sets the seed, as in this deck of seed 43, which then
+includes the two netlists of ``build/extracted`` by their full paths::
 
     .lib cornerMOSlv.lib mos_tt_mismatch
     .lib cornerCAP.lib cap_typ_mismatch
     .option seed=43
-    .include /work/main/build/extracted/bootswitch.spice
-    .include /work/main/build/extracted/cs_array.spice
 
 The kit draws the threshold shift, mobility factor, width and length of every
 device with ``agauss`` when the netlist is parsed, so a new process draws a
