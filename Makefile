@@ -3,7 +3,8 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 SIGNOFF ?= signoff
 # the ring check needs the klayout module, which only this interpreter has
 PYTHON_EXE ?= /opt/eda/bin/python3
-JOBS ?= 4
+# one job a core that this process may use, so that taskset narrows every runner
+JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
@@ -94,16 +95,17 @@ signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
 # 500 mismatch samples at 1.08 V on the extracted netlists, one ngspice process per seed; resumes where a run
-# stopped. Not part of make test: make mc JOBS=8, make mc CORNER=ff_hot
+# stopped. Not part of make test: make mc, make mc CORNER=ff_hot
 CORNER ?= tt
 SAMPLES ?= 500
 mc: extracted
 	$(PYTHON) -m segprim.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
-# seeds 1 to 3 at tt, ff_hot and ss_hot at five largest time steps, against the bench step that make mc keeps
+# every candidate of simulator settings on the 40 tt and 40 ff_hot seeds and the six corners of the sign-off
+# run, against that run's own figures; after signoff
 mc-study: extracted
-	$(PYTHON) -m segprim.montecarlo study build/mc/study --corners tt,ff_hot,ss_hot --seeds 1-3 \
-		--steps 50e-12,100e-12,150e-12,200e-12,300e-12 --jobs $(JOBS)
+	$(PYTHON) -m segprim.montecarlo study build/mc/study --seeds 1-40 \
+		--reference build/signoff/segprim/spec/sampler --jobs $(JOBS)
 
 # seed 1 of make mc at the sign-off bench's step against signoff's own sample of seed 1; after signoff
 mc-agree:

@@ -16,7 +16,7 @@ from segprim.sizing import SIZES, TIMING
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "templates"
 
-# simulator settings
+# simulator settings of the edge and device voltage benches, which read peaks at every time step
 SIMULATION = {
     "threads": 1,
     "step": 0.05e-9,
@@ -25,7 +25,14 @@ SIMULATION = {
     # 1e-15 stalls the timestep on the source currents once TOP is held at the reference
     "abstol": 1e-14,
     "vntol": 1e-7,
+    # None keeps ngspice's own truncation error factor
+    "trtol": None,
+    # "all" keeps every node in memory, "written" only what the raw file needs
+    "save": "all",
 }
+
+# the sampler bench's own settings in place of some of SIMULATION, from the study in the yield document
+SAMPLER_SETTINGS = {}
 
 # bench timing and stimulus
 SAMPLER = {
@@ -135,10 +142,42 @@ def load(name):
     return environment.get_template(name)
 
 
+SUPPLIES = ("vsupply", "vclk", "vclkp")
+
+
 def written(ideal=False, probes=()):
     """Vectors that the sampler deck writes to its raw file."""
     found = ["v(vin)", "v(top)", "v(out)", "v(vdd)", "v(clk)"] + ([] if ideal else ["v(xdut.gate)"])
     return found + ["charge_supply", "charge_clk", "charge_clkp"] + list(probes)
+
+
+def saved(ideal=False):
+    """Vectors that the simulator must keep for the raw file: the written nodes and the supply branches."""
+    return [name for name in written(ideal) if name.startswith("v(")] + [f"{name}#branch" for name in SUPPLIES]
+
+
+def settings_of(settings=None):
+    """The simulator settings with the given ones in place of those of SIMULATION; None gives the sampler
+    bench's own."""
+    settings = dict(SAMPLER_SETTINGS if settings is None else settings)
+    unknown = set(settings) - set(SIMULATION)
+    if unknown:
+        raise ValueError(f"unknown simulator settings: {', '.join(sorted(unknown))}")
+    merged = {**SIMULATION, **settings}
+    if not 0 < merged["step"] < SAMPLER["period"]:
+        raise ValueError(f"largest time step {merged['step']!r} is not between 0 and one clock period")
+    if merged["trtol"] is not None and not 0 < merged["trtol"] <= 10:
+        raise ValueError(f"trtol {merged['trtol']!r} is not between 0 and 10")
+    if merged["method"] not in ("gear", "trap"):
+        raise ValueError(f"integration method {merged['method']!r} is neither gear nor trap")
+    if merged["save"] not in ("all", "written"):
+        raise ValueError(f"save {merged['save']!r} is neither all nor written")
+    return merged
+
+
+def cores():
+    """Cores that this process may run on, which taskset narrows."""
+    return len(os.sched_getaffinity(0))
 
 
 def parallel(calls, jobs):
@@ -160,17 +199,16 @@ def view_cells():
 
 
 def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), linear=True, uncharged=False,
-           seed=None, draws=(), step=None, **changes):
+           seed=None, draws=(), settings=None, **changes):
     """The sampler deck; linear=False keeps every time step of the simulator in the raw file, and uncharged
     starts the transient from an operating point with both plates of Cb at 0 V. A seed makes a standalone deck
-    one mismatch sample, draws are device parameters that it prints after the transient, and step replaces
-    the largest time step of the simulator settings."""
+    one mismatch sample, draws are device parameters that it prints after the transient, and settings replace
+    some of the simulator settings."""
     if seed is not None and not (standalone and not ideal):
         raise ValueError("a mismatch seed needs a standalone deck of the drawn cells")
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise ValueError(f"seed {seed!r} is not a positive whole number")
-    if step is not None and not 0 < step < SAMPLER["period"]:
-        raise ValueError(f"largest time step {step!r} is not between 0 and one clock period")
+    simulation = settings_of(settings)
     unknown = set(changes) - set(SAMPLER)
     if unknown:
         raise ValueError(f"unknown bench parameters: {', '.join(sorted(unknown))}")
@@ -182,7 +220,7 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), li
     return template.render(
         bench=bench,
         derived=derived,
-        simulation=SIMULATION,
+        simulation=simulation,
         staircase=staircase(bench, derived),
         current=current_steps(bench, derived),
         ideal=ideal,
@@ -191,11 +229,11 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), li
         corner={**STANDALONE, **(corner or {})},
         probes=list(probes),
         vectors=" ".join(written(ideal, probes)),
+        saved=" ".join(saved(ideal)),
         linear=linear,
         uncharged=uncharged,
         seed=seed,
         draws=list(draws),
-        step=SIMULATION["step"] if step is None else step,
     )
 
 

@@ -65,7 +65,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"),
                         help="folder with the netlists that signoff extract writes")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=bench.cores())
     parser.add_argument("--vdd", type=float, default=1.08)
     parser.add_argument("--corners", action="store_true", help="run the signoff corners instead of the crossings")
     parser.add_argument("--limits", type=Path, default=LIMITS)

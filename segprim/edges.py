@@ -73,7 +73,7 @@ def simulate(folder, corner, vdd, vin):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.edges")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=bench.cores())
     arguments = parser.parse_args(argv)
 
     jobs = [(corner, vdd, vin) for corner in CORNERS for vdd in SUPPLIES for vin in INPUTS]

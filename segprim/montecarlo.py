@@ -18,8 +18,6 @@ from segprim.crossings import CORNERS, cells
 LIMITS = Path("signoff/segprim.limits.toml")
 SAMPLES = 500
 CONFIDENCE = 0.95
-# the runs keep the sign-off bench's largest time step; the step study (make mc-study) and a 500-sample run
-# at 200 ps found no larger step that holds every figure within 0.2 dB and 2 uV of it
 VDD = 1.08
 # figure of each binding row, in the order of the table
 FIGURES = {"sfdr": "sfdr_db", "ron": "ron_max_ohm", "vgs": "vgs_min_ratio", "residual": "residual_uv"}
@@ -151,24 +149,30 @@ def drawn(log):
         raise SampleError(f"the drawn threshold shift {value!r} is not a number") from None
 
 
-def simulate(seed, corner, netlists, work, step, limits=LIMITS):
-    """Runs seed in the folder work and returns its record; a failed run gives a record with its reason."""
+def simulate(seed, corner, netlists, work, settings=None, limits=LIMITS):
+    """Runs seed in the folder work and returns its record; a failed run gives a record with its reason.
+    Seed None runs the corner without mismatch. Settings replace some of the simulator settings, and None
+    keeps the sign-off bench's."""
     begin = time.monotonic()
-    record = {"seed": seed, "corner": corner["name"], "step": step}
+    record = {"seed": seed, "corner": corner["name"], "settings": bench.settings_of(settings)}
     try:
         record["netlists"] = fingerprint(netlists)
-        device = first_nmos(netlists["bootswitch"])
-        deck = bench.write(work, standalone=True, cells=netlists, seed=seed, step=step,
-                           draws=[f"@n.xdut.{device}.nsg13_lv_nmos[delvto]"],
+        draws = []
+        if seed is not None:
+            device = first_nmos(netlists["bootswitch"])
+            draws = [f"@n.xdut.{device}.nsg13_lv_nmos[delvto]"]
+        deck = bench.write(work, standalone=True, cells=netlists, seed=seed, settings=settings, draws=draws,
                            corner={"process": corner["process"], "temp": corner["temp"], "cap": corner["cap"],
                                    "vdd": VDD})
         for stale in (measure.WAVES, measure.SETUP):
             (Path(work) / stale).unlink(missing_ok=True)
         bench.run(deck, work)
-        name, value = drawn((Path(work) / "ngspice.log").read_text())
         figures = measure.figures(work, limits)
-        record.update(status="ok", figures=figures, drawn={"device": name, "delvto_v": value})
-    except (RuntimeError, measure.MeasureError, SampleError, OSError) as error:
+        record.update(status="ok", figures=figures)
+        if seed is not None:
+            name, value = drawn((Path(work) / "ngspice.log").read_text())
+            record["drawn"] = {"device": name, "delvto_v": value}
+    except (RuntimeError, measure.MeasureError, SampleError, OSError, ValueError) as error:
         record.update(status="failed", reason=str(error))
     record["seconds"] = round(time.monotonic() - begin, 2)
     return record
@@ -190,7 +194,7 @@ def summarise(records, limits):
     seeds = [record["seed"] for record in records]
     if len(set(seeds)) != len(seeds):
         raise SampleError("a seed is counted twice")
-    for key in ("corner", "step", "netlists"):
+    for key in ("corner", "settings", "netlists"):
         values = {json.dumps(record.get(key)) for record in records}
         if len(values) > 1:
             raise SampleError(f"the samples differ in {key}: {', '.join(sorted(values))}")
@@ -287,11 +291,12 @@ def progress(corner, done, failed, remaining):
     print(f"{corner}: {done} done, {failed} failed, {remaining} remaining", flush=True)
 
 
-def run(folder, corner, netlists, count, jobs, step, limits=LIMITS):
+def run(folder, corner, netlists, count, jobs, settings=None, limits=LIMITS):
     """Runs every seed from 1 to count that has no file yet, on jobs workers with a run folder each."""
     folder = Path(folder)
     todo = [seed for seed in range(1, count + 1) if not sample_path(folder, seed).exists()]
-    stamp = {"corner": corner["name"], "step": step, "netlists": fingerprint(netlists) if netlists else None}
+    stamp = {"corner": corner["name"], "settings": bench.settings_of(settings),
+             "netlists": fingerprint(netlists) if netlists else None}
     for seed in sorted(set(range(1, count + 1)) - set(todo)):
         found = read_sample(folder, seed)
         for key, value in stamp.items():
@@ -308,7 +313,7 @@ def run(folder, corner, netlists, count, jobs, step, limits=LIMITS):
     def one(seed):
         work = workers.get()
         try:
-            record = simulate(seed, corner, netlists, work, step, limits)
+            record = simulate(seed, corner, netlists, work, settings, limits)
             write_sample(folder, seed, record)
             return record
         finally:
@@ -334,39 +339,136 @@ def gather(folder, corner, count, limits):
     return text
 
 
-def study(folder, corners, seeds, steps, netlists, jobs, limits=LIMITS):
-    """Figures of a few seeds at several largest time steps, and their moves from the first step."""
-    calls = {(corner["name"], seed, step): (simulate, seed, corner, netlists,
-                                            Path(folder) / f"{corner['name']}_{seed}_{step:g}", step, limits)
-             for corner in corners for seed in seeds for step in steps}
-    results, failures = bench.parallel(calls, jobs)
+# candidate simulator settings of the sampler bench, each in place of some of the fine settings that the
+# sign-off run used before the study
+CANDIDATES = {
+    "fine": {},
+    "saved": {"save": "written"},
+    "trtol1_1ns": {"save": "written", "trtol": 1, "step": 1e-9},
+    "trtol1_500ps": {"save": "written", "trtol": 1, "step": 0.5e-9},
+    "trtol1_2ns": {"save": "written", "trtol": 1, "step": 2e-9},
+    "trtol1_1ns_trap": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap"},
+    "trtol1_2ns_trap": {"save": "written", "trtol": 1, "step": 2e-9, "method": "trap"},
+    "trtol1_500ps_trap": {"save": "written", "trtol": 1, "step": 0.5e-9, "method": "trap"},
+    "trtol1_1ns_reltol1e-4": {"save": "written", "trtol": 1, "step": 1e-9, "reltol": 1e-4},
+    "trtol1_1ns_trap_reltol2e-5": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap", "reltol": 2e-5},
+    "trtol2_1ns": {"save": "written", "trtol": 2, "step": 1e-9},
+}
+# largest moves that a candidate may make on any run
+TOLERANCE = {"sfdr_db": 0.2, "residual_uv": 2.0}
+MOVED = ("sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm")
+
+
+def point_name(corner, seed):
+    return corner if seed is None else f"{corner}_sample_{seed}"
+
+
+def reference_figures(folder, points):
+    """Figures that signoff's own runs printed for each (corner, seed), from their post.log files."""
+    return {(corner, seed): read_printed(Path(folder) / point_name(corner, seed) / "post.log")
+            for corner, seed in points}
+
+
+def largest_moves(moves):
+    """The move of greatest size of each figure, with its sign, over a list of move maps."""
+    largest = {}
+    for found in moves:
+        for figure, value in found.items():
+            if figure not in largest or abs(value) > abs(largest[figure]):
+                largest[figure] = value
+    return largest
+
+
+def within(largest):
+    return all(abs(largest[figure]) < limit for figure, limit in TOLERANCE.items())
+
+
+def earlier(path, settings, stamp):
+    """The record of a study run that an interrupted study left, if it ran the same settings and netlists."""
+    if not Path(path).is_file():
+        return None
+    try:
+        record = json.loads(Path(path).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    if record.get("status") != "ok" or record.get("settings") != bench.settings_of(settings) \
+            or record.get("netlists") != stamp:
+        return None
+    return record
+
+
+def kept(seed, corner, netlists, work, settings, limits):
+    """simulate, with the record left in the run folder for a resumed study."""
+    record = simulate(seed, corner, netlists, work, settings, limits)
+    path = Path(work) / "record.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    spare = path.with_suffix(".part")
+    spare.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    os.replace(spare, path)
+    return record
+
+
+def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIMITS):
+    """Every candidate of simulator settings at every (corner, seed) point; a seed of None is the corner
+    without mismatch. Moves are taken from the reference figures, else from the candidate named fine."""
+    corners = {corner["name"]: corner for corner in CORNERS}
+    unknown = sorted({corner for corner, _ in points} - set(corners))
+    if unknown:
+        raise SampleError(f"no corner {', '.join(unknown)}")
+    if reference is None and "fine" not in candidates:
+        raise SampleError("without reference figures the study must run the fine settings")
+    stamp = fingerprint(netlists) if netlists else None
+    results, calls = {}, {}
+    for name, settings in candidates.items():
+        for corner, seed in points:
+            work = Path(folder) / name / point_name(corner, seed)
+            found = earlier(work / "record.json", settings, stamp)
+            if found:
+                results[(name, corner, seed)] = found
+            else:
+                calls[(name, corner, seed)] = (kept, seed, corners[corner], netlists, work, settings, limits)
+    ran, failures = bench.parallel(calls, jobs)
+    results.update(ran)
     failed = [f"{key}: {record['reason']}" for key, record in results.items() if record["status"] != "ok"]
     if failures or failed:
         raise SampleError("; ".join(failures + failed))
-    lines = [f"largest time step study at 1.08 V; moves from {steps[0] * 1e12:g} ps",
-             f"{'corner':<9}{'seed':>5}{'step ps':>9}{'seconds':>9}{'sfdr dB':>10}{'residual uV':>13}"
-             f"{'vgs':>9}{'ron ohm':>9}{'d sfdr':>9}{'d resid':>9}{'d vgs':>10}{'d ron':>8}"]
-    largest = {step: [0.0, 0.0, 0.0, 0.0] for step in steps}
-    for corner in corners:
-        for seed in seeds:
-            base = results[(corner["name"], seed, steps[0])]["figures"]
-            for step in steps:
-                record = results[(corner["name"], seed, step)]
-                found = record["figures"]
-                moves = [found[figure] - base[figure]
-                         for figure in ("sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm")]
-                largest[step] = [max(old, abs(new)) for old, new in zip(largest[step], moves)]
-                lines.append(f"{corner['name']:<9}{seed:>5}{step * 1e12:>9g}{record['seconds']:>9.1f}"
-                             f"{found['sfdr_db']:>10.4f}{found['residual_uv']:>13.4f}{found['vgs_min_ratio']:>9.5f}"
-                             f"{found['ron_max_ohm']:>9.3f}{moves[0]:>+9.4f}{moves[1]:>+9.4f}{moves[2]:>+10.6f}"
-                             f"{moves[3]:>+8.3f}")
-    lines.append("largest moves: step ps, sfdr dB, residual uV, vgs, ron ohm, "
-                 "and whether sfdr < 0.2 dB and residual < 2 uV")
-    for step in steps:
-        sfdr, resid, vgs, ron = largest[step]
-        lines.append(f"{step * 1e12:>9g}{sfdr:>9.4f}{resid:>9.4f}{vgs:>10.6f}{ron:>8.3f}  "
-                     f"{'within' if sfdr < 0.2 and resid < 2 else 'outside'}")
+    if reference is None:
+        reference = {(corner, seed): results[("fine", corner, seed)]["figures"] for corner, seed in points}
+    missing = [point for point in points if point not in reference]
+    if missing:
+        raise SampleError(f"no reference figures for {', '.join(point_name(*point) for point in missing)}")
+
+    lines = [f"simulator settings of the sampler bench at 1.08 V on {len(points)} runs; moves from the reference",
+             f"{'candidate':<24}{'run':<18}{'seconds':>9}{'sfdr dB':>10}{'residual uV':>13}{'vgs':>10}"
+             f"{'ron ohm':>10}{'d sfdr':>9}{'d resid':>9}{'d vgs':>11}{'d ron':>9}"]
+    summary = {}
+    for name in candidates:
+        moves, seconds = [], []
+        for corner, seed in points:
+            record = results[(name, corner, seed)]
+            found = record["figures"]
+            move = {figure: found[figure] - reference[(corner, seed)][figure] for figure in MOVED}
+            moves.append(move)
+            seconds.append(record["seconds"])
+            lines.append(f"{name:<24}{point_name(corner, seed):<18}{record['seconds']:>9.1f}"
+                         f"{found['sfdr_db']:>10.4f}{found['residual_uv']:>13.4f}{found['vgs_min_ratio']:>10.6f}"
+                         f"{found['ron_max_ohm']:>10.4f}{move['sfdr_db']:>+9.4f}{move['residual_uv']:>+9.4f}"
+                         f"{move['vgs_min_ratio']:>+11.7f}{move['ron_max_ohm']:>+9.4f}")
+        summary[name] = (largest_moves(moves), sum(seconds) / len(seconds))
+    lines.append("largest moves of each candidate, mean seconds a run, and whether every run moved "
+                 f"sfdr under {TOLERANCE['sfdr_db']:g} dB and residual under {TOLERANCE['residual_uv']:g} uV")
+    lines.append(f"{'candidate':<24}{'seconds':>9}{'d sfdr':>9}{'d resid':>9}{'d vgs':>11}{'d ron':>9}  settings")
+    for name, (largest, mean) in summary.items():
+        verdict = "within" if within(largest) else "outside"
+        lines.append(f"{name:<24}{mean:>9.1f}{largest['sfdr_db']:>+9.4f}{largest['residual_uv']:>+9.4f}"
+                     f"{largest['vgs_min_ratio']:>+11.7f}{largest['ron_max_ohm']:>+9.4f}  {verdict} "
+                     f"{json.dumps(candidates[name], sort_keys=True)}")
     return "\n".join(lines)
+
+
+def study_points(corners, seeds, nominal):
+    """Runs of the study: each seed at each of the corners, then every corner of sign-off without mismatch."""
+    return [(corner, seed) for corner in corners for seed in seeds] + [(name, None) for name in nominal]
 
 
 def seed_list(text):
@@ -394,34 +496,41 @@ def main(argv=None):
     sample.add_argument("--seed", type=int, required=True)
     sample.add_argument("--cells", type=Path, default=Path("build/extracted"))
     sample.add_argument("--work", type=Path, help="run folder, by default worker_SEED under the corner's folder")
-    sample.add_argument("--step", type=float, help="largest time step, by default the sign-off bench's")
     many = commands.add_parser("run", parents=[common], help="every seed without a file, then the table")
     many.add_argument("--samples", type=int, default=SAMPLES)
     many.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    many.add_argument("--jobs", type=int, default=8)
-    many.add_argument("--step", type=float, help="largest time step, by default the sign-off bench's")
+    many.add_argument("--jobs", type=int, default=bench.cores())
+    many.add_argument("--settings", help="candidate settings of the study by name, else the sign-off bench's")
     check = commands.add_parser("agree", parents=[common],
-                                help="one seed at the sign-off bench's step against signoff's sample of that seed")
+                                help="one seed at the sign-off bench's settings against signoff's sample of that seed")
     check.add_argument("--seed", type=int, default=1)
     check.add_argument("--cells", type=Path, default=Path("build/extracted"))
     check.add_argument("--signoff", type=Path, default=Path("build/signoff/segprim/spec/sampler"),
                        help="folder of signoff's sampler runs, holding CORNER_sample_SEED/post.log")
     collect = commands.add_parser("gather", parents=[common], help="the table from the sample files")
     collect.add_argument("--samples", type=int, default=SAMPLES)
-    trial = commands.add_parser("study", parents=[common], help="a few seeds at several largest time steps")
-    trial.add_argument("--corners", default="tt,ff_hot")
+    trial = commands.add_parser("study", parents=[common], help="candidate simulator settings on fixed runs")
+    trial.add_argument("--candidates", default=",".join(CANDIDATES))
+    trial.add_argument("--corners", default="tt,ff_hot", help="corners of the mismatch seeds")
     trial.add_argument("--seeds", type=seed_list, default=[1, 2, 3])
-    trial.add_argument("--steps", default="50e-12,100e-12,200e-12,300e-12")
+    trial.add_argument("--nominal", default=",".join(corner["name"] for corner in CORNERS),
+                       help="corners run without mismatch, or none")
+    trial.add_argument("--reference", type=Path, help="folder of signoff's sampler runs, whose figures stand in for those of the fine settings")
     trial.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    trial.add_argument("--jobs", type=int, default=8)
+    trial.add_argument("--jobs", type=int, default=bench.cores())
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "study":
-            steps = [float(step) for step in arguments.steps.split(",")]
-            corners = [corner_named(name) for name in arguments.corners.split(",")]
-            text = study(arguments.folder, corners, arguments.seeds, steps, cells(arguments.cells), arguments.jobs,
-                         arguments.limits)
+            names = arguments.candidates.split(",")
+            unknown = [name for name in names if name not in CANDIDATES]
+            if unknown:
+                raise SampleError(f"no candidate {', '.join(unknown)}; the candidates are {', '.join(CANDIDATES)}")
+            nominal = [] if arguments.nominal == "none" else arguments.nominal.split(",")
+            points = study_points(arguments.corners.split(","), arguments.seeds, nominal)
+            reference = reference_figures(arguments.reference, points) if arguments.reference else None
+            text = study(arguments.folder, {name: CANDIDATES[name] for name in names}, points,
+                         cells(arguments.cells), arguments.jobs, reference, arguments.limits)
             arguments.folder.mkdir(parents=True, exist_ok=True)
             (arguments.folder / "study.txt").write_text(text + "\n")
             print(text)
@@ -432,14 +541,13 @@ def main(argv=None):
             if arguments.seed < 1:
                 raise SampleError(f"seed {arguments.seed} is not positive")
             work = arguments.work or folder / f"worker_{arguments.seed}"
-            record = simulate(arguments.seed, corner, cells(arguments.cells), work,
-                              arguments.step or bench.SIMULATION["step"], arguments.limits)
+            record = simulate(arguments.seed, corner, cells(arguments.cells), work, None, arguments.limits)
             print(write_sample(folder, arguments.seed, record))
             return 0 if record["status"] == "ok" else 1
         if arguments.command == "agree":
             theirs = read_printed(arguments.signoff / f"{corner['name']}_sample_{arguments.seed}" / "post.log")
-            record = simulate(arguments.seed, corner, cells(arguments.cells), folder / "agree",
-                              bench.SIMULATION["step"], arguments.limits)
+            record = simulate(arguments.seed, corner, cells(arguments.cells), folder / "agree", None,
+                              arguments.limits)
             if record["status"] != "ok":
                 raise SampleError(f"seed {arguments.seed} failed: {record['reason']}")
             found = disagreements(record["figures"], theirs)
@@ -454,10 +562,13 @@ def main(argv=None):
         if arguments.command == "run":
             if arguments.jobs < 1:
                 raise SampleError(f"{arguments.jobs} jobs is not a pool")
-            step = arguments.step or bench.SIMULATION["step"]
+            if arguments.settings and arguments.settings not in CANDIDATES:
+                raise SampleError(f"no candidate settings {arguments.settings}")
+            settings = CANDIDATES[arguments.settings] if arguments.settings else None
             seconds, ran = run(folder, corner, cells(arguments.cells), arguments.samples, arguments.jobs,
-                               step, arguments.limits)
-            line = (f"{time.strftime('%Y-%m-%d %H:%M')} {ran} samples at {corner['name']}, step {step * 1e12:g} ps, "
+                               settings, arguments.limits)
+            line = (f"{time.strftime('%Y-%m-%d %H:%M')} {ran} samples at {corner['name']}, "
+                    f"settings {arguments.settings or 'of the sign-off bench'}, "
                     f"run in {seconds:.0f} s on {arguments.jobs} workers ({os.cpu_count()} cores on this machine)")
             print(line)
             with open(folder / "runs.txt", "a") as runs:

@@ -128,7 +128,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.pairmismatch")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=bench.cores())
     arguments = parser.parse_args(argv)
     try:
         parameters = kit_parameters()

@@ -155,8 +155,9 @@ def jobs(cells):
 def simulate(folder, label, netlists, corner, vdd, uncharged):
     run_folder = Path(folder) / label
     found = named(devices(netlists["bootswitch"]), devices(bench.view_cells()["bootswitch"]))
+    # the fine settings, because a peak between two coarse time steps would go unseen
     deck = bench.write(run_folder, standalone=True, cells=netlists, probes=probes(found), linear=False,
-                       uncharged=uncharged, corner={**corner, "vdd": vdd}, **SHORT)
+                       uncharged=uncharged, corner={**corner, "vdd": vdd}, settings={}, **SHORT)
     bench.run(deck, run_folder)
     return read_run(run_folder, found, label)
 
@@ -170,7 +171,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"),
                         help="folder with the netlists that signoff extract writes")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=bench.cores())
     arguments = parser.parse_args(argv)
 
     cells = {"schematic": bench.view_cells(),

@@ -95,7 +95,7 @@ def main(argv=None):
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"))
     parser.add_argument("--early", type=float, default=bench.SAMPLER["early"])
     parser.add_argument("--vdd", type=float, default=1.08)
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=bench.cores())
     parser.add_argument("--crossings", action="store_true", help="run the crossings instead of the six corners")
     arguments = parser.parse_args(argv)
     corners = CROSSINGS if arguments.crossings else CORNERS

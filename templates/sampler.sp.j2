@@ -27,6 +27,9 @@ sampler bench of bootswitch and cs_array
 .param gap={{ bench.gap|spice }} cs={{ bench.cs|spice }} offset={{ bench.offset|spice }} conductance={{ bench.conductance|spice }}
 .param amplitude={{ bench.amplitude|spice }} frequency={{ derived.frequency|spice }} start={{ derived.start|spice }}
 .options method={{ simulation.method }} reltol={{ simulation.reltol }} abstol={{ simulation.abstol }} vntol={{ simulation.vntol }}
+{% if simulation.trtol is not none %}
+.options trtol={{ simulation.trtol }}
+{% endif %}
 
 * supply and clocks
 vsupply VDD 0 {vdd}
@@ -90,8 +93,10 @@ rbleed_bottom BOT VSS {{ bench.bleed|spice }}
 set num_threads={{ simulation.threads }}
 {% if probes %}
 save all {{ probes|join(" ") }}
+{% elif simulation.save == "written" %}
+save {{ saved }}
 {% endif %}
-tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ step|spice }}
+tran {{ bench.grid|spice }} {{ derived.stop|spice }} 0 {{ simulation.step|spice }}
 {% if draws %}
 * all digits, so that two samples never share a draw by rounding
 set numdgt=15

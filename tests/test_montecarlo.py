@@ -14,7 +14,7 @@ GOOD = {"sfdr_db": 78.3, "ron_max_ohm": 41.8, "vgs_min_ratio": 0.895, "residual_
 
 
 def record(seed, status="ok", draw=None, **changes):
-    found = {"seed": seed, "corner": "tt", "step": 2e-10, "seconds": 20.0, "status": status}
+    found = {"seed": seed, "corner": "tt", "settings": bench.settings_of(), "seconds": 20.0, "status": status}
     if status == "ok":
         found["figures"] = {**GOOD, **changes}
         found["drawn"] = {"device": "x0", "delvto_v": draw if draw is not None else 1e-3 * seed}
@@ -150,14 +150,14 @@ def test_gather_fails_on_a_missing_sample(tmp_path, capsys):
 def test_run_resumes_and_counts_failures(tmp_path, monkeypatch, capsys):
     ran = []
 
-    def simulate(seed, corner, netlists, work, step, limits):
+    def simulate(seed, corner, netlists, work, settings, limits):
         ran.append(seed)
         return record(seed, status="failed" if seed == 4 else "ok")
 
     monkeypatch.setattr(montecarlo, "simulate", simulate)
     for seed in (1, 2):
         montecarlo.write_sample(tmp_path, seed, record(seed))
-    montecarlo.run(tmp_path, {"name": "tt"}, {}, 5, 2, 2e-10)
+    montecarlo.run(tmp_path, {"name": "tt"}, {}, 5, 2)
     assert sorted(ran) == [3, 4, 5]
     out = capsys.readouterr().out
     assert "tt: 2 done, 0 failed, 3 remaining" in out
@@ -166,7 +166,7 @@ def test_run_resumes_and_counts_failures(tmp_path, monkeypatch, capsys):
     summary = montecarlo.summarise(montecarlo.read_samples(tmp_path, 5), LIMITS)
     assert summary["rows"][montecarlo.TOGETHER]["passed"] == 4
     ran.clear()
-    montecarlo.run(tmp_path, {"name": "tt"}, {}, 5, 2, 2e-10)
+    montecarlo.run(tmp_path, {"name": "tt"}, {}, 5, 2)
     assert ran == []
 
 
@@ -192,7 +192,7 @@ def test_first_nmos_skips_other_devices(tmp_path):
 
 
 def test_a_seeded_deck_reads_the_mismatch_libraries():
-    deck = bench.render(standalone=True, seed=17, step=2e-10, draws=["@n.xdut.x0.nsg13_lv_nmos[delvto]"],
+    deck = bench.render(standalone=True, seed=17, settings={"step": 2e-10}, draws=["@n.xdut.x0.nsg13_lv_nmos[delvto]"],
                         corner={"process": "ss", "cap": "typ"})
     assert ".lib cornerMOSlv.lib mos_ss_mismatch" in deck
     assert ".lib cornerCAP.lib cap_typ_mismatch" in deck
@@ -204,8 +204,11 @@ def test_a_seeded_deck_reads_the_mismatch_libraries():
 
 
 @pytest.mark.parametrize("options", [{"seed": 3}, {"seed": 0, "standalone": True}, {"seed": True, "standalone": True},
-                                     {"step": 0.0}, {"step": 1e-6}])
-def test_bad_seeds_and_steps_are_refused(options):
+                                     {"settings": {"step": 0.0}}, {"settings": {"step": 1e-6}},
+                                     {"settings": {"trtol": 0}}, {"settings": {"trtol": 11}},
+                                     {"settings": {"method": "euler"}}, {"settings": {"save": "some"}},
+                                     {"settings": {"stepsize": 1e-9}}])
+def test_bad_seeds_and_settings_are_refused(options):
     with pytest.raises(ValueError):
         bench.render(**options)
 
@@ -259,28 +262,109 @@ def test_a_resumed_run_refuses_files_of_other_netlists(tmp_path, monkeypatch):
     netlists = {"bootswitch": netlist}
     montecarlo.write_sample(tmp_path / "tt", 1, {**record(1), "netlists": montecarlo.fingerprint(netlists)})
     monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: {**record(seed), "netlists": "x"})
-    montecarlo.run(tmp_path / "tt", {"name": "tt"}, netlists, 1, 1, step=2e-10)
+    montecarlo.run(tmp_path / "tt", {"name": "tt"}, netlists, 1, 1)
     netlist.write_text(".subckt bootswitch a b\n.ends\n")
     with pytest.raises(SampleError, match="was run with netlists"):
-        montecarlo.run(tmp_path / "tt", {"name": "tt"}, netlists, 1, 1, step=2e-10)
+        montecarlo.run(tmp_path / "tt", {"name": "tt"}, netlists, 1, 1)
+
+
+def test_a_resumed_run_refuses_files_of_other_settings(tmp_path, monkeypatch):
+    montecarlo.write_sample(tmp_path / "tt", 1, {**record(1), "settings": bench.settings_of({"step": 1e-9})})
+    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: record(seed))
+    with pytest.raises(SampleError, match="was run with settings"):
+        montecarlo.run(tmp_path / "tt", {"name": "tt"}, {}, 2, 1)
+
+
+def study_with(tmp_path, monkeypatch, moved, candidates, reference=None, points=(("tt", 1), ("tt", 2))):
+    def simulate(seed, corner, netlists, work, settings, limits):
+        key = (seed, settings.get("step"))
+        return {**record(seed), "corner": corner["name"], "seconds": 10.0 * len(settings),
+                "settings": bench.settings_of(settings),
+                "figures": {**GOOD, **moved.get(key, {})}}
+
+    monkeypatch.setattr(montecarlo, "simulate", simulate)
+    text = montecarlo.study(tmp_path, candidates, list(points), {}, 2, reference)
+    return {line.split()[0]: line for line in text.splitlines()[-len(candidates):]}
+
+
+CANDIDATES = {"fine": {}, "coarse": {"step": 1e-10}, "coarser": {"step": 2e-10}}
 
 
 def test_study_takes_the_largest_move_of_either_sign(tmp_path, monkeypatch):
     moved = {(1, 1e-10): {"sfdr_db": 78.3 - 0.25}, (2, 1e-10): {"residual_uv": 49.4 + 0.5},
              (1, 2e-10): {"residual_uv": 49.4 - 2.5}, (2, 2e-10): {"sfdr_db": 78.3 + 0.1}}
+    rows = study_with(tmp_path, monkeypatch, moved, CANDIDATES)
+    assert rows["fine"].split()[1:6] == ["0.0", "+0.0000", "+0.0000", "+0.0000000", "+0.0000"]
+    assert rows["fine"].split()[6] == "within"
+    assert rows["coarse"].split()[1:4] == ["10.0", "-0.2500", "+0.5000"] and " outside " in rows["coarse"]
+    assert rows["coarser"].split()[2:4] == ["+0.1000", "-2.5000"] and " outside " in rows["coarser"]
 
-    def simulate(seed, corner, netlists, work, step, limits):
-        return record(seed, **moved.get((seed, step), {}))
+
+def test_study_moves_just_inside_and_just_past_each_tolerance(tmp_path, monkeypatch):
+    moved = {(1, 1e-10): {"sfdr_db": 78.3 + 0.199, "residual_uv": 49.4 - 1.999},
+             (1, 2e-10): {"sfdr_db": 78.3 - 0.201}, (2, 2e-10): {"residual_uv": 49.4 + 1.0}}
+    rows = study_with(tmp_path, monkeypatch, moved, CANDIDATES)
+    assert " within " in rows["coarse"]
+    assert " outside " in rows["coarser"]
+    moved = {(2, 1e-10): {"residual_uv": 49.4 + 2.001}}
+    rows = study_with(tmp_path / "again", monkeypatch, moved, CANDIDATES)
+    assert " outside " in rows["coarse"] and " within " in rows["coarser"]
+
+
+def test_study_takes_moves_from_the_reference_figures(tmp_path, monkeypatch):
+    reference = {("tt", 1): {**GOOD, "sfdr_db": 78.0}, ("tt", 2): GOOD}
+    rows = study_with(tmp_path, monkeypatch, {}, {"coarse": {"step": 1e-10}}, reference)
+    assert rows["coarse"].split()[2] == "+0.3000" and " outside " in rows["coarse"]
+    with pytest.raises(SampleError, match="no reference figures for tt_sample_2"):
+        study_with(tmp_path, monkeypatch, {}, {"coarse": {}}, {("tt", 1): GOOD})
+    with pytest.raises(SampleError, match="must run the fine settings"):
+        study_with(tmp_path, monkeypatch, {}, {"coarse": {}})
+
+
+def test_study_reads_signoff_runs_as_reference(tmp_path):
+    for name in ("tt_sample_1", "ff_hot"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text(
+            "sfdr_db = 78.3164\nresidual_uv = 49.5284\nvgs_min_ratio = 0.895399\nron_max_ohm = 41.8266\n")
+    found = montecarlo.reference_figures(tmp_path, [("tt", 1), ("ff_hot", None)])
+    assert found[("ff_hot", None)]["residual_uv"] == 49.5284
+    with pytest.raises(SampleError, match="no printed figures"):
+        montecarlo.reference_figures(tmp_path, [("tt", 2)])
+
+
+def test_study_points_and_unknown_corners(tmp_path, monkeypatch):
+    assert montecarlo.study_points(["tt", "ff_hot"], [1, 2], ["ss_hot"]) == [
+        ("tt", 1), ("tt", 2), ("ff_hot", 1), ("ff_hot", 2), ("ss_hot", None)]
+    with pytest.raises(SampleError, match="no corner nocorner"):
+        study_with(tmp_path, monkeypatch, {}, CANDIDATES, points=[("nocorner", 1)])
+
+
+def test_a_resumed_study_reruns_only_what_is_missing_or_different(tmp_path, monkeypatch):
+    study_with(tmp_path, monkeypatch, {(1, 1e-10): {"sfdr_db": 78.0}}, CANDIDATES)
+    (tmp_path / "coarser" / "tt_sample_2" / "record.json").unlink()
+    (tmp_path / "coarse" / "tt_sample_2" / "record.json").write_text("{garbled")
+    ran = []
+
+    def simulate(seed, corner, netlists, work, settings, limits):
+        ran.append((seed, settings.get("step")))
+        return {**record(seed), "settings": bench.settings_of(settings)}
 
     monkeypatch.setattr(montecarlo, "simulate", simulate)
-    text = montecarlo.study(tmp_path, [{"name": "tt"}], [1, 2], [5e-11, 1e-10, 2e-10], {}, 2)
-    summary = text.splitlines()[-3:]
-    assert summary[0].split() == ["50", "0.0000", "0.0000", "0.000000", "0.000", "within"]
-    assert summary[1].split()[:3] == ["100", "0.2500", "0.5000"] and summary[1].endswith("outside")
-    assert summary[2].split()[:3] == ["200", "0.1000", "2.5000"] and summary[2].endswith("outside")
+    text = montecarlo.study(tmp_path, {**CANDIDATES, "coarse": {"step": 1e-10, "trtol": 1}}, [("tt", 1), ("tt", 2)],
+                            {}, 2)
+    assert sorted(ran, key=str) == sorted([(1, 1e-10), (2, 1e-10), (2, 2e-10)], key=str)
+    assert "-0.3000" not in text
 
 
 def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: record(seed, status="failed"))
     with pytest.raises(SampleError, match="ngspice failed"):
-        montecarlo.study(tmp_path, [{"name": "tt"}], [1], [5e-11, 1e-10], {}, 1)
+        montecarlo.study(tmp_path, CANDIDATES, [("tt", 1)], {}, 1)
+
+
+def test_a_saved_deck_keeps_only_what_the_raw_file_needs():
+    deck = bench.render(standalone=True, settings={"save": "written", "trtol": 1, "step": 1e-9})
+    assert "save v(vin) v(top) v(out) v(vdd) v(clk) v(xdut.gate) vsupply#branch vclk#branch vclkp#branch\n" in deck
+    assert ".options trtol=1\n" in deck and " 0 1e-09\n" in deck
+    plain = bench.render(standalone=True)
+    assert "trtol" not in plain and "\nsave " not in plain
