@@ -102,16 +102,17 @@ mc: extracted
 	$(PYTHON) -m segprim.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
 # every candidate of simulator settings on the 40 tt and 40 ff_hot seeds and the six corners of the sign-off
-# run, against that run's own figures; after signoff
+# run, against the fine settings on the same runs; an interrupted study resumes
 mc-study: extracted
-	$(PYTHON) -m segprim.montecarlo study build/mc/study --seeds 1-40 \
-		--reference build/signoff/segprim/spec/sampler --jobs $(JOBS)
+	$(PYTHON) -m segprim.montecarlo study build/mc/study --seeds 1-40 --jobs $(JOBS)
 
 # seed 1 of make mc at the sign-off bench's step against signoff's own sample of seed 1; after signoff
 mc-agree:
 	$(PYTHON) -m segprim.montecarlo agree build/mc --corner tt --seed 1
 
-test: unit edges centroid rings pair-mismatch stress signoff mc-agree
+# the edge bench is left out: make stress holds the same discharge-path devices to 1.5 V drain-source at every
+# time step, at the same corners and supplies and at input levels that include those of the edge bench
+test: unit centroid rings pair-mismatch stress signoff mc-agree
 
 pending:
 	@cat signoff/pending

@@ -32,7 +32,7 @@ SIMULATION = {
 }
 
 # the sampler bench's own settings in place of some of SIMULATION, from the study in the yield document
-SAMPLER_SETTINGS = {}
+SAMPLER_SETTINGS = {"save": "written", "trtol": 1.5, "step": 1e-9, "method": "trap", "reltol": 5e-6}
 
 # bench timing and stimulus
 SAMPLER = {

@@ -352,8 +352,20 @@ CANDIDATES = {
     "trtol1_500ps_trap": {"save": "written", "trtol": 1, "step": 0.5e-9, "method": "trap"},
     "trtol1_1ns_reltol1e-4": {"save": "written", "trtol": 1, "step": 1e-9, "reltol": 1e-4},
     "trtol1_1ns_trap_reltol2e-5": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap", "reltol": 2e-5},
+    "trtol1_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap", "reltol": 5e-6},
+    "trtol1_1ns_reltol5e-6": {"save": "written", "trtol": 1, "step": 1e-9, "reltol": 5e-6},
+    "trtol1.5_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1.5, "step": 1e-9, "method": "trap", "reltol": 5e-6},
+    "trtol2_1ns_trap_reltol5e-6": {"save": "written", "trtol": 2, "step": 1e-9, "method": "trap", "reltol": 5e-6},
+    "trtol1_2ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 2e-9, "method": "trap", "reltol": 5e-6},
+    "trtol1_1ns_trap_reltol5e-6_abstol1e-13": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap",
+                                               "reltol": 5e-6, "abstol": 1e-13},
+    "trtol1_300ps_trap": {"save": "written", "trtol": 1, "step": 0.3e-9, "method": "trap"},
+    "trtol1_300ps": {"save": "written", "trtol": 1, "step": 0.3e-9},
+    "trtol3_300ps_trap": {"save": "written", "trtol": 3, "step": 0.3e-9, "method": "trap"},
     "trtol2_1ns": {"save": "written", "trtol": 2, "step": 1e-9},
 }
+# the candidate that the sign-off bench took, as SAMPLER_SETTINGS of the bench
+ADOPTED = "trtol1.5_1ns_trap_reltol5e-6"
 # largest moves that a candidate may make on any run
 TOLERANCE = {"sfdr_db": 0.2, "residual_uv": 2.0}
 MOVED = ("sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm")
@@ -438,8 +450,9 @@ def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIM
     if missing:
         raise SampleError(f"no reference figures for {', '.join(point_name(*point) for point in missing)}")
 
+    width = max(len(name) for name in candidates) + 2
     lines = [f"simulator settings of the sampler bench at 1.08 V on {len(points)} runs; moves from the reference",
-             f"{'candidate':<24}{'run':<18}{'seconds':>9}{'sfdr dB':>10}{'residual uV':>13}{'vgs':>10}"
+             f"{'candidate':<{width}}{'run':<18}{'seconds':>9}{'sfdr dB':>10}{'residual uV':>13}{'vgs':>10}"
              f"{'ron ohm':>10}{'d sfdr':>9}{'d resid':>9}{'d vgs':>11}{'d ron':>9}"]
     summary = {}
     for name in candidates:
@@ -450,17 +463,17 @@ def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIM
             move = {figure: found[figure] - reference[(corner, seed)][figure] for figure in MOVED}
             moves.append(move)
             seconds.append(record["seconds"])
-            lines.append(f"{name:<24}{point_name(corner, seed):<18}{record['seconds']:>9.1f}"
+            lines.append(f"{name:<{width}}{point_name(corner, seed):<18}{record['seconds']:>9.1f}"
                          f"{found['sfdr_db']:>10.4f}{found['residual_uv']:>13.4f}{found['vgs_min_ratio']:>10.6f}"
                          f"{found['ron_max_ohm']:>10.4f}{move['sfdr_db']:>+9.4f}{move['residual_uv']:>+9.4f}"
                          f"{move['vgs_min_ratio']:>+11.7f}{move['ron_max_ohm']:>+9.4f}")
         summary[name] = (largest_moves(moves), sum(seconds) / len(seconds))
     lines.append("largest moves of each candidate, mean seconds a run, and whether every run moved "
                  f"sfdr under {TOLERANCE['sfdr_db']:g} dB and residual under {TOLERANCE['residual_uv']:g} uV")
-    lines.append(f"{'candidate':<24}{'seconds':>9}{'d sfdr':>9}{'d resid':>9}{'d vgs':>11}{'d ron':>9}  settings")
+    lines.append(f"{'candidate':<{width}}{'seconds':>9}{'d sfdr':>9}{'d resid':>9}{'d vgs':>11}{'d ron':>9}  settings")
     for name, (largest, mean) in summary.items():
         verdict = "within" if within(largest) else "outside"
-        lines.append(f"{name:<24}{mean:>9.1f}{largest['sfdr_db']:>+9.4f}{largest['residual_uv']:>+9.4f}"
+        lines.append(f"{name:<{width}}{mean:>9.1f}{largest['sfdr_db']:>+9.4f}{largest['residual_uv']:>+9.4f}"
                      f"{largest['vgs_min_ratio']:>+11.7f}{largest['ron_max_ohm']:>+9.4f}  {verdict} "
                      f"{json.dumps(candidates[name], sort_keys=True)}")
     return "\n".join(lines)

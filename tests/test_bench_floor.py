@@ -18,7 +18,7 @@ def test_sampler_deck():
     assert ".lib" not in deck and ".include" not in deck and ".param vdd" not in deck
     control = deck[deck.index(".control") : deck.index(".endc")]
     assert "{" not in control
-    assert "tran 5e-10 3.75e-06 0 5e-11" in control
+    assert "tran 5e-10 3.75e-06 0 1e-09" in control
     assert "v(xdut.gate)" in control
     assert not re.search(r"^\s*(print|meas)", control, re.MULTILINE)
 
@@ -33,9 +33,13 @@ def test_standalone_deck():
 
 def test_settings_in_one_place():
     deck = bench.render()
+    settings = bench.settings_of()
     options = next(line for line in deck.splitlines() if line.startswith(".options"))
     for name in ("method", "reltol", "abstol", "vntol"):
-        assert f"{name}={bench.SIMULATION[name]}" in options
+        assert f"{name}={settings[name]}" in options
+    assert f".options trtol={settings['trtol']}\n" in deck
+    fine = bench.render(settings={})
+    assert f"reltol={bench.SIMULATION['reltol']} " in fine and "trtol" not in fine
 
 
 @pytest.mark.parametrize("changes", [{"cycles": 16}, {"cycles": 5, "record": 30}, {"gap": 40e-9}, {"early": 45e-9}, {"levels_count": 3}])

@@ -362,9 +362,14 @@ def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
         montecarlo.study(tmp_path, CANDIDATES, [("tt", 1)], {}, 1)
 
 
+def test_the_sign_off_bench_runs_the_adopted_candidate():
+    assert bench.settings_of() == bench.settings_of(montecarlo.CANDIDATES[montecarlo.ADOPTED])
+    assert bench.settings_of({}) == bench.SIMULATION
+
+
 def test_a_saved_deck_keeps_only_what_the_raw_file_needs():
     deck = bench.render(standalone=True, settings={"save": "written", "trtol": 1, "step": 1e-9})
     assert "save v(vin) v(top) v(out) v(vdd) v(clk) v(xdut.gate) vsupply#branch vclk#branch vclkp#branch\n" in deck
     assert ".options trtol=1\n" in deck and " 0 1e-09\n" in deck
-    plain = bench.render(standalone=True)
+    plain = bench.render(standalone=True, settings={})
     assert "trtol" not in plain and "\nsave " not in plain
