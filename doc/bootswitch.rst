@@ -146,11 +146,11 @@ more gate drive (0.8954 against 0.9214 at tt) and adds about 9 ohm of wiring
 to Ron (41.83 against 32.99 ohm at tt), which is signal independent. The
 crossings outside CI, run on the same layout, are in the crossings document.
 
-One sampler run on the extracted netlists at tt takes 44.6 s on one thread
-on the layout of 507d448 (``python3 -m segprim.bench RUN --standalone
---cells build/extracted``, then ngspice timed alone, with the unit tests
-running on other cores), and took 60.2 s on an idle machine on the layout of
-ea6702e. Both are over the 30 s that the budget allows.
+One sampler run on the extracted netlists at tt takes 22.9 s on one thread
+with the bench's present simulator settings, against 73.2 s with the fine
+settings that it used before, timed side by side with four runs at once on
+the layout of 9cb1f93. The settings study that chose them is in the yield
+document.
 
 Turn-off instants
 -----------------

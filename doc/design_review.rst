@@ -354,6 +354,6 @@ Repairs after review
        ff -40 C. For the hand analysis, the bottom switch now has an upper
        bound on its width from leakage at ff 125 C as well as a lower bound
        from its on-resistance, and t_early is 1 ns.
-     - corners ff_hot, fs_hot and tt_hot and the row mc_yield_hot in
-       ``signoff/segprim.toml``; ``make leakage``; ``make crossings``; figures
-       in the datasheet
+     - corners ff_hot, fs_hot and tt_hot and the row mc_yield_hot, now in
+       the locked ``signoff/segprim.limits.toml``; ``make leakage``; ``make
+       crossings``; figures in the datasheet

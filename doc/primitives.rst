@@ -145,6 +145,12 @@ the ring. Areas are from ``signoff run signoff/segprim.toml --only
 drc,lvs,pex`` on commit ba22f8b, in which every cell below passed DRC, LVS
 and extraction.
 
+The kit's DRC deck that the sign-off run executes holds the latch-up rule
+LU.b (N+ Activ within 20 um of a substrate tie) and the wide-metal spacings
+M1.e, M1.f, M2.e, M2.f, TM2.b and TM2.bR. Its log of the sign-off run of
+commit 9cb1f93 (``build/signoff/segprim/drc/front.log``) names each of them
+as executed, so the project has no check of its own for these rules.
+
 =======================  =======================================================  ==========
 cell                     parameters                                               area (um2)
 =======================  =======================================================  ==========

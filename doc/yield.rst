@@ -7,14 +7,15 @@ at 1.08 V. ``make mc`` runs the same sampler bench on 500 samples, seeds 1 to
 and of the four rows together, each with its two-sided 95% Clopper-Pearson
 interval, and the mean, sigma and worst value of each figure::
 
-    make mc JOBS=8
-    make mc CORNER=ff_hot JOBS=8
+    make mc
+    make mc CORNER=ff_hot
 
 The target extracts ``bootswitch`` and ``cs_array`` with wire resistance
 (``signoff extract``, the netlists that the sign-off run simulates), runs
 ``python3 -m segprim.montecarlo run``, and writes the table to
 ``build/mc/CORNER/yield.txt``. The corner is one of the six sign-off corners
-and tt by default.
+and tt by default. The pool has one worker for each core that the process
+may use; ``JOBS=N`` sets another count.
 
 Runs
 ----
@@ -22,8 +23,8 @@ Runs
 Every sample is one ngspice process (``ngspice -b``) on a deck of its own,
 with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``). The deck
 is the sampler bench of the sign-off run, short form (five staircase levels,
-32 held samples, fin = 15/32 fs), at the sign-off bench's largest time step
-of 50 ps. Its header reads the mismatch sections of the kit's MOS and MIM
+32 held samples, fin = 15/32 fs), with the sign-off bench's simulator
+settings (see below). Its header reads the mismatch sections of the kit's MOS and MIM
 libraries and sets the seed, as in this deck of seed 43, which then
 includes the two netlists of ``build/extracted`` by their full paths::
 
@@ -53,10 +54,10 @@ kit's mismatch library.
 A pool of workers (``--jobs``) takes the seeds. Each worker has one run
 folder (``build/mc/CORNER/workerN``), which it reuses from sample to sample,
 so waveforms never pile up. A sample writes its figures, the drawn threshold
-shift, its time, its step and a hash of the two netlists to
+shift, its time, its simulator settings and a hash of the two netlists to
 ``build/mc/CORNER/samples/seed_NNNN.json``, through a temporary file and a
 rename. A later ``make mc`` runs only the seeds without a file, and refuses
-files made with another step, corner or netlist. A sample that fails to
+files made with other settings, another corner or another netlist. A sample that fails to
 simulate or to measure writes its reason, counts as a miss of every row and
 is listed under the table. A missing or unreadable sample file stops the
 gather step with an error. While it runs, the target prints one progress
@@ -75,56 +76,108 @@ Each sample is also a command of its own, which a cluster task can run::
 Agreement with the sign-off run
 -------------------------------
 
-With the same step, the runner's deck gives exactly the figures of the
-sign-off run's own sample of the same seed. Seeds 1, 2 and 3 at tt gave
-78.3164, 78.3654 and 78.1666 dB, 49.5284, 49.1780 and 50.3169 uV, and the
-same Vgs and Ron, to every printed digit, as the sign-off run of commit
-c8a2269. ``make test`` repeats the comparison for seed 1 after the sign-off
+With the same settings, the runner's deck gives exactly the figures of the
+sign-off run's own sample of the same seed. With the fine settings, seeds 1,
+2 and 3 at tt gave 78.3164, 78.3654 and 78.1666 dB, 49.5284, 49.1780 and
+50.3169 uV, and the same Vgs and Ron, to every printed digit, as the
+sign-off run of commit c8a2269. ``make test`` repeats the comparison for seed 1 after the sign-off
 run (``make mc-agree``), within 0.001 dB, 0.001 uV, 1e-5 VDD and
 0.001 ohm. The Clopper-Pearson intervals are held by the unit tests to the
 binomial tails at 475 of 500, computed by bisection, and to the closed form
 (0.025^(1/500) = 0.99265) at 0 and 500 of 500.
 
-Time step study
----------------
+Simulator settings
+------------------
 
-One sample on the extracted netlists takes 59.5 s on one thread of an idle
-machine (seed 70001 at tt) and 68.4 s on average with eight at once, so
-500 samples take about 72 minutes on eight cores, against the budget of
-20 minutes, which needs about 19 s a run. A larger largest time step was studied. The bench has no
-settling periods to shorten, because the five staircase levels are the
-residual measurement and the 32 samples are the FFT record.
+The sign-off run simulates the sampler bench 166 times (six corners and 40
+mismatch samples at each of four corners), and its faults about 36 times
+more, so the time of one run sets the time of CI. The bench used to run with
+gear integration, reltol 1e-5, ngspice's default trtol of 7 and a largest
+step of 50 ps (the fine settings, ``bench.SIMULATION``). The sampler bench
+now runs with the settings of ``bench.SAMPLER_SETTINGS``:
 
-``make mc-study`` runs seeds 1 to 3 at tt, ff_hot and ss_hot at five steps.
-The table gives the largest move of each figure from the 50 ps run and the
-mean time of one run, with eight runs at once. Vgs moved by less than
-0.0001 VDD and Ron by less than 0.01 ohm at every step.
+==============  ==============  ==============
+setting         fine            sampler bench
+==============  ==============  ==============
+method          gear            trap
+reltol          1e-5            5e-6
+trtol           7 (default)     1.5
+largest step    50 ps           1 ns
+saved vectors   all             those written
+abstol, vntol   1e-14, 1e-7     1e-14, 1e-7
+==============  ==============  ==============
 
-=====  ==============  ===============  ==============  ===============  ==============  ===============  ========
-step   tt SFDR (dB)    tt residual      ff_hot SFDR     ff_hot residual  ss_hot SFDR     ss_hot residual  time (s)
-                       (uV)             (dB)            (uV)             (dB)            (uV)
-=====  ==============  ===============  ==============  ===============  ==============  ===============  ========
-50 ps  0               0                0               0                0               0                59 to 70
-100    0.017           0.064            0.083           0.406            0.021           0.199            34 to 42
-150    0.036           0.114            0.260           0.865            0.070           0.641            28 to 32
-200    0.134           0.786            0.537           1.635            0.106           0.920            24 to 28
-300    0.598           4.067            0.912           1.396            0.869           9.179            19 to 23
-=====  ==============  ===============  ==============  ===============  ==============  ===============  ========
+A small trtol lets the truncation error decide the step at the clock edges,
+so the large step is taken only between them. The edge bench and the device
+voltage test keep the fine settings, because they look for peaks between
+time steps.
 
-On these nine samples 200 ps was within 0.2 dB and 2 uV at tt and ss_hot,
-and a first 500-sample run at tt used it (1666 s on eight workers, 26.5 s a
-sample). Its table showed a worst residual of 89.99 uV at seed 345, against
-a mean of 50.34 uV and a sigma of 1.94 uV. Run again at 50 ps, seed 345 gave
-49.52 uV and 78.34 dB instead of 89.99 uV and 77.73 dB, and seed 43 gave
-49.86 uV instead of 58.71 uV. Seeds 1 to 40 of the same run moved by at
-most 0.198 dB and 1.04 uV from the sign-off run's samples. The step error is
-therefore rare but large, nine samples cannot bound it, and 200 ps was not
-adopted (the comparison over all 500 samples is under the results below). 150 ps already moved the SFDR at ff_hot by 0.26 dB. 100 ps stayed
-within the bounds on the nine samples and on seeds 43 and 345 (49.80 and
-49.48 uV, within 0.06 uV of 50 ps), but it would still take about
-40 minutes for 500 samples, and rare errors like those at 200 ps are only
-excluded by a 500-sample comparison. ``make mc`` keeps 50 ps, and the
-budget of 20 minutes is missed by a factor of 3.6.
+The study (``make mc-study``, ``python3 -m segprim.montecarlo study``) runs
+each candidate on the runs of the sign-off run: seeds 1 to 40 at tt and at
+ff_hot and the six corners without mismatch, 86 runs. A candidate is
+adopted only if on every run its SFDR moves by less than 0.2 dB and its
+residual by less than 2 uV from the same run with the fine settings. The
+fine figures are those of the sign-off run of commit 9cb1f93 on this
+machine, read from its post logs; the study's own fine runs of tt and of
+tt seed 1 give the same figures to every printed digit. An interrupted
+study resumes from the record each run leaves in its folder.
+
+The candidates were first run on one or six runs, and those that held were
+run on the whole set or until a run moved too far. The table gives the
+largest move of either sign over the runs made, and the mean time of one
+run with four runs at once on an 8-core machine that was running the
+sign-off run of 9cb1f93 on its other four cores.
+
+==================================  ====  ========  ========  ========  =========================
+candidate                           runs  time (s)  SFDR      residual  verdict
+                                                    (dB)      (uV)
+==================================  ====  ========  ========  ========  =========================
+fine                                86    70.9      0         0         reference
+fine, saving only written vectors   1     76.6      0         0         same figures, no faster
+gear, trtol 1, 1 ns                 53    27.7      +0.510    +2.934    outside (ff_hot seeds 5, 8)
+gear, trtol 1, 0.5 ns               1     28.6      -0.054    +1.398    slower than 1 ns
+gear, trtol 1, 2 ns                 1     26.0      -0.013    +1.967    not faster than 1 ns
+gear, trtol 2, 1 ns                 1     22.8      +0.244    -0.517    outside (tt)
+gear, trtol 1, 1 ns, reltol 1e-4    1     15.0      -1.103    +19.570   outside (tt)
+gear, trtol 1, 1 ns, reltol 5e-6    6     31.2      +0.271    -1.486    outside (ff_hot)
+gear, trtol 1, 0.3 ns               6     31.7      -0.251    +2.208    outside (ff_hot)
+trap, trtol 1, 1 ns                 86    21.3      -0.174    +2.172    outside (ff_hot seed 21)
+trap, trtol 1, 2 ns                 86    21.7      -0.351    +2.549    outside (ff_hot seeds 5, 9)
+trap, trtol 1, 0.5 ns               6     24.7      -0.127    -2.050    outside (ff_hot)
+trap, trtol 1, 0.3 ns               6     27.0      +0.116    -2.051    outside (ff_hot)
+trap, trtol 3, 0.3 ns               6     21.7      -0.243    -1.060    outside (tt seed 2)
+trap, trtol 1, 1 ns, reltol 2e-5    10    18.0      +0.420    -1.112    outside (tt seed 2)
+trap, trtol 1, 1 ns, reltol 5e-6    86    27.7      +0.132    +1.601    within
+trap, trtol 1, 2 ns, reltol 5e-6    6     25.5      +0.187    -1.414    not faster than 1 ns
+same, 1 ns, abstol 1e-13            6     25.8      -0.058    +1.422    not faster
+trap, trtol 2, 1 ns, reltol 5e-6    86    23.1      -0.207    +1.024    outside (ff_hot seed 34)
+trap, trtol 1.5, 1 ns, reltol 5e-6  86    23.5      +0.159    +1.768    within, adopted
+==================================  ====  ========  ========  ========  =========================
+
+The fine row's time is the mean of its six corners in the first screening.
+The six runs of the middle rows are the runs on which earlier candidates
+had moved most: seeds 5, 8, 9 and 21 at ff_hot, seed 2 at tt and ff_hot
+without mismatch. Over the runs of every row, Vgs moved by at most
+0.0003 VDD and Ron by at most 0.025 ohm. The moves do not shrink steadily
+with the step (0.5 ns and 0.3 ns miss where 1 ns holds), because the
+residual is a peak over 32 held values, each good to a few parts per
+million of the 0.4 V amplitude, so a tighter reltol helped where a smaller
+step did not. ngspice's KLU solver was also tried: the operating point of
+the extracted netlist, with its wire resistances of a small fraction of an
+ohm, fails to converge with it, while the schematic netlist runs.
+
+Timed side by side on one machine (tt and tt seed 1, both settings at once,
+four runs on four cores), one run takes 73.2 s with the fine settings and
+22.9 s with the adopted ones, 3.2 times faster. ``make mc`` and ``make
+mc-agree`` run the adopted settings, which the sign-off run's deck
+``build/benches/sampler.sp`` carries.
+
+Before this study, a step-only study with the default trtol (seeds 1 to 3 at
+tt, ff_hot and ss_hot, at 50 to 300 ps) found that 200 ps held on those nine
+samples, but a 500-sample run at 200 ps moved 12 samples by 0.2 dB or 2 uV
+or more, seed 345 by 40.47 uV. That is why the candidates above are held on
+86 runs and why the 500-sample run below is compared, as a distribution,
+with the 500 fine samples of commit c8a2269.
 
 Results at tt
 -------------
