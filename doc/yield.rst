@@ -36,11 +36,13 @@ The kit draws the threshold shift, mobility factor, width and length of every
 device with ``agauss`` when the netlist is parsed, so a new process draws a
 new set. After the transient each run prints the threshold shift drawn for
 the first sg13_lv_nmos of the extracted ``bootswitch`` (``x0``, the 1 um by
-0.13 um bottom switch). The log of seed 43 holds::
+0.13 um bottom switch). With the fine settings, the log of seed 43 held::
 
     Circuit: sampler bench of bootswitch and cs_array
     No. of Data Rows : 79842
     @n.xdut.x0.nsg13_lv_nmos[delvto] = 1.616721e-02
+
+and with the adopted settings a sample has about 19,400 time points.
 
 and seeds 1, 2 and 3 drew 8.606, 2.050 and 9.565 mV. The gather step fails
 when two samples hold the same draw, because then a seed did not reach the
@@ -182,12 +184,34 @@ with the 500 fine samples of commit c8a2269.
 Results at tt
 -------------
 
-The table is the output of ``make mc JOBS=8`` on the layout of commit
-c8a2269 (netlist hash bc1fe74d47ddbbb4 in every sample file), extracted
-with wire resistance, at the 50 ps step, on eight cores. The run was
-stopped after 24 samples and resumed, and the second part ran 476 samples
-in 4100 s, so the 500 samples took about 72 minutes. A sample took 68.4 s on
-average with eight at once (56.6 to 98.4 s). No sample failed to simulate.
+The table is the output of ``make mc`` on commit 2cb91e6 with the adopted
+settings, on the layout of commit c8a2269 (netlist hash bc1fe74d47ddbbb4 in
+every sample file), extracted with wire resistance, on eight workers on an
+8-core machine. The 500 samples ran in 1604 s, 26.7 minutes, and ``make mc``
+took 27 min 2 s with the extraction before it. A sample took 25.5 s on
+average with eight at once (22.2 to 86.6 s, and all but two under 33 s). No
+sample failed to simulate.
+
+==========  ===========  ==========  =====  =================  ========  =======  ========
+row         limit        passed      yield  95% interval       mean      sigma    worst
+==========  ===========  ==========  =====  =================  ========  =======  ========
+sfdr        >= 66 dB     500 of 500  1      0.9926 to 1        78.301    0.101    77.983
+ron         <= 500 ohm   500 of 500  1      0.9926 to 1        41.81     0.253    42.499
+vgs         >= 0.85 VDD  500 of 500  1      0.9926 to 1        0.89554   0.00136  0.89139
+residual    <= 150 uV    500 of 500  1      0.9926 to 1        49.696    0.659    51.509
+all four                 500 of 500  1      0.9926 to 1
+==========  ===========  ==========  =====  =================  ========  =======  ========
+
+With no miss, 500 samples bound the yield from below only, at 99.26%. The
+spread from device mismatch is small against every margin: the worst Vgs is
+0.041 VDD above its limit, 30 sigma, and the worst SFDR and residual are 12 dB
+and 98 uV inside theirs. The budget of 20 minutes for 500 samples on eight
+cores is missed by 34%. It would need about 19 s a sample with eight at
+once, and the fastest candidate of the study that held every run takes 23 s
+to 25 s under that load.
+
+The same 500 seeds with the fine settings (``make mc JOBS=8`` on commit
+c8a2269, 72 minutes) gave:
 
 ==========  ===========  ==========  =====  =================  ========  =======  ========
 row         limit        passed      yield  95% interval       mean      sigma    worst
@@ -199,23 +223,23 @@ residual    <= 150 uV    500 of 500  1      0.9926 to 1        49.42     0.587  
 all four                 500 of 500  1      0.9926 to 1
 ==========  ===========  ==========  =====  =================  ========  =======  ========
 
-With no miss, 500 samples bound the yield from below only, at 99.26%. The
-spread from device mismatch is small against every margin: the worst Vgs is
-0.041 VDD above its limit, 30 sigma, and the worst SFDR and residual are 12 dB
-and 99 uV inside theirs. The 40 samples of the sign-off run span 77.95 to
-78.55 dB and 48.14 to 51.07 uV at tt, inside the 500-sample range.
-
-Compared sample by sample with this run, the first run at 200 ps moved 12 of
+The means moved by -0.025 dB and +0.28 uV and the sigmas by -0.011 dB and
++0.07 uV, and the worst values by under 0.5 uV and 0.03 dB, so no sample of
+the adopted run stands out as the 200 ps samples did. The per-sample files
+of the fine run were not kept, so the two runs are compared as
+distributions and not sample by sample. A first run at 200 ps with the
+default trtol, compared sample by sample with the fine run, had moved 12 of
 the 500 samples by 0.2 dB or 2 uV or more, the largest being seed 345
 (-0.61 dB, +40.47 uV), seed 43 (+8.85 uV) and seed 398 (+7.85 uV). Its
-residual sigma was 1.94 uV against 0.587 uV here, so the step error, not the
-mismatch, set the spread of that run.
+residual sigma was 1.94 uV against 0.587 uV with the fine settings, so the
+step error, not the mismatch, set the spread of that run.
 
 Results at ff_hot
 -----------------
 
-``make mc CORNER=ff_hot JOBS=8`` on the same layout and netlist hash ran the
-500 samples in 3940 s on eight cores, 62.6 s a sample on average with eight
+``make mc CORNER=ff_hot JOBS=8`` on commit c8a2269, with the fine settings,
+on the same layout and netlist hash ran the 500 samples in 3940 s on eight
+cores, 62.6 s a sample on average with eight
 at once (49.8 to 85.2 s). No sample failed to simulate. The seeds are those
 of the tt run, and so are the draws, so the two tables compare the same
 devices at two corners.
