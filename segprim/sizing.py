@@ -20,8 +20,8 @@ SIZES = {
     'delay1_p': {'device': 'pmos', 'w': 1.0, 'l': 0.13, 'fingers': 1},
     'delay2_n': {'device': 'nmos', 'w': 3.0, 'l': 0.13, 'fingers': 1},
     'delay2_p': {'device': 'pmos', 'w': 3.0, 'l': 0.13, 'fingers': 1},
-    'main': {'device': 'nmos', 'w': 3.57, 'l': 0.13, 'fingers': 10},
-    'cb': {'w': 12.84, 'l': 12.84, 'units': 4},
+    'main': {'device': 'nmos', 'w': 3.61, 'l': 0.13, 'fingers': 10},
+    'cb': {'w': 13.01, 'l': 13.01, 'units': 4},
     'cs': {'w': 13.42, 'l': 13.42, 'units': 4},
     'ch': {'w': 13.42, 'l': 13.42, 'units': 2},
 }

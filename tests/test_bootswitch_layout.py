@@ -1,14 +1,39 @@
 import copy
+import json
+import os
 import re
 import shutil
+import subprocess
 
 import pytest
 
+from segprim import kit
 from segprim.blocks import bootswitch
 from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
 from segprim.sizing import SIZES
 
 METAL_LAYERS = {"metal1", "metal2", "metal3", "metal4", "metal5", "metal6"}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+# the ntap rings of a GDS and the NWell under each, from the ring check under the EDA interpreter
+RING_PROBE = """
+import json, sys
+from segprim import rings
+layout, cell = rings.load(sys.argv[1])
+found, devices, unguarded = rings.check_cell(layout, cell)
+wells = rings.region(layout, cell, rings.NWELL)
+report = {"unguarded": sorted(unguarded), "rings": []}
+for ring in found:
+    if ring.kind != "ntap":
+        continue
+    under = [polygon.to_dtype(layout.dbu) for polygon in wells.interacting(ring.tap).each()]
+    report["rings"].append({"box": ring.box, "closed": ring.closed, "guards": ring.guards,
+                            "wells": [[box.left, box.bottom, box.right, box.top] for box in
+                                      (polygon.bbox() for polygon in under)],
+                            "rectangles": [polygon.is_box() for polygon in under]})
+print(json.dumps(report))
+"""
 
 
 def resized(key, **values):
@@ -48,6 +73,22 @@ def named_devices(text):
                 words = call.group(2).split()
                 values = dict(zip(words[0::2], words[1::2]))
                 found[match.group(1)] = (call.group(1), float(values["w"]), float(values["l"]), int(values["nf"]))
+                break
+    return found
+
+
+def placed_devices(text):
+    """Where the Tcl places the generator cell under each device name."""
+    found = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"# (\S+)$", line)
+        if not match:
+            continue
+        for before, following in zip(lines[index + 1:index + 6], lines[index + 2:index + 7]):
+            place = re.match(r"box values (\S+)um (\S+)um", following)
+            if before == "load bootswitch" and place:
+                found[match.group(1)] = (float(place.group(1)), float(place.group(2)))
                 break
     return found
 
@@ -120,7 +161,7 @@ def test_outline_within_budget():
     layout = bootswitch.build()
     assert layout.area <= 1500
     assert layout.cb_over_devices
-    assert 0 < layout.boot_well_area < 20
+    assert 0 < layout.boot_well_area < 21
 
 
 # labels
@@ -215,3 +256,32 @@ def test_magic_draws_labelled_cell(tmp_path):
     for net in BOOTSWITCH_PORTS + ["gate", "boot_top"]:
         assert named.get(net) in METAL_LAYERS, net
     assert layout.area <= 1500
+
+
+@pytest.mark.magic
+@pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+def test_boot_top_ring_closed_round_the_drawn_well(tmp_path):
+    layout = bootswitch.write(tmp_path / "cases", tmp_path / "gds")
+    result = subprocess.run([PYTHON, "-c", RING_PROBE, str(tmp_path / "gds" / "bootswitch.gds")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    report = json.loads(result.stdout)
+    assert report["unguarded"] == []
+
+    placed = placed_devices(layout.script)
+    boot = [(name, key) for name, key, *_, bulk in BOOTSWITCH_DEVICES if bulk == bootswitch.BOOT_TOP]
+
+    def inside(box, name):
+        x, y = placed[name]
+        return box[0] < x < box[2] and box[1] < y < box[3]
+
+    around = [ring for ring in report["rings"] if all(inside(ring["box"], name) for name, _ in boot)]
+    assert len(around) == 1
+    ring = around[0]
+    assert ring["closed"] == {"Activ": True, "Cont": True, "Metal1": True}
+    assert ring["guards"] == sum(SIZES[key]["fingers"] for _, key in boot)
+    assert ring["rectangles"] == [True]
+    assert ring["wells"][0] == pytest.approx(list(layout.boot_well), abs=kit.GRID / 2)
+    margin = kit.rule("NW.e")
+    grown = [ring["box"][0] - margin, ring["box"][1] - margin, ring["box"][2] + margin, ring["box"][3] + margin]
+    assert ring["wells"][0] == pytest.approx(grown, abs=kit.GRID / 2)

@@ -1,6 +1,6 @@
 * written by segprim.netlist from segprim.sizing
 .subckt bootswitch VDD VSS VIN TOP BOT CLK CLKP
-xmain VIN gate TOP VSS sg13_lv_nmos w=35.7u l=0.13u ng=10
+xmain VIN gate TOP VSS sg13_lv_nmos w=36.1u l=0.13u ng=10
 xbottom BOT CLKP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 xtrack VIN gate boot_bot VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xground boot_bot clkb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -20,8 +20,8 @@ xdelay1_n clkbb clkb VSS VSS sg13_lv_nmos w=0.5u l=1.6u ng=1
 xdelay1_p clkbb clkb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xdelay2_n clkd clkbb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xdelay2_p clkd clkbb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xcb1 boot_top boot_bot cap_cmim w=12.84u l=12.84u
-xcb2 boot_top boot_bot cap_cmim w=12.84u l=12.84u
-xcb3 boot_top boot_bot cap_cmim w=12.84u l=12.84u
-xcb4 boot_top boot_bot cap_cmim w=12.84u l=12.84u
+xcb1 boot_top boot_bot cap_cmim w=13.01u l=13.01u
+xcb2 boot_top boot_bot cap_cmim w=13.01u l=13.01u
+xcb3 boot_top boot_bot cap_cmim w=13.01u l=13.01u
+xcb4 boot_top boot_bot cap_cmim w=13.01u l=13.01u
 .ends bootswitch

@@ -35,7 +35,6 @@ CHANNEL_GAP = 0.41
 END = 0.3
 STRAP = 1.0
 INSIDE = 0.45
-TAP_SPACE = 0.4
 # NW.b1, PWell between NWells on different nets (not in the kit deck)
 WELL_SPACE = 1.8
 
@@ -166,7 +165,7 @@ class Device:
         shift = (above - below) / 2 if top else (below - above) / 2
         params = {"w": self.width, "l": self.length, "nf": self.fingers, "m": 1, "guard": 0, "doports": 0,
                   "topc": int(top), "botc": int(not top), "conn_gates": int(self.fingers > 1), "viagate": 0}
-        # contacts tied on Metal1 to the boot_top tap need no Via1
+        # contacts tied on Metal1 to the boot_top ring need no Via1
         if self.nets["bulk"] == BOOT_TOP:
             params["viadrn"] = 0 if self.nets["drain"] == BOOT_TOP else 100
             params["viasrc"] = 0 if self.nets["source"] == BOOT_TOP else 100
@@ -382,7 +381,7 @@ def cap_grid(units):
 
 @dataclass
 class Frame:
-    """Where build has put the rows, rings and the boot_top tap."""
+    """Where build has put the rows and rings; the tap is the top side of the boot_top ring."""
     inner: tuple = (0.0, 0.0, 0.0, 0.0)
     boot_well: tuple = (0.0, 0.0, 0.0, 0.0)
     tap: tuple = (0.0, 0.0, 0.0, 0.0)
@@ -395,24 +394,30 @@ class Frame:
 
 
 def place_columns(rows):
-    """Place every row left to right; the boot_top well goes over the nmos gate columns."""
+    """Place every row left to right; the boot_top ring goes over the nmos gate columns.
+    Returns the right end of the nmos row and the inner x edges of the boot_top and VDD rings."""
     nmos, boot, supply = rows["nmos"], rows["boot"], rows["supply"]
     right = place(nmos, 0.0)
     columns = [device.pin_x for device in nmos if device.nets["gate"] == GATE]
     columns += [x for device in nmos for index, x in enumerate(device.contacts) if device.terminal(index) == GATE]
     target = sum(columns) / len(columns) if columns else right / 2
-    place(boot, kit.snap(target - place(boot, 0.0) / 2))
-    well_x0 = kit.snap(min(device.diffusion[0] for device in boot) - kit.rule("NW.c"))
-    well_x1 = kit.snap(max(device.diffusion[1] for device in boot) + kit.rule("NW.c"))
+    boot_right = place(boot, kit.snap(target - place(boot, 0.0) / 2))
+
+    # the gate landings at the ends are the row's outermost Metal1; Magic grows pSD by pSD.c round the diffusions
+    implant = kit.rule("pSD.c") + kit.rule("pSD.d1")
+    boot_x0 = kit.snap(min(boot[0].left - kit.rule("M1.b"), min(device.diffusion[0] for device in boot) - implant))
+    boot_x1 = kit.snap(max(boot_right + kit.rule("M1.b"), max(device.diffusion[1] for device in boot) + implant))
     supply_x0 = supply_x1 = None
     if supply:
-        supply_x0 = kit.snap(well_x1 + WELL_SPACE + kit.rule("NW.e") + TIE)
+        outside = TIE + kit.rule("NW.e")
+        supply_x0 = kit.snap(boot_x1 + outside + WELL_SPACE + outside)
         supply_x1 = kit.snap(place(supply, supply_x0 + INSIDE) + INSIDE)
-    return right, (well_x0, well_x1), (supply_x0, supply_x1)
+    return right, (boot_x0, boot_x1), (supply_x0, supply_x1)
 
 
 def place_rows(rows, below, middle, upper):
-    """Stack the channels and rows upwards from the ptap ring's inner bottom edge at y = 0."""
+    """Stack the channels and rows upwards from the ptap ring's inner bottom edge at y = 0.
+    Returns the inner y edges of the boot_top and VDD rings."""
     nmos, boot, supply = rows["nmos"], rows["boot"], rows["supply"]
     below.base = CLEAR
     nmos_base = kit.snap((below.top if below.count else CLEAR / 2) + CLEAR)
@@ -424,9 +429,14 @@ def place_rows(rows, below, middle, upper):
     pmos_base = kit.snap(supply_y0 + 0.7)
     for device in boot + supply:
         device.base = pmos_base
-    tap_y0 = kit.snap(pmos_base + max(device.width for device in boot) + TAP_SPACE)
+
+    # the gate wires run over 1 um along the ring's bottom side and keep the wide-line space; their short
+    # landings need only M1.b. The top side keeps the pSD overhang of the gates and the pSD space to the ntap.
+    wire = max(kit.rule("M1.a") / 2 + kit.rule("M1.e"), LANDING / 2 + kit.rule("M1.b"))
+    boot_y0 = kit.snap(min(device.gate_y for device in boot) - wire)
+    boot_y1 = kit.snap(pmos_base + max(device.width for device in boot) + kit.rule("pSD.i") + kit.rule("pSD.d1"))
     supply_y1 = kit.snap(pmos_base + max(device.width for device in supply) + INSIDE) if supply else None
-    return pmos_base, tap_y0, (supply_y0, supply_y1)
+    return (boot_y0, boot_y1), (supply_y0, supply_y1)
 
 
 def draw_pin(script, pin, frame, channels):
@@ -479,7 +489,7 @@ def draw_pin(script, pin, frame, channels):
 
 
 def draw_cap(script, cap, frame):
-    """Cb hangs from the boot_top landing over the tap strip; returns the Metal5 sheet and the tab."""
+    """Cb hangs from the boot_top landing over the ring's top side; returns the Metal5 sheet and the tab."""
     enclosure, space = kit.rule("MIM.c"), kit.rule("Mn.f")
     step_x, step_y = cap["w"] + 2 * enclosure + space, cap["l"] + 2 * enclosure + space
     columns, lines = cap_grid(cap["units"])
@@ -522,7 +532,7 @@ def draw_cap(script, cap, frame):
                 x = plates.top.center[0]
                 script.paint("TopMetal1", x - STRAP, plates.top.y1 - 0.5, x + STRAP, over.top.y0 + 0.5)
 
-    # boot_top up from the tap strip through a Metal5 island to the tab
+    # boot_top up from the ring's top side through a Metal5 island to the tab
     plate = next(plates.top for plates in grid[0] if plates.top.x0 + tab <= island_x + 1e-6 <= plates.top.x1 - tab + 2e-6)
     via(script, "Via1", island_x, island_y)
     for layer, cut in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
@@ -624,7 +634,7 @@ def build(sizes=SIZES, gds=None):
     script = Script(CELL)
 
     # columns, pins and tracks
-    right, (well_x0, well_x1), (supply_x0, supply_x1) = place_columns(rows)
+    right, (boot_x0, boot_x1), (supply_x0, supply_x1) = place_columns(rows)
     pins = collect_pins(rows, lower_nets(rows))
     below, middle, upper = Channel(), Channel(), Channel()
     channels = {"below": below, "above": middle, "upper": upper}
@@ -640,14 +650,18 @@ def build(sizes=SIZES, gds=None):
         channel.assign()
 
     # rows, wells and rings
-    pmos_base, tap_y0, (supply_y0, supply_y1) = place_rows(rows, below, middle, upper)
+    (boot_y0, boot_y1), (supply_y0, supply_y1) = place_rows(rows, below, middle, upper)
     frame = Frame()
-    frame.tap = (kit.snap(min(device.diffusion[0] for device in boot)), tap_y0,
-                 kit.snap(max(device.diffusion[1] for device in boot)), kit.snap(tap_y0 + TIE))
-    frame.boot_well = (well_x0, kit.snap(pmos_base - kit.rule("NW.c")), well_x1, kit.snap(frame.tap[3] + kit.rule("NW.e")))
+    boot_ring = ring.draw(script, {"kind": "ntap", "inner_width": kit.snap(boot_x1 - boot_x0),
+                                   "inner_height": kit.snap(boot_y1 - boot_y0), "ring_width": TIE, "net": BOOT_TOP},
+                          boot_x0, boot_y0)
+    well, top = boot_ring.well, boot_ring.top
+    frame.boot_well = tuple(kit.snap(value) for value in (well.x0, well.y0, well.x1, well.y1))
+    frame.tap = tuple(kit.snap(value) for value in (top.x0, top.y0, top.x1, top.y1))
+    well_x0, _, well_x1, well_y1 = frame.boot_well
     lefts = [0.0, well_x0] + [span[0] for channel in channels.values() for span in channel.spans.values()]
     rights = [right, well_x1] + [span[1] for channel in channels.values() for span in channel.spans.values()]
-    tops = [frame.boot_well[3]]
+    tops = [well_y1]
     if supply:
         frame.supply_inner = (supply_x0, supply_y0, supply_x1, supply_y1)
         outside = TIE + kit.rule("NW.e")
@@ -662,11 +676,6 @@ def build(sizes=SIZES, gds=None):
         ring.draw(script, {"kind": "ntap", "inner_width": kit.snap(supply_x1 - supply_x0),
                            "inner_height": kit.snap(supply_y1 - supply_y0), "ring_width": TIE, "net": SUPPLY},
                   supply_x0, supply_y0)
-    script.paint("NWell", *frame.boot_well)
-    script.paint("Activ.ntap", *frame.tap)
-    inset = kit.rule("Cnt.c")
-    script.paint("Cont.ntap", frame.tap[0] + inset, frame.tap[1] + inset, frame.tap[2] - inset, frame.tap[3] - inset)
-    script.paint("Metal1", *frame.tap)
 
     # devices and wiring
     for device in nmos + boot + supply:
