@@ -59,6 +59,10 @@ GIVEN = {
                "corner lowest; its on-resistance is checked against the track time below"),
     "track": ({"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 2}, "connects the bottom of Cb to VIN"),
     "ground": ({"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 2}, "grounds the bottom of Cb in hold"),
+    "ground_late": ({"device": "nmos", "w": 2.0, "l": LENGTH, "fingers": 2},
+                    "keeps the bottom of Cb grounded until the delayed clock falls, so that it can't dip below VSS "
+                    "while the pass device charges the main gate and pull the pass gate with it (device voltage "
+                    "test)"),
     "precharge": ({"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 1}, "charges Cb to VDD in hold"),
     "pass": ({"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 2}, "connects the top of Cb to the main gate"),
     "pgate_clock": ({"device": "nmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "pulls the pass gate down on CLK"),
@@ -71,7 +75,9 @@ GIVEN = {
     "cascode_hold": ({"device": "pmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "holds the cascode source at VDD"),
     "clock_n": ({"device": "nmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "clock inverter"),
     "clock_p": ({"device": "pmos", "w": 2.0, "l": LENGTH, "fingers": 1}, "clock inverter"),
-    "delay1_n": ({"device": "nmos", "w": 0.5, "l": 1.6, "fingers": 1}, "slow fall of the delayed clock"),
+    "delay1_n": ({"device": "nmos", "w": 0.5, "l": 0.96, "fingers": 1},
+                 "slow fall of the delayed clock; 0.96 um long rather than 1.6 um, so that the fall of clkb couples "
+                 "less channel charge into the delay node and takes it less far below VSS (device voltage test)"),
     "delay1_p": ({"device": "pmos", "w": 1.0, "l": LENGTH, "fingers": 1}, "delay inverter"),
     "delay2_n": ({"device": "nmos", "w": 3.0, "l": LENGTH, "fingers": 1},
                  "loads the delay node so that CLK rising can't pull it far below VSS through delay1_n "

@@ -14,6 +14,7 @@ BOOTSWITCH_DEVICES = [
     ("xbottom", "bottom", "BOT", "CLKP", "VSS", "VSS"),
     ("xtrack", "track", "VIN", "gate", "boot_bot", "VSS"),
     ("xground", "ground", "boot_bot", "clkb", "VSS", "VSS"),
+    ("xground_late", "ground_late", "boot_bot", "clkd", "VSS", "VSS"),
     ("xprecharge", "precharge", "VDD", "gate", "boot_top", "boot_top"),
     ("xpass", "pass", "gate", "pgate", "boot_top", "boot_top"),
     ("xpgate_clock", "pgate_clock", "pgate", "CLK", "boot_bot", "VSS"),

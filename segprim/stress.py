@@ -16,6 +16,8 @@ LIMITS = {"gate-source": 1.65, "gate-drain": 1.65, "gate-bulk, off": 1.65, "drai
 OFF_DRIVE = 0.3
 # a short sampler record: the staircase of five levels and eight held samples
 SHORT = {"record": 8, "cycles": 3}
+# mismatch draws of the run with the least margin
+SEEDS = tuple(range(1, 11))
 
 
 def devices(path):
@@ -123,6 +125,21 @@ def over(report):
     return [kind for kind, limit in LIMITS.items() if report[kind][0] > limit]
 
 
+def margin(found):
+    """Least margin of one run over the pair kinds: (margin, kind)."""
+    missing = [kind for kind in LIMITS if kind not in found]
+    if missing:
+        raise measure.MeasureError(f"no {missing[0]} voltage in run {next(iter(found.values()))[3]}")
+    return min((LIMITS[kind] - found[kind][0], kind) for kind in LIMITS)
+
+
+def thinnest(results):
+    """The run with the least margin on any pair."""
+    if not results:
+        raise measure.MeasureError("no runs")
+    return min(results, key=lambda found: margin(found)[0])
+
+
 def runs_table(results):
     lines = [f"{'run':<30}" + "".join(f"{kind:<29}" for kind in LIMITS)]
     for found in results:
@@ -152,12 +169,12 @@ def jobs(cells):
     return found
 
 
-def simulate(folder, label, netlists, corner, vdd, uncharged):
+def simulate(folder, label, netlists, corner, vdd, uncharged, seed=None):
     run_folder = Path(folder) / label
     found = named(devices(netlists["bootswitch"]), devices(bench.view_cells()["bootswitch"]))
     # the fine settings, because a peak between two coarse time steps would go unseen
     deck = bench.write(run_folder, standalone=True, cells=netlists, probes=probes(found), linear=False,
-                       uncharged=uncharged, corner={**corner, "vdd": vdd}, settings={}, **SHORT)
+                       uncharged=uncharged, corner={**corner, "vdd": vdd}, settings={}, seed=seed, **SHORT)
     bench.run(deck, run_folder)
     return read_run(run_folder, found, label)
 
@@ -181,22 +198,41 @@ def main(argv=None):
         print(f"stress: no netlist {', '.join(missing)}", file=sys.stderr)
         return 2
 
+    runs = {label: (view, corner, vdd, uncharged) for label, view, corner, vdd, uncharged in jobs(cells)}
     calls = {label: (simulate, arguments.folder, label, cells[view], corner, vdd, uncharged)
-             for label, view, corner, vdd, uncharged in jobs(cells)}
+             for label, (view, corner, vdd, uncharged) in runs.items()}
     found, failures = bench.parallel(calls, arguments.jobs)
     results = list(found.values())
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1
 
+    # the run with the least margin again over fixed mismatch seeds
+    try:
+        label = next(iter(thinnest(results).values()))[3]
+    except measure.MeasureError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    view, corner, vdd, uncharged = runs[label]
+    calls = {f"{label}_seed{seed}": (simulate, arguments.folder, f"{label}_seed{seed}", cells[view], corner, vdd,
+                                     uncharged, seed) for seed in SEEDS}
+    found, failures = bench.parallel(calls, arguments.jobs)
+    drawn = list(found.values())
+    if failures:
+        print("\n".join(failures), file=sys.stderr)
+        return 1
+
     report = worst(results)
-    text = runs_table(results) + "\n\n" + table(report)
+    spread = worst(drawn)
+    text = (runs_table(results) + "\n\n" + table(report) + f"\n\nmismatch seeds {SEEDS[0]} to {SEEDS[-1]} of {label}\n"
+            + runs_table(drawn) + "\n\n" + table(spread))
     print(text)
     print(f"{len(results)} runs: schematic and extracted at {', '.join(corner['name'] for corner in CORNERS)}, "
-          f"{' and '.join(f'{vdd:g}' for vdd in SUPPLIES)} V, and the schematic from an uncharged Cb at 1.32 V")
+          f"{' and '.join(f'{vdd:g}' for vdd in SUPPLIES)} V, and the schematic from an uncharged Cb at 1.32 V; "
+          f"{len(drawn)} mismatch runs of {label}")
     arguments.folder.mkdir(parents=True, exist_ok=True)
     (arguments.folder / "stress.txt").write_text(text + "\n")
-    exceeded = over(report)
+    exceeded = sorted(set(over(report)) | set(over(spread)))
     if exceeded:
         print(f"over the limit: {', '.join(exceeded)}", file=sys.stderr)
         return 1

@@ -77,6 +77,31 @@ def test_worst_run_in_both_orders(order):
     assert report["drain-source"][3] == ("b" if order[1] > order[0] else "a")
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_thinnest_run_in_both_orders(reverse):
+    # 1.40 V drain-source leaves 100 mV; 1.62 V gate-source leaves 30 mV, the thinner
+    drain = stress.largest(waves(D=[1.40] * 5, G=[0] * 5), [NMOS], "a")
+    gate = stress.largest(waves(D=[0.1] * 5, G=[1.62] * 5), [NMOS], "b")
+    runs = [gate, drain] if reverse else [drain, gate]
+    found = stress.thinnest(runs)
+    assert next(iter(found.values()))[3] == "b"
+    assert stress.margin(found) == (pytest.approx(0.03), "gate-source")
+
+
+def test_margin_names_the_pair():
+    found = stress.largest(waves(D=[1.46] * 5, G=[0.2] * 5), [NMOS], "a")
+    assert stress.margin(found) == (pytest.approx(0.04), "drain-source")
+
+
+def test_thinnest_of_no_runs_or_a_run_without_a_pair_fails():
+    with pytest.raises(MeasureError):
+        stress.thinnest([])
+    found = stress.largest(waves(D=[1.0] * 5, G=[0] * 5), [NMOS], "a")
+    del found["gate-drain"]
+    with pytest.raises(MeasureError, match="no gate-drain"):
+        stress.margin(found)
+
+
 def test_time_of_the_largest():
     result = stress.largest(waves(D=[0, 0, 0, 1.2, 0], G=[0] * 5), [NMOS])
     assert result["drain-source"][2] == pytest.approx(3e-9)
@@ -120,7 +145,7 @@ def test_raw_run_read(tmp_path):
 
 def test_schematic_devices():
     found = stress.devices("views/bootswitch.spice")
-    assert len(found) == 20
+    assert len(found) == 21
     assert ("xmain", "sg13_lv_nmos", "VIN", "gate", "TOP", "VSS") in found
     assert "v(xdut.gate)" not in stress.probes(found)
     assert "v(xdut.boot_top)" in stress.probes(found)

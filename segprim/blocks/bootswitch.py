@@ -42,7 +42,7 @@ WELL_SPACE = 1.8
 CENTRED_GRID = 2 * kit.GRID
 
 # preferred order in each row; devices not named here go at the row's end
-ORDER = ["xbottom", "xmain", "xtrack", "xpgate_follow", "xcascode", "xpgate_clock", "xground",
+ORDER = ["xbottom", "xmain", "xtrack", "xpgate_follow", "xcascode", "xpgate_clock", "xground", "xground_late",
          "xdischarge", "xrelease", "xclock_n", "xdelay1_n", "xdelay2_n",
          "xprecharge", "xpass",
          "xpgate_up", "xclock_p", "xcascode_up", "xcascode_hold", "xdelay1_p", "xdelay2_p"]
