@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff mc mc-study mc-agree test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -90,6 +90,11 @@ turnoff: extracted
 # channel charge of the plate devices over the float, at ff and 125 C
 leakage: extracted
 	$(PYTHON) -m segprim.leakage build/leakage --cells build/extracted --rerun
+
+# the long form of the sampler bench beside the short form at the six corners, with the datasheet's plots;
+# outside CI
+characterise: extracted
+	$(PYTHON) -m segprim.characterise build/characterise --cells build/extracted --plots doc/figures --jobs $(JOBS)
 
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
