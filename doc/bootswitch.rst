@@ -152,6 +152,62 @@ settings that it used before, timed side by side with four runs at once on
 the layout of 9cb1f93. The settings study that chose them is in the yield
 document.
 
+Run time of CI
+--------------
+
+``.ci/run`` on a clean clone of commit 8990a42 with an empty HOME,
+restricted to two cores (``taskset -c 0,1``), ended with SIGNOFF OPEN and
+exit status 0 in 48 min 27 s, against the budget of 60 minutes. It used
+95.0 CPU-minutes. Every job count follows the cores that the process may
+use, so the sign-off run and the Python runners ran two jobs at once. Two
+other cores of the same 8-core machine were running the per-part timing
+below, and four more ran other simulations, so the figure includes their
+load on the memory.
+
+The table gives the CPU time of each part of ``make test`` (user and
+system, from ``/usr/bin/time`` around each make target in order, on a
+second clean clone on two other cores of the same machine at the same
+time) against the run of commit 9cb1f93 before the settings study, which
+ran on four cores with the study on the other four. The checks of the
+sign-off run are given as their wall time, and the CPU time of the spec
+and faults checks is close to the wall time times the number of cores.
+
+=====================================  ============  ============  ===================
+part                                   before        after         after, wall on
+                                       (CPU s)       (CPU s)       two cores (s)
+=====================================  ============  ============  ===================
+virtual environment                    19            18            19
+make (views, cases, benches, analysis) 47            52            29
+unit tests                             72            53            37
+edge bench                             83            not run       not run
+centroid check                         7             6             6
+ring check                             5             5             5
+matched-pair mismatch                  208           231           119
+device voltage test                    348           337           175
+signoff: drc, lvs, pex                 (20 s wall)   (99 s wall)   99
+signoff: spec                          (3133 s wall  (2055 s wall  2055
+                                       on 4 cores)   on 2 cores)
+signoff: faults                        (939 s wall   (458 s wall   458
+                                       on 4 cores)   on 2 cores)
+signoff, all checks                    15115         4996          2518
+agreement of make mc with signoff      74            26            26
+all                                    15977         5724          2935
+=====================================  ============  ============  ===================
+
+The sign-off run went from 252 to 83 CPU-minutes, most of it through the
+sampler bench's settings (yield document), which cut the 166 runs of the
+spec check and the 36 runs of the faults check to about a third. Two runs
+were cut because they cost more than they proved. The edge bench holds the
+drain-source voltage of the discharge path at the corners, supplies and
+input levels where the device voltage test holds every device at every time
+step, so it left ``make test`` and stays as ``make edges``. The fault
+builds ran ``make``, whose hand analysis (about 40 CPU-seconds) only feeds
+the rebuilt check, which the fault runs do not hold, so they now run ``make
+views cases benches``. The rest proves something that no other part does
+and stays: the unit tests, the centroid and ring checks, the matched-pair
+mismatch against its Pelgrom figure, the device voltage test and the
+agreement of the yield runner with the sign-off run.
+
 Turn-off instants
 -----------------
 

@@ -167,10 +167,16 @@ First review
        ``make mc`` at tt took about 72 minutes for 500 samples on 8 cores
        (68.4 s a sample with eight at once), against its budget of 20
        minutes. A largest time step of 200 ps gave 26.5 s a sample but moved
-       12 of the 500 samples by 0.2 dB or 2 uV or more, so the runs keep
-       50 ps and the budget stays open.
-     - timed ``.ci/run`` on 8 cores, recorded in the datasheet; timed
-       ``make mc`` and its step study, recorded in the yield document
+       12 of the 500 samples by 0.2 dB or 2 uV or more, so the runs kept
+       50 ps. A study of the simulator's settings (trap, trtol 1.5, reltol
+       5e-6, a largest step of 1 ns, only the written vectors kept) then
+       held every figure of 86 runs of the sign-off run within 0.159 dB and
+       1.77 uV and cut one extracted run from 73.2 s to 22.9 s side by side.
+       ``.ci/run`` now takes 48 min 27 s on two cores (commit 8990a42) and
+       ``make mc`` 26.7 minutes for 500 samples on eight, so the budget of
+       ``make mc`` stays open (``mc500:time``).
+     - timed ``.ci/run`` on two cores, recorded in the datasheet; timed
+       ``make mc`` and the settings study, recorded in the yield document
    * - 7
      - A bench floor of 120 dB with ngspice switches on 1 ns edges is out of
        reach, because the switch control overshoots within a time step.
@@ -357,3 +363,38 @@ Repairs after review
      - corners ff_hot, fs_hot and tt_hot and the row mc_yield_hot, now in
        the locked ``signoff/segprim.limits.toml``; ``make leakage``; ``make
        crossings``; figures in the datasheet
+
+Review of the modulator plan
+----------------------------
+
+The plan for the modulator was reviewed once, before any of its design
+work. Its finding on run time is kept here with the work that answers it;
+the findings on the loop itself come with the modulator's system design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 17
+     - CI on two cores: about 190 runs of the extracted sampler at 60 s or
+       more cannot end within 60 minutes, before DRC, LVS, extraction or the
+       modulator's own runs. The review's clean clone of a2c7097 took
+       74 min 2 s on eight cores.
+     - serious
+     - The settings study (yield document) adopted trap integration,
+       trtol 1.5, reltol 5e-6 and a 1 ns largest step for the sampler
+       bench, held on the 40 tt and 40 ff_hot seeds and the six corners of
+       the sign-off run (largest moves 0.159 dB, 1.77 uV, 0.0003 VDD and
+       0.024 ohm). One run takes 22.9 s against 73.2 s side by side. The
+       edge bench left ``make test`` and the fault builds skip the hand
+       analysis. ``.ci/run`` used 95.0 CPU-minutes against 266 before, and
+       took 48 min 27 s on two cores. The settings fell short of the
+       review's 15 s a run.
+     - two-core ``.ci/run`` and the CPU table in the datasheet; ``make
+       mc-study``
+
