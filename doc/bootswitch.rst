@@ -78,41 +78,53 @@ layout and the benches read the same file.
 ===============================  ========================================
 part                             size
 ===============================  ========================================
-main switch                      10 fingers of 3.57 um, L 0.13 um
+main switch                      10 fingers of 3.61 um, L 0.13 um
 bottom-plate switch              2 fingers of 1 um, L 0.13 um
-Cb                               4 units of 12.84 x 12.84 um, 997.4 fF
+ground devices of Cb's bottom    2 fingers of 2 um on the inverted clock,
+                                 2 fingers of 2 um on the delayed clock
+Cb                               4 units of 13.01 x 13.01 um, 1023.9 fF
 Cs                               4 units of 13.42 x 13.42 um, 1089.2 fF
 Ch                               2 units of 13.42 x 13.42 um, 544.6 fF
-delay inverters                  NMOS 0.5 x 1.6 um and PMOS 1 um, then
+delay inverters                  NMOS 0.5 x 0.96 um and PMOS 1 um, then
                                  NMOS and PMOS of 3 um, L 0.13 um
-``boot_top`` n-well              3.20 x 3.31 um (10.6 um2), 7.6 fF
-``bootswitch`` cell              963.0 um2
+``boot_top`` n-well              5.04 x 4.05 um (20.4 um2), 9.5 fF
+``bootswitch`` cell              1026.5 um2
 ``cs_array`` cell                6746.6 um2
 ===============================  ========================================
 
-The second delay inverter is sized for the device voltage test (see
-`Device voltages`_), and the other devices keep the sizes of the first cut
+The boosted n-well sits inside its own closed ntap ring tied to
+``boot_top``, drawn by the ring primitive. Each side of the ring is as
+close to the devices as the kit's rules allow (M1.b from the gate landings
+at the sides, M1.e below the gate wires, pSD.i and pSD.d1 above the
+gates), and moving any side in by one 5 nm step breaks that rule. Against
+the tap strip that tied the well before (3.20 x 3.31 um, 7.6 fF at ff
+-40 C), the ring adds 1.9 fF to the boosted node, about 5 mV of gate drive
+at VIN = 1.0 V by the rule of 2.6 mV per fF, and the hand analysis
+restores it by sizing Cb 2.7% larger (997.4 to 1023.9 fF) and the main
+switch 1% wider for the larger Cpar. The delay inverters and the second
+ground device are sized for the device voltage test (see `Device
+voltages`_), and the other devices keep the sizes of the first cut
 (``segprim.analysis.GIVEN`` gives the reason for each).
 
 Results after extraction
 ------------------------
 
 The figures below come from ``signoff run signoff/segprim.toml`` on commit
-ed8bc95, on 8 cores, which took 1685 s in all, 1271 s for the spec check
-and 414 s for the faults. Every cell is extracted with wire resistance
+12b7665, on four cores of an 8-core machine, with 914 s in the spec check
+and 280 s in the faults. Every cell is extracted with wire resistance
 (``parasitics = "rc"``). The bench is the short form (five staircase levels,
-32 held samples, fin = 15/32 fs) at 1.08 V, with t_early = 1 ns and the
-20 ns transfer gap. The margin is the distance to the limit at the worst
-corner.
+32 held samples, fin = 15/32 fs) at 1.08 V, with t_early = 1 ns, the 20 ns
+transfer gap and the simulator settings of the yield document. The margin
+is the distance to the limit at the worst corner.
 
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  margin
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
-SFDR (dB)           at least 66    78.33   76.48   79.65    83.93   80.45   78.70   10.48 dB
-residual (uV)       at most 150    49.42   60.57   42.49    35.62   43.86   49.80   89.4 uV
-smallest Vgs (VDD)  at least 0.85  0.8954  0.8981  0.8917   0.8883  0.8922  0.8939  0.0383
-largest Ron (ohm)   at most 500    41.83   49.95   37.52    41.83   43.33   45.32   450 ohm
-clock current (uA)  stretch, 1.0   3.09    3.23    3.05     3.91    3.46    3.48    missed
+SFDR (dB)           at least 66    78.39   76.57   79.60    84.75   80.76   78.87   10.57 dB
+residual (uV)       at most 150    49.86   60.49   42.27    31.27   40.88   48.37   89.5 uV
+smallest Vgs (VDD)  at least 0.85  0.8960  0.8983  0.8928   0.8899  0.8933  0.8948  0.0399
+largest Ron (ohm)   at most 500    41.33   49.38   37.04    41.27   42.78   44.75   451 ohm
+clock current (uA)  stretch, 1.0   2.97    3.05    2.97     3.56    3.23    3.22    missed
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 
 ff_hot, fs_hot and tt_hot are at 125 C. The SFDR stretch row (74 dB) is met
@@ -127,23 +139,36 @@ spread over the samples, read from each sample's post log, is:
 =========  ==============  ==============  ================  ==============
 corner     SFDR (dB)       residual (uV)   Vgs (VDD)         Ron (ohm)
 =========  ==============  ==============  ================  ==============
-tt         77.95 to 78.55  48.14 to 51.07  0.8922 to 0.8980  41.34 to 42.24
-ff_hot     81.40 to 87.11  33.92 to 39.60  0.8847 to 0.8915  41.34 to 42.08
-fs_hot     79.30 to 81.46  42.13 to 46.86  0.8891 to 0.8949  42.81 to 43.60
-tt_hot     77.96 to 79.22  48.26 to 52.85  0.8908 to 0.8965  44.75 to 45.62
+tt         78.07 to 78.60  47.96 to 51.03  0.8939 to 0.8975  40.98 to 41.98
+ff_hot     81.77 to 89.01  29.20 to 37.16  0.8873 to 0.8920  41.03 to 41.89
+fs_hot     79.47 to 82.01  37.68 to 45.31  0.8911 to 0.8951  42.51 to 43.42
+tt_hot     78.08 to 79.45  45.84 to 52.17  0.8927 to 0.8965  44.43 to 45.46
 =========  ==============  ==============  ================  ==============
 
-``make mc`` repeats the tt row with 500 samples. All 500 meet the four rows,
-a yield of 1 with a 95% interval of 0.9926 to 1, and the worst values are
-77.95 dB, 51.07 uV, 0.8911 VDD and 42.52 ohm. At ff_hot all 500 meet them
-too, with worst values of 81.40 dB, 39.60 uV, 0.8835 VDD and 42.49 ohm (see
-the yield document).
+Against the run of commit ed8bc95 (fine settings, the tap strip, one ground
+device on the bottom of Cb), the smallest Vgs rose from 0.8883 to
+0.8899 VDD, because the hand analysis sized Cb for the ring's larger well,
+the worst residual fell from 60.57 to 60.49 uV and the worst SFDR rose
+from 76.48 to 76.57 dB. The clock current fell from 3.05 to 3.91 uA to
+2.97 to 3.56 uA. The settings alone moved it by under 0.002 uA (two-core
+run of 8990a42), and the hand analysis' charge per cycle rose from 160.5
+to 165.4 fC at tt (the gate of the second ground device), so the fall comes
+from current that the hand analysis does not count. The likely cause is
+the shorter crowbar of the second delay inverter, whose input now falls
+faster, but no run has traced it.
 
-The area of ``bootswitch`` is 963.0 um2 against 1500 um2.
+``make mc`` repeated the tt row with 500 samples on the layout of c8a2269
+(the yield document). All 500 met the four rows, a yield of 1 with a 95%
+interval of 0.9926 to 1, and the worst values were 77.98 dB, 51.51 uV,
+0.8914 VDD and 42.50 ohm. At ff_hot, with the fine settings, all 500 met
+them too, with worst values of 81.40 dB, 39.60 uV, 0.8835 VDD and
+42.49 ohm. Neither has been run on the present layout.
+
+The area of ``bootswitch`` is 1026.5 um2 against 1500 um2.
 
 Against the hand analysis, the extracted layout loses 0.025 to 0.03 VDD
-more gate drive (0.8954 against 0.9214 at tt) and adds about 9 ohm of wiring
-to Ron (41.83 against 32.99 ohm at tt), which is signal independent. The
+more gate drive (0.8960 against 0.9212 at tt) and adds about 9 ohm of wiring
+to Ron (41.33 against 32.60 ohm at tt), which is signal independent. The
 crossings outside CI, run on the same layout, are in the crossings document.
 
 One sampler run on the extracted netlists at tt takes 22.9 s on one thread
@@ -208,6 +233,62 @@ and stays: the unit tests, the centroid and ring checks, the matched-pair
 mismatch against its Pelgrom figure, the device voltage test and the
 agreement of the yield runner with the sign-off run.
 
+Long form
+---------
+
+``make characterise`` runs the sampler bench in its long form on the
+extracted netlists at the six sign-off corners, beside the short form that
+the sign-off run uses. The long form has nine staircase levels (0.2 V to
+1.0 V in 0.1 V steps) and 128 held samples at fin = 61/128 fs, and takes
+about 75 s a run with the bench's settings. The figures below are from
+``make characterise`` on commit 12b7665, whose circuit and layout are those
+of cf3dd6f. The peak is the held value that is furthest from the fit, given
+by the input phase at that sample and its signed size.
+
+=======  =====  =========  =============  =========  =========  =========  ==========
+corner   form   SFDR (dB)  residual (uV)  Vgs (VDD)  Ron (ohm)  peak at    peak (uV)
+=======  =====  =========  =============  =========  =========  =========  ==========
+tt       short  78.39      49.86          0.8960     41.33      45.0 deg   -49.86
+tt       long   78.21      50.76          0.8960     41.33      42.2 deg   -50.76
+ss_hot   short  76.57      60.49          0.8983     49.38      33.8 deg   -60.49
+ss_hot   long   76.35      62.74          0.8983     49.38      36.6 deg   -62.74
+ff_cold  short  79.60      42.27          0.8928     37.04      135.0 deg  +42.27
+ff_cold  long   79.44      43.20          0.8928     37.04      309.4 deg  +43.20
+ff_hot   short  84.75      31.27          0.8899     41.27      22.5 deg   -31.27
+ff_hot   long   84.24      33.37          0.8899     41.27      22.5 deg   -33.37
+fs_hot   short  80.76      40.87          0.8933     42.78      33.8 deg   -40.87
+fs_hot   long   80.46      42.46          0.8933     42.78      28.1 deg   -42.46
+tt_hot   short  78.87      48.37          0.8948     44.75      45.0 deg   -48.37
+tt_hot   long   78.61      49.67          0.8948     44.75      33.8 deg   -49.67
+=======  =====  =========  =============  =========  =========  =========  ==========
+
+At every corner the short form reads a residual within 7% of the long
+form's (0.91 to 4.2 uV lower) and an SFDR within 0.51 dB, so no corner
+reads more than 20% low and the short record is kept. The error of the
+held values against the fit is mostly a second harmonic of the input at
+every corner (below), whose extremes lie 90 degrees apart, near 35, 125,
+215 and 305 degrees. The 32 phases of the short record are 11.25 degrees
+apart, so one of them lies within 5.6 degrees of an extreme, which reads
+the second harmonic at least 98% of its peak. At ff -40 C the lobes are of
+nearly equal size, so the two forms pick different ones. At ff 125 C the review's own bench (64 held samples at
+29/64 fs, its own integrator, netlists of a2c7097) gave 51.4 uV where the
+sign-off run gave 35.62 uV on that layout. The long form here, on the
+present layout, reads 33.37 uV, so the difference is not a phase that the
+short record misses. Its cause is not known, because that bench is not part
+of the project.
+
+.. image:: figures/spectrum.png
+
+.. image:: figures/residual_phase.png
+
+.. image:: figures/ron_vgs.png
+
+The plots are written by ``make characterise`` (``segprim.characterise``)
+from the long-form runs and committed with it: the spectrum of the 128 held
+values against the fundamental, the held values less the fit against the
+input phase at each sample, and Ron and the smallest Vgs over each
+staircase level.
+
 Turn-off instants
 -----------------
 
@@ -217,45 +298,47 @@ sampling edges, when each switch opens. A switch counts as open once its
 gate drive is below 0.3 V: CLKP over the lower of BOT and VSS for the
 bottom switch, the main gate over the higher of VIN and TOP for the main
 switch. Times are from the start of the CLK fall. The figures below are
-from the run on the layout of commit ed8bc95.
+from ``make turnoff`` on commit 12b7665 (the layout of cf3dd6f), with the
+sampler bench's settings.
 
 =======  ==============  ============  ============  ============  =================
 corner   t_early (ns)    bottom (ns)   main (ns)     skew (ns)     BOT (mV)
 =======  ==============  ============  ============  ============  =================
-tt       1               -0.28         1.42 to 1.63  1.69 to 1.91  -44.9 to +21.4
-ss_hot   1               -0.28         1.73 to 2.00  2.01 to 2.28  -49.4 to +26.2
-ff_cold  1               -0.28         1.21 to 1.38  1.49 to 1.66  -43.7 to +19.9
-ff_hot   1               -0.28         1.39 to 1.59  1.67 to 1.87  -45.3 to +20.0
-fs_hot   1               -0.28         1.57 to 1.81  1.85 to 2.08  -47.6 to +22.2
-tt_hot   1               -0.28         1.54 to 1.77  1.81 to 2.05  -46.4 to +22.5
+tt       1               -0.28         1.26 to 1.49  1.54 to 1.76  -44.8 to +21.3
+ss_hot   1               -0.28         1.48 to 1.77  1.76 to 2.05  -47.1 to +23.4
+ff_cold  1               -0.28         1.10 to 1.29  1.38 to 1.56  -44.4 to +19.9
+ff_hot   1               -0.28         1.18 to 1.40  1.45 to 1.67  -43.2 to +20.0
+fs_hot   1               -0.28         1.35 to 1.59  1.62 to 1.87  -45.8 to +21.3
+tt_hot   1               -0.28         1.31 to 1.56  1.59 to 1.84  -44.7 to +21.4
 =======  ==============  ============  ============  ============  =================
 
 The bottom switch opens first at every edge. Its instant is fixed by the
 CLKP ramp: 1.08 V falling over 1 ns crosses 0.3 V after 0.722 ns, which is
--0.278 ns with t_early = 1 ns, as measured. The main switch opens 1.2 to
-2.0 ns after CLK starts to fall, latest at low VIN at ss 125 C, where the
-gate waits for the delayed clock. BOT is the lowest and highest bottom-plate
-voltage between the two instants, which is the excursion that the plan
-bounds at 50 mV (design review, finding 5). It stays inside, at -49.4 mV
-at ss_hot, against 37.8 mV by hand for the slope alone. The seven crossings
-(``--crossings``) give the main switch at 1.22 to 2.01 ns and BOT down to
--49.5 mV (ss 125 C, cap_wcs). Before the delayed clock was driven by a
-normal inverter (commit 507d448), the main switch opened 2.36 to 4.35 ns
-after CLK and BOT reached -69.9 mV.
+-0.278 ns with t_early = 1 ns, as measured. The main switch opens 1.1 to
+1.8 ns after CLK starts to fall, latest at low VIN at ss 125 C, where the
+gate waits for the delayed clock. The shorter first delay NMOS opens it
+0.1 to 0.25 ns earlier than on commit ed8bc95 (1.21 to 2.00 ns). BOT is the
+lowest and highest bottom-plate voltage between the two instants, which is
+the excursion that the plan bounds at 50 mV (design review, finding 5). It
+stays inside, at -47.1 mV at ss_hot, against 37.8 mV by hand for the slope
+alone. The seven crossings (``--crossings``) give the main switch at 1.10
+to 1.78 ns and BOT down to -47.3 mV (ss 125 C, cap_wcs). Before the delayed
+clock was driven by a normal inverter (commit 507d448), the main switch
+opened 2.36 to 4.35 ns after CLK and BOT reached -69.9 mV.
 
 With CLKP falling with CLK (``--early 0``, the clkp_no_early fault), the
-bottom switch opens at 0.72 to 0.73 ns and still first at every edge, 0.49
-to 1.28 ns before the main switch:
+bottom switch opens at 0.72 to 0.74 ns and still first at every edge, 0.38
+to 1.05 ns before the main switch:
 
 =======  ============  ============  ============  =================
 corner   bottom (ns)   main (ns)     skew (ns)     BOT (mV)
 =======  ============  ============  ============  =================
-tt       0.72          1.42 to 1.63  0.69 to 0.91  -34.2 to +10.6
-ss_hot   0.72          1.73 to 2.00  1.01 to 1.28  -38.6 to +15.6
-ff_cold  0.72          1.21 to 1.38  0.49 to 0.66  -32.9 to +9.1
-ff_hot   0.72          1.39 to 1.59  0.67 to 0.87  -34.4 to +9.0
-fs_hot   0.72          1.57 to 1.81  0.85 to 1.08  -36.6 to +11.5
-tt_hot   0.72          1.54 to 1.77  0.81 to 1.05  -35.4 to +11.8
+tt       0.72          1.26 to 1.49  0.54 to 0.76  -33.9 to +10.6
+ss_hot   0.72          1.48 to 1.77  0.76 to 1.05  -36.3 to +12.6
+ff_cold  0.72          1.10 to 1.29  0.38 to 0.56  -33.8 to +8.9
+ff_hot   0.72          1.18 to 1.40  0.45 to 0.67  -32.5 to +7.0
+fs_hot   0.72          1.35 to 1.59  0.62 to 0.87  -35.0 to +10.6
+tt_hot   0.72          1.31 to 1.56  0.59 to 0.84  -34.0 to +10.6
 =======  ============  ============  ============  =================
 
 Device voltages
@@ -271,25 +354,60 @@ is off (gate less than 0.3 V above the lower of source and drain for an
 NMOS, the mirror for a PMOS). The limits are 1.65 V for the gate pairs
 (SG13G2 Process Specification, sections 2.1 and 2.2) and 1.5 V for
 drain-source (the header of the kit's low-voltage MOS corner library). The
-largest of each kind over the 17 runs, from ``make stress`` on commit
-ed8bc95:
+run with the least margin on any pair is then run again with the mismatch
+libraries at seeds 1 to 10. The largest of each kind over the 17 nominal
+runs, from ``make stress`` on commit cf3dd6f:
 
-==============  ===========  ==========  =====================  =======================
+==============  ===========  ==========  =====================  ===========================
 pair            largest (V)  margin (V)  device                 run
-==============  ===========  ==========  =====================  =======================
-gate-source     1.5789       0.0711      bottom switch          extracted, ss_hot, 1.32 V
-gate-drain      1.5789       0.0711      bottom switch          extracted, ss_hot, 1.32 V
+==============  ===========  ==========  =====================  ===========================
+gate-source     1.5776       0.0724      bottom switch          extracted, ss_hot, 1.32 V
+gate-drain      1.5776       0.0724      bottom switch          extracted, ss_hot, 1.32 V
 gate-bulk, off  1.3201       0.3299      cascode                extracted, ss_hot, 1.32 V
-drain-source    1.4932       0.0068      pass gate pull-up      extracted, ss -40 C, 1.32 V
-==============  ===========  ==========  =====================  =======================
+drain-source    1.4087       0.0913      second delay NMOS      schematic, ss -40 C, 1.32 V
+==============  ===========  ==========  =====================  ===========================
+
+The thinnest run is the extracted one at ss 125 C and 1.32 V. Over its ten
+mismatch seeds the largest gate pair is 1.5788 V (margin 71.2 mV, bottom
+switch, seed 1) and the largest drain-source 1.4061 V (margin 93.9 mV,
+first delay PMOS, seed 9). Every pair keeps at least 50 mV at every corner,
+supply and seed of the test.
 
 The gate pairs of the bottom switch peak at the start of the first track
 phase, when TOP steps from the 0.6 V reference to VIN and pulls the still
-floating BOT to about -0.26 V while CLKP rises. The pass gate pull-up sees
-its drain-source peak when CLK rises: the bottom of Cb, released by the
-inverted clock before the track device takes it to VIN, dips to -0.19 V
-as Cb starts to charge the main gate, and ``pgate`` follows it. That margin
-of 7 mV is the thinnest of the design. Before the second delay inverter was
+floating BOT to about -0.26 V while CLKP rises.
+
+Two mends gave the drain-source margins. On commit 2fa9cf8 the pass gate
+pull-up reached 1.4932 V (extracted, ss -40 C, 1.32 V): when CLK rose, the
+inverted clock released the bottom of Cb before the track device took it
+to VIN, the bottom of Cb dipped to -0.19 V as Cb started to charge the main
+gate, and ``pgate`` followed it. A second ground device on the bottom of Cb
+(``xground_late``, 2 x 2 um), gated by the delayed clock, now holds it at
+VSS until the main gate is up. The same test gave 1.4645 V on the PMOS of
+the first delay inverter (schematic, ss 125 C, 1.32 V), because the fall of
+the inverted clock coupled the channel of the 0.5 x 1.6 um NMOS of that
+inverter into the delay node and took it 0.14 V below VSS. That NMOS is
+now 0.96 um long. Variants were run on the schematic at ss -40 C, ss 125 C,
+tt and ff -40 C at 1.32 V, and ss -40 C at 1.08 V:
+
+===================================================  ============  ============  ==============
+variant                                              pull-up (V)   delay PMOS    least margin
+                                                                   (V)           (mV)
+===================================================  ============  ============  ==============
+as on 2fa9cf8                                        1.4634        1.4645        35.5
+second ground device 1 um, on the delayed clock      below 1.4575  1.4641        35.9
+same, second delay NMOS 5 um                         1.4077        1.4482        51.8
+same, first delay NMOS 0.3 x 0.96 um                 1.4314        1.3828        68.6
+second ground device 2 x 2 um, first delay NMOS      1.3420        1.3974        82.2
+0.5 x 0.96 um (adopted)
+second ground device 2 x 2 um, first delay NMOS      1.3421        1.4223        77.7
+0.5 x 1.2 um
+===================================================  ============  ============  ==============
+
+Splitting the first delay NMOS into two devices in series was also run,
+and its middle node went 80 to 220 mV past the drain-source limit of the
+device above it. A first delay NMOS narrower than 0.5 um is refused by the
+finger-width rule of the generators. Before the second delay inverter was
 changed (commit 62bfdeb), the same test gave 2.04 V drain-source on its
 NMOS on the schematic and 1.66 V after extraction (see the design review,
 row 2).

@@ -9,7 +9,7 @@ specification's ranges allow and that are most likely to fail. They are run
 once outside CI with the same short sampler bench on the netlists that
 ``signoff extract`` writes with wire resistance::
 
-    make crossings JOBS=7
+    make crossings
 
 The target extracts ``bootswitch`` and ``cs_array``, runs
 ``python3 -m segprim.crossings`` with one ngspice process and one thread a
@@ -21,34 +21,37 @@ cap_wcs scale every cap_cmim, so Cb, Cs and Ch move together.
 Results
 -------
 
-The table below is the output of ``python3 -m segprim.crossings
-build/crossings --cells build/extracted --jobs 7`` on the layout of commit
-ed8bc95, extracted by ``make extracted``, on 8 cores. Each run took 55 to
-61 s with seven runs at once.
+The table below is the output of ``make crossings`` on commit 12b7665
+(the layout of cf3dd6f, with the boot_top ring, the second ground device
+and the shorter first delay NMOS), with the sampler bench's settings of
+the yield document, on four cores of an 8-core machine. Each run took 19 to
+22 s with four runs at once.
 
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 crossing      process  temp C  cap   SFDR    residual     Vgs       Ron (ohm)  pass
                                      (dB)    (uV)         (VDD)
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
-ss_cold       ss       -40     typ   75.94   65.61        0.8991    46.83      1
-ss_hot_bcs    ss       125     bcs   77.33   49.89        0.8879    51.31      1
-ss_hot_wcs    ss       125     wcs   75.63   73.63        0.9065    48.87      1
-ff_cold_wcs   ff       -40     wcs   78.97   50.11        0.9007    36.73      1
-ff_hot_bcs    ff       125     bcs   85.40   29.77        0.8773    42.70      1
-ff_hot_wcs    ff       125     wcs   82.62   43.23        0.8975    41.13      1
-sf_hot        sf       125     typ   77.48   54.94        0.8955    47.54      1
+ss_cold       ss       -40     typ   76.14   64.48        0.8989    46.33      1
+ss_hot_bcs    ss       125     bcs   77.41   50.60        0.8881    50.72      1
+ss_hot_wcs    ss       125     wcs   75.71   73.54        0.9067    48.32      1
+ff_cold_wcs   ff       -40     wcs   79.02   49.49        0.9016    36.27      1
+ff_hot_bcs    ff       125     bcs   86.57   24.97        0.8791    42.12      1
+ff_hot_wcs    ff       125     wcs   83.24   39.56        0.8990    40.60      1
+sf_hot        sf       125     typ   77.63   54.90        0.8962    46.96      1
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 
 Every crossing meets the four binding rows (SFDR at least 66 dB, residual at
 most 150 uV, Vgs at least 0.85 VDD, Ron at most 500 ohm). The largest
-residual is 73.6 uV and the lowest SFDR 75.63 dB, both at ss 125 C with
+residual is 73.5 uV and the lowest SFDR 75.71 dB, both at ss 125 C with
 cap_wcs, where the larger Cs and Ch and the highest Ron give the largest
-tracking error. The smallest Vgs is 0.877 VDD at ff 125 C with cap_bcs,
+tracking error. The smallest Vgs is 0.879 VDD at ff 125 C with cap_bcs,
 where the smaller Cb shares its charge with the gate node less well. fs at
 125 C is a corner of the sign-off run and is not repeated here. No crossing
 missed a row, so none is kept as a further corner or listed as a miss.
 
-Earlier layouts gave, over the same crossings, 75.95 to 79.62 dB, 45.9 to
+On the layout of commit ed8bc95, with the fine settings, the same crossings
+gave 75.63 to 85.40 dB, 29.8 to 73.6 uV, 0.877 to 0.907 VDD and 36.7 to
+51.3 ohm. Earlier layouts gave, 75.95 to 79.62 dB, 45.9 to
 85.0 uV, 0.873 to 0.903 VDD and 33.1 to 46.1 ohm (commit ea6702e, main
 switch 40 um), and 75.48 to 78.98 dB, 49.9 to 77.3 uV, 0.878 to 0.907 VDD
 and 36.7 to 51.3 ohm (commit 507d448, before the second delay inverter was

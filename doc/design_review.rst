@@ -82,8 +82,20 @@ First review
        its output less far below VSS. The main switch now opens 1.2 to
        2.0 ns after CLK starts to fall instead of 2.4 to 4.4 ns, and the
        edge bench gives 1.25 V on the cascode and 1.37 V on the clkd device
-       (``make edges`` on commit ed8bc95).
-     - ``make edges`` and ``make stress`` in ``make test``, with unit tests
+       (``make edges`` on commit ed8bc95). The device voltage test then left
+       7 mV of drain-source margin on the pass gate pull-up: when CLK rose,
+       the bottom of Cb, released by the inverted clock before the track
+       device took it to VIN, dipped to -0.19 V and ``pgate`` followed it
+       (1.4932 V, extracted, ss -40 C, 1.32 V). A second ground device on the
+       bottom of Cb, gated by the delayed clock, now holds it until the main
+       gate is up, and the first delay NMOS is 0.96 um long instead of
+       1.6 um, so the fall of the inverted clock takes the delay node less
+       far below VSS (the first delay PMOS had 35.5 mV of margin on the
+       schematic at ss 125 C, 1.32 V). ``make stress`` on commit cf3dd6f
+       leaves every pair at least 71 mV inside its limit, over the nominal
+       runs and ten mismatch seeds of the thinnest one.
+     - ``make stress`` in ``make test``, with unit tests; ``make edges``
+       outside it
    * - 3
      - A stress check at 1.65 V for drain-source would pass a device at
        1.55 V.
@@ -194,14 +206,18 @@ First review
      - The n-well of the precharge PMOS on the Cb top node is in neither the
        model nor Magic's extraction.
      - moderate
-     - The well holds only the precharge and pass PMOS and is 3.20 x 3.31 um
-       (10.6 um2, perimeter 13.0 um), tied by a tap strip. The hand analysis
-       adds its capacitance, 7.6 fF from the kit's NWell-to-substrate diode
-       at the boosted voltage, to the boosted node, and sizes Cb for
-       0.91 VDD. After extraction the smallest Vgs is 0.8883 VDD (ff_hot,
-       sign-off run on commit ed8bc95), a margin of 0.0383 VDD to the row. At VIN = 1.0 V one femtofarad from
-       the boosted node to ground costs about (VIN + Vgs) / (Cb + Cpar),
-       1.8 mV, so the margin covers about 23 fF that sign-off can't see.
+     - The well holds only the precharge and pass PMOS and sits inside its
+       own closed ntap ring tied to ``boot_top``, 5.04 x 4.05 um (20.4 um2,
+       perimeter 18.2 um), each side at the kit's minimum. The hand
+       analysis adds its capacitance, 9.5 fF from the kit's
+       NWell-to-substrate diode at the boosted voltage, to the boosted node,
+       and sizes Cb for 0.91 VDD (1023.9 fF, against 997.4 fF for the
+       3.20 x 3.31 um well that a tap strip tied before). After extraction
+       the smallest Vgs is 0.8899 VDD (ff_hot, sign-off run on commit
+       12b7665), a margin of 0.0399 VDD to the row. At VIN = 1.0 V one
+       femtofarad from the boosted node to ground costs about
+       (VIN + Vgs) / (Cb + Cpar), 1.8 mV, so the margin covers about 24 fF
+       that sign-off can't see.
      - hand analysis report; vgs row in the sign-off run
    * - 10
      - A transient that starts with CLK high, or an operating point in hold,
@@ -363,6 +379,24 @@ Repairs after review
      - corners ff_hot, fs_hot and tt_hot and the row mc_yield_hot, now in
        the locked ``signoff/segprim.limits.toml``; ``make leakage``; ``make
        crossings``; figures in the datasheet
+   * - R2
+     - The short form may understate the residual at ff 125 C. A bench of
+       the review's own (64 held samples at 29/64 fs, its own integrator,
+       netlists of a2c7097) gave 78.56 dB and 51.4 uV there, where the
+       sign-off run gave 83.93 dB and 35.62 uV; at the other five corners
+       the two agreed within 0.4 dB and 4 uV.
+     - moderate
+     - ``make characterise`` runs the long form (128 held samples at
+       61/128 fs) beside the short form at the six corners. On commit
+       12b7665 the short form reads a residual 0.9 to 4.2 uV below the long
+       form at every corner, within 7%, and 31.27 against 33.37 uV at ff
+       125 C. The error against the fit is a second harmonic whose extremes
+       the 32 phases of the short record reach within 2%, so the short
+       record is kept. The review's 51.4 uV is not reproduced by the long
+       form, and its cause is not known, because that bench is not the
+       project's.
+     - ``make characterise``, outside CI; long form section of the
+       datasheet
 
 Review of the modulator plan
 ----------------------------

@@ -127,28 +127,29 @@ times VDD, and the clock inputs are counted the same way.
 Results
 -------
 
-The figures below are from ``make analysis`` on commit ed8bc95 (14 s with
-``JOBS=6`` on the commit that brought in the analysis).
+The figures below are from ``make analysis`` on commit cf3dd6f, with the
+boot_top well inside its own ntap ring (5.04 x 4.05 um, 9.46 fF at ff
+-40 C, against 3.20 x 3.31 um and 7.60 fF with the tap strip before).
 
 ====================================  ==========  =========  =====================
 quantity                              analysis    reference  row met by hand
 ====================================  ==========  =========  =====================
 Cs                                    1089.2 fF   500 fF     4 x 13.42 um
-Cb needed at cap_bcs, nominal         996.3 fF
-Cb drawn                              997.4 fF    700 fF     4 x 12.84 um
-Cb / Cs                               0.916       1.4
-Cpar of the boosted node (ff_cold)    86.8 fF
+Cb needed at cap_bcs, nominal         1023.1 fF
+Cb drawn                              1023.9 fF   700 fF     4 x 13.01 um
+Cb / Cs                               0.940       1.4
+Cpar of the boosted node (ff_cold)    89.3 fF
 Cb / (Cb + Cpar)                      0.920
 main switch for the ron row           2.95 um                ron
 largest Ron spread for 50 uV          8.86 ohm
-main switch for linearity             35.68 um               sfdr, residual
-main switch drawn                     35.7 um                10 x 3.57 um
+main switch for linearity             36.00 um               sfdr, residual
+main switch drawn                     36.1 um                10 x 3.61 um
 bottom switch Ron at ss_hot           534 ohm
-track time constants (needed 9.7)     44.5
+track time constants (needed 9.7)     44.6
 bottom switch channel charge          0.80 fC                signal independent
-charge left on TOP at turn-off        30.8 fC
-drop of the floating plates on Ch     56.5 mV
-cascode drain-source peak at 1.32 V   1.224 V                under 1.5 V
+charge left on TOP at turn-off        31.1 fC
+drop of the floating plates on Ch     57.2 mV
+cascode drain-source peak at 1.32 V   1.226 V                under 1.5 V
 t_early, lower bound                  1.00 ns
 t_early, upper bound                  1.97 ns                met
 t_early chosen                        1.00 ns     20 ns
@@ -168,17 +169,18 @@ Per corner, at typical capacitance and the bench's fin of 4.6875 MHz:
 =======  =========  =========  ============  ========  ========
 corner   Vgs (VDD)  Ron (ohm)  spread (ohm)  HD2 (uV)  HD2 (dB)
 =======  =========  =========  ============  ========  ========
-tt       0.9214     32.99      7.56          36.37     80.83
-ss_hot   0.9247     40.53      8.48          40.79     79.83
-ff_cold  0.9183     29.06      6.68          32.14     81.90
-ff_hot   0.9202     33.32      5.40          25.99     83.75
-fs_hot   0.9215     34.72      6.12          29.45     82.66
-tt_hot   0.9226     36.41      6.95          33.46     81.55
+tt       0.9212     32.60      7.52          36.19     80.87
+ss_hot   0.9246     40.04      8.44          40.59     79.87
+ff_cold  0.9183     28.70      6.64          31.94     81.95
+ff_hot   0.9201     32.92      5.37          25.85     83.79
+fs_hot   0.9215     34.30      6.09          29.29     82.71
+tt_hot   0.9225     35.97      6.92          33.29     81.60
 =======  =========  =========  ============  ========  ========
 
 By hand, vgs, ron, residual and sfdr are met at every corner, the last two
-counting the tracking error alone, and the drawn ``bootswitch`` is 932.8 um2
-against 1500 um2.
+counting the tracking error alone, and the drawn ``bootswitch`` is 1026.5 um2
+against 1500 um2. The ring's larger well costs the analysis 0.0002 VDD of
+Vgs after Cb is resized for it.
 
 Second opinion
 --------------
@@ -206,19 +208,19 @@ less loss than the schematic and about 0.03 VDD less than the extracted
 layout, which is the wiring and MIM plate capacitance that its Vgs target
 allows for.
 
-After extraction, the second harmonic of the sign-off run on commit ed8bc95
+After extraction, the second harmonic of the sign-off run on commit 12b7665
 (``python3 -m segprim.harmonics`` on its run folders) compares with the
 tracking error alone as follows:
 
 =======  ==============  ===============  =====
 corner   predicted (uV)  extracted (uV)   ratio
 =======  ==============  ===============  =====
-tt       36.37           48.75            1.34
-ss_hot   40.79           60.32            1.48
-ff_cold  32.14           41.87            1.30
-ff_hot   25.99           25.58            0.98
-fs_hot   29.45           38.18            1.30
-tt_hot   33.46           46.68            1.40
+tt       36.19           48.38            1.34
+ss_hot   40.59           59.71            1.47
+ff_cold  31.94           42.10            1.32
+ff_hot   25.85           23.27            0.90
+fs_hot   29.29           36.82            1.26
+tt_hot   33.29           45.81            1.38
 =======  ==============  ===============  =====
 
 The rest is the charge of the off bottom switch over the float, which is
@@ -232,10 +234,11 @@ target is a third of the residual row.
 Charge per cycle
 ----------------
 
-At tt the analysis counts 160.5 fC per cycle, 1.60 uA at 10 MS/s: 80.6 fC
-for the boosted node (57 fC of it the main gate), 66.4 fC for the clock
-nodes inside the cell (30 fC on the inverted clock) and 13.5 fC for the
-clock inputs. The boosted node's share is what the precharge device returns
+At tt the analysis counts 165.4 fC per cycle, 1.65 uA at 10 MS/s (commit
+cf3dd6f): 82.3 fC for the boosted node (58 fC of it the main gate), 69.7 fC
+for the clock nodes inside the cell (25 fC on the inverted clock and 20 fC
+on the delayed clock, which now drives the second ground device) and
+13.5 fC for the clock inputs. The boosted node's share is what the precharge device returns
 from VDD each cycle. A run of the sampler bench with the drawn sizes on the
 schematic at tt (commit ed8bc95) measures 81.4 fC through it, and the
 second-opinion test holds the two within 25%.
@@ -271,7 +274,9 @@ The change that the device voltage test required, a normal second delay
 inverter, discharges the main gate about 2 ns earlier and so shortens that
 crossing current: 2.35 uA on the schematic at tt (exploratory run before
 the commit) and 3.05 to 3.91 uA after extraction over the six corners
-(sign-off run on commit ed8bc95). The clock-current stretch row (1.0 uA)
-stays out of reach with this circuit, because the charge that the analysis
-counts is 1.60 uA by itself. The row stays on the open items with its best
+(sign-off run on commit ed8bc95), and 2.97 to 3.56 uA with the second
+ground device and the shorter first delay NMOS (sign-off run on commit
+12b7665). The clock-current stretch row (1.0 uA) stays out of reach with
+this circuit, because the charge that the analysis counts is 1.65 uA by
+itself. The row stays on the open items with its best
 figure.

@@ -249,7 +249,7 @@ every one inside NWell inside an ntap ring. A cell that cannot be read fails,
 as does a listed miss that no longer occurs. The listed misses stand in
 ``signoff/ring_misses`` with their reasons.
 
-From ``make rings`` on commit 3713058:
+From ``make rings`` on commit 12b7665:
 
 =======================  =====  ===========  ======================  =====  =========
 cell                     rings  kind         Activ, Cont, Metal1     width  MOS gates
@@ -269,15 +269,16 @@ matched_pair_nmos_large  1      ptap         closed                  0.50   16
 matched_pair_pmos_small  1      ntap         closed                  0.50   8
 matched_pair_pmos_large  1      ntap         closed                  0.50   12
 cs_array                 1      ptap         closed                  1.00   0
-bootswitch               2      ptap, ntap   closed                  0.36   33, 3 listed
+bootswitch               3      ptap, ntap   closed                  0.36   35
 =======================  =====  ===========  ======================  =====  =========
 
-Widths are the smallest Activ width of the ring in um. The three PMOS gates of
-the boot_top well in ``bootswitch`` are a listed miss. Their NWell is tied by
-one ntap strip of 2.58 x 0.36 um above them, not by a ring, and lies inside
-the cell's ptap ring. The fault ``ring_open`` leaves out the top right corner
-of every tap ring in the generator, and the check then fails with
-``open ring``.
+Widths are the smallest Activ width of the ring in um. ``bootswitch`` has
+its cell's ptap ring, the VDD ntap ring around the PMOS whose bulk is VDD,
+and an ntap ring tied to ``boot_top`` around the precharge and pass PMOS
+(three gates), which is drawn by the ring primitive and whose NWell is the
+boosted well. No miss is listed, and ``signoff/ring_misses`` is empty. The
+fault ``ring_open`` leaves out the top right corner of every tap ring in
+the generator, and the check then fails with ``open ring``.
 
 Random sizes
 ------------
