@@ -18,7 +18,7 @@ all: views cases benches analysis
 	touch $@
 
 build/views/bootswitch.spice build/views/cs_array.spice &: $(PYTHON) $(SOURCES)
-	$(PYTHON) -m segprim.netlist build/views
+	$(PYTHON) -m segprim.sampler.netlist build/views
 
 views: build/views/bootswitch.spice
 
@@ -27,16 +27,16 @@ cases: $(PYTHON) views
 	$(PYTHON) -m segprim.blocks.bootswitch tests/cases
 
 benches: $(PYTHON)
-	$(PYTHON) -m segprim.bench build/benches
+	$(PYTHON) -m segprim.sampler.bench build/benches
 
-# sizes from the hand analysis; signoff compares them with segprim/sizing.py
+# sizes from the hand analysis; signoff compares them with segprim/sampler/sizing.py
 build/analysis/sizing.py: $(PYTHON) $(SOURCES) signoff/segprim.toml signoff/segprim.limits.toml
-	$(PYTHON) -m segprim.analysis build/analysis --jobs $(JOBS)
+	$(PYTHON) -m segprim.sampler.analysis build/analysis --jobs $(JOBS)
 
 analysis: build/analysis/sizing.py
 
 commit-sizes: analysis
-	cp build/analysis/sizing.py segprim/sizing.py
+	cp build/analysis/sizing.py segprim/sampler/sizing.py
 
 # copies the built netlists over the committed views
 commit-views: views
@@ -47,31 +47,31 @@ unit: all
 
 # drain-source voltage of the discharge path at every corner and supply
 edges: views
-	$(PYTHON) -m segprim.edges build/edges
+	$(PYTHON) -m segprim.studies.edges build/edges
 
 # group centroids of every cap array and matched pair, from Magic's extraction of the built cells
 centroid: cases
-	$(PYTHON) -m segprim.centroid build/centroid
+	$(PYTHON) -m segprim.checks.centroid build/centroid
 
 # every ptap and ntap ring closed in Activ, Cont and Metal1 around its devices, from the built GDS
 rings: cases
-	$(PYTHON_EXE) -m segprim.rings --config signoff/segprim.toml --gds build/gds --misses signoff/ring_misses
+	$(PYTHON_EXE) -m segprim.checks.rings --config signoff/segprim.toml --gds build/gds --misses signoff/ring_misses
 
 # gate-voltage mismatch of the extracted matched pairs against the Pelgrom figure
 PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small matched_pair_pmos_large
 pair-mismatch: all
 	$(SIGNOFF) extract signoff/segprim.toml $(PAIRS)
-	$(PYTHON) -m segprim.pairmismatch build/pairmismatch --cells build/extracted --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --cells build/extracted --jobs $(JOBS)
 
 # random legal sizes of every primitive through DRC and LVS; a score, not part of make test
 SEED ?= 1
 COUNT ?= 4
 random-primitives: $(PYTHON) benches
-	$(PYTHON) -m segprim.randomcells --seed $(SEED) --count $(COUNT)
+	$(PYTHON) -m segprim.checks.randomcells --seed $(SEED) --count $(COUNT)
 
 # every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
 stress: extracted
-	$(PYTHON) -m segprim.stress build/stress --extracted build/extracted --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.stress build/stress --extracted build/extracted --jobs $(JOBS)
 
 # netlists of the drawn cells with wire resistance, as signoff simulates them
 extracted: all
@@ -79,22 +79,22 @@ extracted: all
 
 # the short bench at the crossings outside CI, on the extracted netlists
 crossings: extracted
-	$(PYTHON) -m segprim.crossings build/crossings --cells build/extracted --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.crossings build/crossings --cells build/extracted --jobs $(JOBS)
 
 # instants at which the bottom and main switches open, at the six corners
 turnoff: extracted
-	$(PYTHON) -m segprim.turnoff build/turnoff --cells build/extracted --jobs $(JOBS)
-	$(PYTHON) -m segprim.turnoff build/turnoff_aligned --cells build/extracted --jobs $(JOBS) --early 0
-	$(PYTHON) -m segprim.turnoff build/turnoff_crossings --cells build/extracted --jobs $(JOBS) --crossings
+	$(PYTHON) -m segprim.studies.turnoff build/turnoff --cells build/extracted --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.turnoff build/turnoff_aligned --cells build/extracted --jobs $(JOBS) --early 0
+	$(PYTHON) -m segprim.studies.turnoff build/turnoff_crossings --cells build/extracted --jobs $(JOBS) --crossings
 
 # channel charge of the plate devices over the float, at ff and 125 C
 leakage: extracted
-	$(PYTHON) -m segprim.leakage build/leakage --cells build/extracted --rerun
+	$(PYTHON) -m segprim.studies.leakage build/leakage --cells build/extracted --rerun
 
 # the long form of the sampler bench beside the short form at the six corners, with the datasheet's plots;
 # outside CI
 characterise: extracted
-	$(PYTHON) -m segprim.characterise build/characterise --cells build/extracted --plots doc/figures --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.characterise build/characterise --cells build/extracted --plots doc/figures --jobs $(JOBS)
 
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
@@ -104,16 +104,16 @@ signoff: all
 CORNER ?= tt
 SAMPLES ?= 500
 mc: extracted
-	$(PYTHON) -m segprim.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.montecarlo run build/mc --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
 # every candidate of simulator settings on the 40 tt and 40 ff_hot seeds and the six corners of the sign-off
 # run, against the fine settings on the same runs; an interrupted study resumes
 mc-study: extracted
-	$(PYTHON) -m segprim.montecarlo study build/mc/study --seeds 1-40 --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.montecarlo study build/mc/study --seeds 1-40 --jobs $(JOBS)
 
 # seed 1 of make mc at the sign-off bench's step against signoff's own sample of seed 1; after signoff
 mc-agree:
-	$(PYTHON) -m segprim.montecarlo agree build/mc --corner tt --seed 1
+	$(PYTHON) -m segprim.studies.montecarlo agree build/mc --corner tt --seed 1
 
 # the edge bench is left out: make stress holds the same discharge-path devices to 1.5 V drain-source at every
 # time step, at the same corners and supplies and at input levels that include those of the edge bench

@@ -71,7 +71,7 @@ Sizes
 -----
 
 The sizes come from the hand analysis (see the hand analysis document),
-which writes ``segprim/sizing.py``. ``segprim.netlist`` renders
+which writes ``segprim/sampler/sizing.py``. ``segprim.sampler.netlist`` renders
 ``views/bootswitch.spice`` and ``views/cs_array.spice`` from them, and the
 layout and the benches read the same file.
 
@@ -104,7 +104,7 @@ restores it by sizing Cb 2.7% larger (997.4 to 1023.9 fF) and the main
 switch 1% wider for the larger Cpar. The delay inverters and the second
 ground device are sized for the device voltage test (see `Device
 voltages`_), and the other devices keep the sizes of the first cut
-(``segprim.analysis.GIVEN`` gives the reason for each).
+(``segprim.sampler.analysis.GIVEN`` gives the reason for each).
 
 Results after extraction
 ------------------------
@@ -283,7 +283,7 @@ of the project.
 
 .. image:: figures/ron_vgs.png
 
-The plots are written by ``make characterise`` (``segprim.characterise``)
+The plots are written by ``make characterise`` (``segprim.studies.characterise``)
 from the long-form runs and committed with it: the spectrum of the 128 held
 values against the fundamental, the held values less the fit against the
 input phase at each sample, and Ron and the smallest Vgs over each
@@ -437,9 +437,9 @@ the 32 held samples, and reads the signal-dependent part of the bottom-plate
 charge onto Cs as the residual does. It also checks the largest float charge
 against a DC operating point of the drawn bottom switch at the lowest BOT.
 
-The first cut was measured with ``python3 -m segprim.leakage RUN --cells
+The first cut was measured with ``python3 -m segprim.studies.leakage RUN --cells
 FOLDER --early 2e-9 --rerun`` on the first cut's layout, extracted with wire
-resistance, and the repaired design with ``python3 -m segprim.leakage RUN
+resistance, and the repaired design with ``python3 -m segprim.studies.leakage RUN
 --rerun`` on the layout of commit ea6702e, on the layout that the hand
 analysis resized (commit 507d448) and on the layout with the second delay
 inverter changed (commit ed8bc95, "now"). Every run used the study as it
@@ -488,7 +488,7 @@ width edited into the extracted netlists at t_early = 1 ns, a total width of
 leaves more of the tracking current's drop on BOT when CLKP falls. 2 um keeps the worst corner lowest. t_early = 1 ns still
 opens the bottom switch well before the main switch at every corner, since
 the main gate falls below VIN + 0.3 V only 2.5 to 4.5 ns after CLK starts to
-fall on that layout. That span was read from the waveforms of ``python3 -m segprim.crossings``
+fall on that layout. That span was read from the waveforms of ``python3 -m segprim.studies.crossings``
 at the six corners (``--corners``) and the seven crossings on this design,
 over 32 edges each at 0.5 ns steps.
 

@@ -12,7 +12,7 @@ once outside CI with the same short sampler bench on the netlists that
     make crossings
 
 The target extracts ``bootswitch`` and ``cs_array``, runs
-``python3 -m segprim.crossings`` with one ngspice process and one thread a
+``python3 -m segprim.studies.crossings`` with one ngspice process and one thread a
 crossing, and writes the table to ``build/crossings/crossings.txt``. The
 bench is the short form (five staircase levels, 32 held samples,
 fin = 15/32 fs) with t_early = 1 ns and the 20 ns transfer gap. cap_bcs and

@@ -6,8 +6,8 @@ findings, and a second set of cases came later from reading the plan and the
 specification. This table keeps each finding with the fix adopted in the
 design and the test or run that covers it. A figure names the run that
 produced it. "Schematic" means the committed ``views/`` netlists with the kit
-models, simulated standalone by ``python3 -m segprim.bench FOLDER
---standalone`` (options as given) and read by ``python3 -m segprim.post
+models, simulated standalone by ``python3 -m segprim.sampler.bench FOLDER
+--standalone`` (options as given) and read by ``python3 -m segprim.sampler.post
 FOLDER``. "After extraction" means ``signoff run signoff/segprim.toml`` on
 the extracted layout, or the netlists that it extracted, run standalone with
 ``--cells``.
@@ -315,8 +315,8 @@ Second review
        for the transfer itself, and the sampler bench uses it.
 
        Schematic at tt, 1.08 V, the netlist written by ``python3 -m
-       segprim.netlist FOLDER --size ch.units=0`` and run by ``python3 -m
-       segprim.bench RUN --standalone --cells FOLDER --gap GAP``. Without
+       segprim.sampler.netlist FOLDER --size ch.units=0`` and run by ``python3 -m
+       segprim.sampler.bench RUN --standalone --cells FOLDER --gap GAP``. Without
        the hold capacitor, 88.7 dB and 18.9 uV at a 1 ns gap, 59.7 dB and
        432 uV at 5 ns, and 59.2 dB and 446 uV at 20 ns. With it, 83.5 dB and
        28.9 uV at 1 ns, 83.6 dB and 29.0 uV at 5 ns, and 83.8 dB and 30.7 uV

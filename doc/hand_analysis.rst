@@ -1,7 +1,7 @@
 Hand analysis
 =============
 
-``segprim.analysis`` sizes the sampler from the binding rows of the
+``segprim.sampler.analysis`` sizes the sampler from the binding rows of the
 specification, the input range and a noise target. It reads the device
 parameters it needs from ngspice operating points of single ``sg13_lv_nmos``
 and ``sg13_lv_pmos`` devices, biased as they sit in the track phase, and the
@@ -9,7 +9,7 @@ n-well capacitance of ``boot_top`` from the kit's NWell-to-substrate diode
 (``ddnwpsub``) with the drawn well, by a 1 MHz small signal. Everything else
 is arithmetic. ``make analysis`` writes the report to
 ``build/analysis/report.txt`` and the sizes to ``build/analysis/sizing.py``.
-``make commit-sizes`` copies them over ``segprim/sizing.py``, which the
+``make commit-sizes`` copies them over ``segprim/sampler/sizing.py``, which the
 netlist writer, the layout and the benches read, and signoff compares the
 two in its ``rebuilt`` check.
 
@@ -209,7 +209,7 @@ layout, which is the wiring and MIM plate capacitance that its Vgs target
 allows for.
 
 After extraction, the second harmonic of the sign-off run on commit 12b7665
-(``python3 -m segprim.harmonics`` on its run folders) compares with the
+(``python3 -m segprim.studies.harmonics`` on its run folders) compares with the
 tracking error alone as follows:
 
 =======  ==============  ===============  =====

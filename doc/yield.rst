@@ -12,7 +12,7 @@ interval, and the mean, sigma and worst value of each figure::
 
 The target extracts ``bootswitch`` and ``cs_array`` with wire resistance
 (``signoff extract``, the netlists that the sign-off run simulates), runs
-``python3 -m segprim.montecarlo run``, and writes the table to
+``python3 -m segprim.studies.montecarlo run``, and writes the table to
 ``build/mc/CORNER/yield.txt``. The corner is one of the six sign-off corners
 and tt by default. The pool has one worker for each core that the process
 may use; ``JOBS=N`` sets another count.
@@ -72,8 +72,8 @@ from that line.
 
 Each sample is also a command of its own, which a cluster task can run::
 
-    .venv/bin/python -m segprim.montecarlo sample build/mc --corner tt --seed 17
-    .venv/bin/python -m segprim.montecarlo gather build/mc --corner tt --samples 500
+    .venv/bin/python -m segprim.studies.montecarlo sample build/mc --corner tt --seed 17
+    .venv/bin/python -m segprim.studies.montecarlo gather build/mc --corner tt --samples 500
 
 Agreement with the sign-off run
 -------------------------------
@@ -114,7 +114,7 @@ so the large step is taken only between them. The edge bench and the device
 voltage test keep the fine settings, because they look for peaks between
 time steps.
 
-The study (``make mc-study``, ``python3 -m segprim.montecarlo study``) runs
+The study (``make mc-study``, ``python3 -m segprim.studies.montecarlo study``) runs
 each candidate on the runs of the sign-off run: seeds 1 to 40 at tt and at
 ff_hot and the six corners without mismatch, 86 runs. A candidate is
 adopted only if on every run its SFDR moves by less than 0.2 dB and its
@@ -280,14 +280,14 @@ run::
     #SBATCH --mem=1G
     #SBATCH --output=build/mc/slurm/%A_%a.out
     export OMP_NUM_THREADS=1
-    .venv/bin/python -m segprim.montecarlo sample build/mc --corner "${CORNER:-tt}" \
+    .venv/bin/python -m segprim.studies.montecarlo sample build/mc --corner "${CORNER:-tt}" \
         --seed "$SLURM_ARRAY_TASK_ID" --work "${TMPDIR:-/tmp}/segprim_mc_$SLURM_ARRAY_TASK_ID"
 
 and the gather step::
 
     array=$(sbatch --parsable --export=ALL,CORNER=tt mc_array.sh)
     sbatch --dependency=afterany:$array --wrap \
-        ".venv/bin/python -m segprim.montecarlo gather build/mc --corner tt --samples 500"
+        ".venv/bin/python -m segprim.studies.montecarlo gather build/mc --corner tt --samples 500"
 
 ``afterany`` starts the gather step also when some tasks failed. A task
 whose simulation failed has written its record and exits with 1, and the

@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from segprim import analysis, kit
-from segprim.analysis import AnalysisError, Probe, Well
+from segprim import kit
+from segprim.sampler import analysis
+from segprim.sampler.analysis import AnalysisError, Probe, Well
 
 NAMES = ("tt", "ss_hot", "ff_cold", "ff_hot", "fs_hot", "tt_hot")
 CORNERS = {name: {"name": name, "process": name[:2], "temp": 27, "vdd": 1.08} for name in NAMES}

@@ -3,8 +3,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from segprim import analysis, bench, measure, netlist
-from segprim.analysis import Probe
+from segprim import sim
+from segprim.sampler import analysis, bench, measure, netlist
+from segprim.sampler.analysis import Probe
 
 pytestmark = pytest.mark.ngspice
 
@@ -20,7 +21,7 @@ def sampler(folder, changes):
     cells = {name: (folder / "cells" / f"{name}.spice").resolve() for name in ("bootswitch", "cs_array")}
     deck = bench.write(folder, standalone=True, cells=cells, probes=[PRECHARGE],
                        corner={"process": "tt", "temp": 27, "cap": "typ", "vdd": 1.08})
-    bench.run(deck, folder)
+    sim.run(deck, folder)
     figures = measure.figures(folder, LIMITS)
     setup = measure.read_setup(folder / measure.SETUP)
     waves = measure.read_waves(folder / measure.WAVES)
@@ -98,8 +99,8 @@ def test_gate_capacitance_against_ac(tmp_path):
         "echo \"ac $&c\"",
         ".endc",
         ".end", ""]))
-    bench.spiceinit(tmp_path)
-    bench.run(deck, tmp_path, output=None)
+    sim.spiceinit(tmp_path)
+    sim.run(deck, tmp_path, output=None)
     found = [line.split()[1] for line in (tmp_path / "ngspice.log").read_text().splitlines() if line.startswith("ac ")]
     assert len(found) == 1
     assert total == pytest.approx(float(found[0]), rel=0.03)

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from segprim import bench, measure
+from segprim import sim
+from segprim.sampler import bench, measure
 
 SFDR_FLOOR = 86.0
 RESIDUAL_FLOOR = 15e-6
@@ -39,7 +40,7 @@ def test_settings_in_one_place():
         assert f"{name}={settings[name]}" in options
     assert f".options trtol={settings['trtol']}\n" in deck
     fine = bench.render(settings={})
-    assert f"reltol={bench.SIMULATION['reltol']} " in fine and "trtol" not in fine
+    assert f"reltol={sim.SIMULATION['reltol']} " in fine and "trtol" not in fine
 
 
 @pytest.mark.parametrize("changes", [{"cycles": 16}, {"cycles": 5, "record": 30}, {"gap": 40e-9}, {"early": 45e-9}, {"levels_count": 3}])
@@ -51,7 +52,7 @@ def test_bad_parameters(changes):
 @pytest.mark.ngspice
 def test_floor(tmp_path):
     deck = bench.write(tmp_path, name="floor", ideal=True)
-    bench.run(deck)
+    sim.run(deck)
     setup = measure.read_setup(tmp_path / "setup.txt")
     waves = measure.read_waves(tmp_path / measure.WAVES)
     measure.check_length(waves, setup)

@@ -9,8 +9,8 @@ import pytest
 
 from segprim import kit
 from segprim.blocks import bootswitch
-from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
-from segprim.sizing import SIZES
+from segprim.sampler.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
+from segprim.sampler.sizing import SIZES
 
 METAL_LAYERS = {"metal1", "metal2", "metal3", "metal4", "metal5", "metal6"}
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,7 +19,7 @@ PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 # the ntap rings of a GDS and the NWell under each, from the ring check under the EDA interpreter
 RING_PROBE = """
 import json, sys
-from segprim import rings
+from segprim.checks import rings
 layout, cell = rings.load(sys.argv[1])
 found, devices, unguarded = rings.check_cell(layout, cell)
 wells = rings.region(layout, cell, rings.NWELL)

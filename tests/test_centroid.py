@@ -1,7 +1,8 @@
 import pytest
 
-from segprim import cells, centroid
-from segprim.centroid import CentroidError
+from segprim import cells
+from segprim.checks import centroid
+from segprim.checks.centroid import CentroidError
 
 HEADER = "tech ihp-sg13g2\nscale 1000 1 0.5\n"
 

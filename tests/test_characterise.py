@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 from synthetic import LIMITS, sine_record, write_run
 
-from segprim import characterise, measure
+from segprim.sampler import measure
+from segprim.studies import characterise
 
 
 def test_vgs_values_are_read_per_level_in_order(tmp_path):

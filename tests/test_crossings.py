@@ -1,7 +1,7 @@
 import pytest
 from synthetic import LIMITS
 
-from segprim import crossings
+from segprim.studies import crossings
 
 
 def netlists(folder):

@@ -1,6 +1,6 @@
 import pytest
 
-from segprim import edges
+from segprim.studies import edges
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 cascode_vds         =  1.002500e+00 at=  1.508894e-07

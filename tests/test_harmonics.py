@@ -1,8 +1,8 @@
 import pytest
 from synthetic import sine_record, write_run
 
-from segprim import harmonics
-from segprim.measure import MeasureError
+from segprim.sampler.measure import MeasureError
+from segprim.studies import harmonics
 
 
 def test_second_harmonic_at_its_alias():

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 from synthetic import SETUP, write_raw, write_run
 
-from segprim import leakage, measure
-from segprim.measure import MeasureError
+from segprim.sampler import measure
+from segprim.sampler.measure import MeasureError
+from segprim.studies import leakage
 
 NETLIST = """* bootswitch, extracted by Magic
 .subckt bootswitch VDD VSS VIN TOP BOT CLK CLKP

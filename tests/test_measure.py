@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from synthetic import LIMITS, sine_record, write_raw, write_run
 
-from segprim import measure
-from segprim.measure import MeasureError
+from segprim.sampler import measure
+from segprim.sampler.measure import MeasureError
 
 AMPLITUDE = 0.4
 

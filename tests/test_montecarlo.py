@@ -4,9 +4,11 @@ from math import comb
 
 import pytest
 
-from segprim import bench, montecarlo
-from segprim.measure import read_limits
-from segprim.montecarlo import SampleError
+from segprim import sim
+from segprim.sampler import bench
+from segprim.sampler.measure import read_limits
+from segprim.studies import montecarlo
+from segprim.studies.montecarlo import SampleError
 
 LIMITS = read_limits(montecarlo.LIMITS)
 GOOD = {"sfdr_db": 78.3, "ron_max_ohm": 41.8, "vgs_min_ratio": 0.895, "residual_uv": 49.4,
@@ -364,7 +366,7 @@ def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
 
 def test_the_sign_off_bench_runs_the_adopted_candidate():
     assert bench.settings_of() == bench.settings_of(montecarlo.CANDIDATES[montecarlo.ADOPTED])
-    assert bench.settings_of({}) == bench.SIMULATION
+    assert bench.settings_of({}) == sim.SIMULATION
 
 
 def test_a_saved_deck_keeps_only_what_the_raw_file_needs():

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from segprim import netlist
-from segprim.sizing import SIZES
+from segprim.sampler import netlist
+from segprim.sampler.sizing import SIZES
 
 
 def devices(text):

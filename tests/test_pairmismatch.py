@@ -1,7 +1,7 @@
 import pytest
 
-from segprim import pairmismatch
-from segprim.measure import MeasureError
+from segprim.sampler.measure import MeasureError
+from segprim.studies import pairmismatch
 
 KIT = {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
 

@@ -10,7 +10,7 @@ FIGURES = ["sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm", "clock_curr
 
 def post(*arguments, environment=None):
     return subprocess.run(
-        [sys.executable, "-m", "segprim.post", *map(str, arguments)],
+        [sys.executable, "-m", "segprim.sampler.post", *map(str, arguments)],
         cwd=ROOT,
         env={**os.environ, **(environment or {})},
         capture_output=True,
@@ -50,7 +50,7 @@ def test_run_folder_from_environment(tmp_path):
 def test_no_folder(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run(
-        [sys.executable, "-m", "segprim.post"], cwd=ROOT, env=environment, capture_output=True, text=True
+        [sys.executable, "-m", "segprim.sampler.post"], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     assert result.returncode != 0
     assert result.stdout == ""

@@ -7,7 +7,7 @@ from segprim import cells
 from segprim.blocks import cs_array
 from segprim.magic import Script
 from segprim.primitives import caparray, minimum_finger, ring, switcharray
-from segprim.sizing import SIZES
+from segprim.sampler.sizing import SIZES
 
 
 def raises(module, params, *words):

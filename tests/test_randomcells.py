@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from segprim import randomcells
+from segprim.checks import randomcells
 
 
 def test_same_seed_same_draws():

@@ -31,7 +31,7 @@ def layout(folder, name, items, cell=None):
 
 
 def check(*arguments):
-    result = subprocess.run([PYTHON, "-m", "segprim.rings", *arguments], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([PYTHON, "-m", "segprim.checks.rings", *arguments], cwd=ROOT, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from synthetic import write_raw
 
-from segprim import stress
-from segprim.measure import MeasureError
+from segprim.sampler.measure import MeasureError
+from segprim.studies import stress
 
 NMOS = ("xn", "sg13_lv_nmos", "D", "G", "VSS", "VSS")
 PMOS = ("xp", "sg13_lv_pmos", "VDD", "G", "S", "VDD")

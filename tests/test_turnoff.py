@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from segprim import turnoff
-from segprim.measure import MeasureError
+from segprim.sampler.measure import MeasureError
+from segprim.studies import turnoff
 
 SETUP = {"period": 100e-9, "edge": 1e-9, "early": 1e-9, "levels": 1, "record": 2}
 STEP = 0.05e-9

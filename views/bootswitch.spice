@@ -1,4 +1,4 @@
-* written by segprim.netlist from segprim.sizing
+* written by segprim.sampler.netlist from segprim.sampler.sizing
 .subckt bootswitch VDD VSS VIN TOP BOT CLK CLKP
 xmain VIN gate TOP VSS sg13_lv_nmos w=36.1u l=0.13u ng=10
 xbottom BOT CLKP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2

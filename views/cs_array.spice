@@ -1,4 +1,4 @@
-* written by segprim.netlist from segprim.sizing
+* written by segprim.sampler.netlist from segprim.sampler.sizing
 .subckt cs_array TOP BOT VSS
 xcs1 TOP BOT cap_cmim w=13.42u l=13.42u
 xcs2 TOP BOT cap_cmim w=13.42u l=13.42u

@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 
 from segprim import kit, magic
 from segprim.magic import Rect, Script
-from segprim.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
 from segprim.primitives import at_least, at_most, caparray, finger, ring, switcharray, whole
-from segprim.sizing import SIZES
+from segprim.sampler.netlist import BOOTSWITCH_DEVICES, BOOTSWITCH_PORTS, MODELS
+from segprim.sampler.sizing import SIZES
 
 CELL = "bootswitch"
 BOOT_TOP = "boot_top"

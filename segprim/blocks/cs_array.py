@@ -1,7 +1,8 @@
-from segprim import kit, netlist
+from segprim import kit
 from segprim.magic import Rect, Script
 from segprim.primitives import caparray, ring
-from segprim.sizing import SIZES
+from segprim.sampler import netlist
+from segprim.sampler.sizing import SIZES
 
 RING_WIDTH = 1.0
 MARGIN = 1.0

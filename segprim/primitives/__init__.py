@@ -1,4 +1,5 @@
 from segprim import kit
+from segprim.magic import Script
 
 
 def on_grid(name, value):
@@ -53,3 +54,16 @@ def device_size(params):
     low, high = kit.MOS_LENGTH
     at_least("length", params["length"], low, f"the sg13_lv model and {kit.describe('Gat.a')}")
     at_most("length", params["length"], high, "the sg13_lv model")
+
+
+def labelled_cell(name, params, draw, ports, gds=None):
+    """A cell of its own holding one drawing at the origin, each port labelled on its terminal in order."""
+    script = Script(name)
+    drawn = draw(script, params, 0.0, 0.0)
+    for index, port in enumerate(ports, start=1):
+        script.label(port, drawn.terminals[port], index)
+    return script.finish(gds)
+
+
+def subcircuit(name, ports, lines):
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}"]) + "\n"

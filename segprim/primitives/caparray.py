@@ -3,7 +3,7 @@ from math import sqrt
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, at_most, merged, on_grid, whole
+from segprim.primitives import at_least, at_most, labelled_cell, merged, on_grid, subcircuit, whole
 
 # routing sizes on top of the kit minimums
 TOP_LINE = 2.0
@@ -216,11 +216,7 @@ def ports(params):
 
 def cell(name, params, gds=None):
     params = check(params)
-    script = Script(name)
-    array = draw(script, params, 0.0, 0.0)
-    for index, port in enumerate(ports(params), start=1):
-        script.label(port, array.terminals[port], index)
-    return script.finish(gds)
+    return labelled_cell(name, params, draw, ports(params), gds)
 
 
 def devices(params, start=1):
@@ -241,4 +237,4 @@ def capacitance(params):
 
 
 def schematic(name, params):
-    return "\n".join([f".subckt {name} {' '.join(ports(params))}", *devices(params), f".ends {name}"]) + "\n"
+    return subcircuit(name, ports(params), devices(params))

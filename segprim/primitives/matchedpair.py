@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, device_size, merged, on_grid, ring, whole
+from segprim.primitives import at_least, device_size, labelled_cell, merged, on_grid, ring, subcircuit, whole
 from segprim.primitives.switcharray import SPACE, STRAP, device, span
 
 PATTERNS = ("abba", "centroid")
@@ -240,16 +240,12 @@ def ports(params):
 
 def cell(name, params, gds=None):
     params = check(params)
-    script = Script(name)
-    pair = draw(script, params, 0.0, 0.0)
-    for index, port in enumerate(ports(params), start=1):
-        script.label(port, pair.terminals[port], index)
-    return script.finish(gds)
+    return labelled_cell(name, params, draw, ports(params), gds)
 
 
 def schematic(name, params):
     params = check(params)
-    lines = [f".subckt {name} {' '.join(ports(params))}"]
+    lines = []
     counts = {"A": 0, "B": 0}
     for row in islands(params):
         for kind, count in row:
@@ -259,5 +255,4 @@ def schematic(name, params):
             total = kit.snap(params["width"] * count)
             lines.append(f"X{kind}{counts[kind]} D{kind} G{kind} S {params['bulk']} {params['device']} "
                          f"w={total:g}u l={params['length']:g}u ng={count}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    return subcircuit(name, ports(params), lines)

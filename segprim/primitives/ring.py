@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, merged, on_grid
+from segprim.primitives import at_least, merged, on_grid, subcircuit
 
 
 def defaults():
@@ -94,4 +94,4 @@ def ports(params):
 
 
 def schematic(name, params):
-    return f".subckt {name} {' '.join(ports(params))}\n.ends {name}\n"
+    return subcircuit(name, ports(params), [])

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import at_least, device_size, merged, on_grid, ring, whole
+from segprim.primitives import at_least, device_size, labelled_cell, merged, on_grid, ring, subcircuit, whole
 
 SPACE = 0.6
 STRAP = 0.26
@@ -194,19 +194,13 @@ def cell(name, params, gds=None):
     params = check(params)
     if not params["ring"]:
         raise ValueError("ring = False leaves the bulk untied, so a cell of its own needs the ring")
-    script = Script(name)
-    array = draw(script, params, 0.0, 0.0)
-    for index, port in enumerate(ports(params), start=1):
-        script.label(port, array.terminals[port], index)
-    return script.finish(gds)
+    return labelled_cell(name, params, draw, ports(params), gds)
 
 
 def schematic(name, params):
     params = check(params)
-    lines = [f".subckt {name} {' '.join(ports(params))}"]
     total = kit.snap(params["width"] * params["fingers"])
-    for index, (drain, gate, source) in enumerate(names(params), start=1):
-        lines.append(f"XM{index} {drain} {gate} {source} {params['bulk']} {params['device']} "
-                     f"w={total:g}u l={params['length']:g}u ng={params['fingers']}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    lines = [f"XM{index} {drain} {gate} {source} {params['bulk']} {params['device']} "
+             f"w={total:g}u l={params['length']:g}u ng={params['fingers']}"
+             for index, (drain, gate, source) in enumerate(names(params), start=1)]
+    return subcircuit(name, ports(params), lines)

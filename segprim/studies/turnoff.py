@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from segprim import bench, measure
-from segprim.crossings import CORNERS, CROSSINGS, cells
+from segprim import sim
+from segprim.sampler import bench, measure
+from segprim.studies.crossings import CORNERS, CROSSINGS, cells
 
 # a switch counts as open once its gate drive is below this
 OFF_DRIVE = 0.3
@@ -71,7 +72,7 @@ def simulate(folder, corner, netlists, vdd, early):
     run_folder = Path(folder) / corner["name"]
     deck = bench.write(run_folder, standalone=True, cells=netlists, probes=PROBES, early=early, grid=GRID,
                        corner={"process": corner["process"], "temp": corner["temp"], "cap": corner["cap"], "vdd": vdd})
-    bench.run(deck, run_folder)
+    sim.run(deck, run_folder)
     setup = measure.read_setup(run_folder / measure.SETUP)
     return summary(instants(measure.read_waves(run_folder / measure.WAVES), setup))
 
@@ -90,12 +91,12 @@ def table(results, early):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.turnoff")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.turnoff")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"))
     parser.add_argument("--early", type=float, default=bench.SAMPLER["early"])
     parser.add_argument("--vdd", type=float, default=1.08)
-    parser.add_argument("--jobs", type=int, default=bench.cores())
+    parser.add_argument("--jobs", type=int, default=sim.cores())
     parser.add_argument("--crossings", action="store_true", help="run the crossings instead of the six corners")
     arguments = parser.parse_args(argv)
     corners = CROSSINGS if arguments.crossings else CORNERS
@@ -106,7 +107,7 @@ def main(argv=None):
         return 2
 
     begin = clock.monotonic()
-    results, failures = bench.parallel(
+    results, failures = sim.parallel(
         {corner["name"]: (simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.early)
          for corner in corners}, arguments.jobs)
     if failures:

@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from segprim import bench, measure
+from segprim import sim
+from segprim.sampler import bench, measure
 
 LIMITS = Path("signoff/segprim.limits.toml")
 FIGURES = ("sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm", "clock_current_ua")
@@ -43,7 +44,7 @@ def simulate(folder, corner, netlists, vdd, limits):
     run_folder = Path(folder) / corner["name"]
     deck = bench.write(run_folder, standalone=True, cells=netlists,
                        corner={"process": corner["process"], "temp": corner["temp"], "cap": corner["cap"], "vdd": vdd})
-    elapsed = bench.run(deck, run_folder)
+    elapsed = sim.run(deck, run_folder)
     result = measure.figures(run_folder, limits)
     result["seconds"] = elapsed
     return corner["name"], result
@@ -61,11 +62,11 @@ def table(corners, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.crossings")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.crossings")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"),
                         help="folder with the netlists that signoff extract writes")
-    parser.add_argument("--jobs", type=int, default=bench.cores())
+    parser.add_argument("--jobs", type=int, default=sim.cores())
     parser.add_argument("--vdd", type=float, default=1.08)
     parser.add_argument("--corners", action="store_true", help="run the signoff corners instead of the crossings")
     parser.add_argument("--limits", type=Path, default=LIMITS)
@@ -80,7 +81,7 @@ def main(argv=None):
         return 2
 
     begin = time.monotonic()
-    found, failures = bench.parallel(
+    found, failures = sim.parallel(
         {corner["name"]: (simulate, arguments.folder, corner, netlists, arguments.vdd, arguments.limits)
          for corner in corners}, arguments.jobs)
     results = {name: result for name, result in found.values()}

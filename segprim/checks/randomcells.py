@@ -81,7 +81,7 @@ def configuration(names, folder):
              f'layout = "{folder}/{{cell}}.mag"', f'schematic = "{folder}/{{cell}}.spice"', 'parasitics = "rc"', ""]
     for name in names:
         lines += ["[[cell]]", f'name = "{name}"', ""]
-    lines += ["[[bench]]", 'name = "sampler"', 'deck = "build/benches/sampler.sp"', 'post = ".venv/bin/python -m segprim.post"', ""]
+    lines += ["[[bench]]", 'name = "sampler"', 'deck = "build/benches/sampler.sp"', 'post = ".venv/bin/python -m segprim.sampler.post"', ""]
     return "\n".join(lines)
 
 
@@ -97,7 +97,7 @@ def results(report):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.randomcells")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.checks.randomcells")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, default=4)
     parser.add_argument("--folder", type=Path, default=Path("build/random"))

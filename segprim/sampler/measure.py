@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from segprim import sim
+
 WAVES = "waves.raw"
 SETUP = "setup.txt"
 SETUP_KEYS = (
@@ -32,8 +34,7 @@ ROWS = {
 }
 
 
-class MeasureError(ValueError):
-    pass
+MeasureError = sim.MeasureError
 
 
 def finite(name, values):

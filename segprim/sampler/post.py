@@ -3,13 +3,13 @@ import os
 import sys
 from pathlib import Path
 
-from segprim.measure import MeasureError, figures
+from segprim.sampler.measure import MeasureError, figures
 
 LIMITS = Path("signoff/segprim.limits.toml")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.post")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.sampler.post")
     parser.add_argument("folder", nargs="?", type=Path, help="run folder, else $SIGNOFF_DIR")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     arguments = parser.parse_args(argv)

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from segprim import bench, measure
-from segprim.edges import CORNERS, SUPPLIES
-from segprim.netlist import BOOTSWITCH_PORTS, MODELS
+from segprim import sim
+from segprim.sampler import bench, measure
+from segprim.sampler.netlist import BOOTSWITCH_PORTS, MODELS
+from segprim.studies.edges import CORNERS, SUPPLIES
 
 # SG13G2 Process Specification, sections 2.1 and 2.2 (gate pairs), and the maximum drain-source voltage in
 # the header of the kit's low-voltage MOS corner library
@@ -175,7 +176,7 @@ def simulate(folder, label, netlists, corner, vdd, uncharged, seed=None):
     # the fine settings, because a peak between two coarse time steps would go unseen
     deck = bench.write(run_folder, standalone=True, cells=netlists, probes=probes(found), linear=False,
                        uncharged=uncharged, corner={**corner, "vdd": vdd}, settings={}, seed=seed, **SHORT)
-    bench.run(deck, run_folder)
+    sim.run(deck, run_folder)
     return read_run(run_folder, found, label)
 
 
@@ -184,11 +185,11 @@ def read_run(folder, found, label):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.stress")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.stress")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"),
                         help="folder with the netlists that signoff extract writes")
-    parser.add_argument("--jobs", type=int, default=bench.cores())
+    parser.add_argument("--jobs", type=int, default=sim.cores())
     arguments = parser.parse_args(argv)
 
     cells = {"schematic": bench.view_cells(),
@@ -201,7 +202,7 @@ def main(argv=None):
     runs = {label: (view, corner, vdd, uncharged) for label, view, corner, vdd, uncharged in jobs(cells)}
     calls = {label: (simulate, arguments.folder, label, cells[view], corner, vdd, uncharged)
              for label, (view, corner, vdd, uncharged) in runs.items()}
-    found, failures = bench.parallel(calls, arguments.jobs)
+    found, failures = sim.parallel(calls, arguments.jobs)
     results = list(found.values())
     if failures:
         print("\n".join(failures), file=sys.stderr)
@@ -216,7 +217,7 @@ def main(argv=None):
     view, corner, vdd, uncharged = runs[label]
     calls = {f"{label}_seed{seed}": (simulate, arguments.folder, f"{label}_seed{seed}", cells[view], corner, vdd,
                                      uncharged, seed) for seed in SEEDS}
-    found, failures = bench.parallel(calls, arguments.jobs)
+    found, failures = sim.parallel(calls, arguments.jobs)
     drawn = list(found.values())
     if failures:
         print("\n".join(failures), file=sys.stderr)

@@ -12,8 +12,9 @@ from pathlib import Path
 
 from scipy.stats import beta
 
-from segprim import bench, measure
-from segprim.crossings import CORNERS, cells
+from segprim import sim
+from segprim.sampler import bench, measure
+from segprim.studies.crossings import CORNERS, cells
 
 LIMITS = Path("signoff/segprim.limits.toml")
 SAMPLES = 500
@@ -166,7 +167,7 @@ def simulate(seed, corner, netlists, work, settings=None, limits=LIMITS):
                                    "vdd": VDD})
         for stale in (measure.WAVES, measure.SETUP):
             (Path(work) / stale).unlink(missing_ok=True)
-        bench.run(deck, work)
+        sim.run(deck, work)
         figures = measure.figures(work, limits)
         record.update(status="ok", figures=figures)
         if seed is not None:
@@ -439,7 +440,7 @@ def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIM
                 results[(name, corner, seed)] = found
             else:
                 calls[(name, corner, seed)] = (kept, seed, corners[corner], netlists, work, settings, limits)
-    ran, failures = bench.parallel(calls, jobs)
+    ran, failures = sim.parallel(calls, jobs)
     results.update(ran)
     failed = [f"{key}: {record['reason']}" for key, record in results.items() if record["status"] != "ok"]
     if failures or failed:
@@ -499,7 +500,7 @@ def seed_list(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.montecarlo")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.montecarlo")
     commands = parser.add_subparsers(dest="command", required=True)
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("folder", type=Path, help="folder of the runs; each corner has a folder under it")
@@ -512,7 +513,7 @@ def main(argv=None):
     many = commands.add_parser("run", parents=[common], help="every seed without a file, then the table")
     many.add_argument("--samples", type=int, default=SAMPLES)
     many.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    many.add_argument("--jobs", type=int, default=bench.cores())
+    many.add_argument("--jobs", type=int, default=sim.cores())
     many.add_argument("--settings", help="candidate settings of the study by name, else the sign-off bench's")
     check = commands.add_parser("agree", parents=[common],
                                 help="one seed at the sign-off bench's settings against signoff's sample of that seed")
@@ -530,7 +531,7 @@ def main(argv=None):
                        help="corners run without mismatch, or none")
     trial.add_argument("--reference", type=Path, help="folder of signoff's sampler runs, whose figures stand in for those of the fine settings")
     trial.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    trial.add_argument("--jobs", type=int, default=bench.cores())
+    trial.add_argument("--jobs", type=int, default=sim.cores())
     arguments = parser.parse_args(argv)
 
     try:

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from segprim import measure
+from segprim.sampler import measure
 
 
 def harmonic(held, cycles, order):
@@ -26,7 +26,7 @@ def read(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.harmonics",
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.harmonics",
                                      description="second and third harmonic of sampler runs")
     parser.add_argument("folders", nargs="+", type=Path)
     arguments = parser.parse_args(argv)

@@ -246,7 +246,7 @@ def run(targets, misses, out=sys.stdout):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.rings",
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.checks.rings",
                                      description="prove that every ptap and ntap ring is closed and guards its devices")
     parser.add_argument("layouts", nargs="*", help="GDS files, each with one top cell")
     parser.add_argument("--config", help="signoff configuration whose cells are checked")

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from segprim import bench, measure, netlist
-from segprim.crossings import cells
+from segprim import sim
+from segprim.sampler import bench, measure, netlist
+from segprim.studies.crossings import cells
 
 # the main switch counts as off once its gate is this far above the input
 TURN_OFF_DRIVE = 0.3
@@ -138,11 +139,11 @@ def off_current(folder, process, temp, bottom, fingers):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "off_current.sp"
-    deck.write_text(bench.load("off_current.sp.j2").render(
+    deck.write_text(sim.load("off_current.sp.j2").render(
         process=process, temp=temp, bottom=bottom,
         width=sum(width for *_, width, _ in fingers), length=lengths.pop(), fingers=len(fingers)))
-    bench.spiceinit(folder)
-    bench.run(deck, folder, output=None)
+    sim.spiceinit(folder)
+    sim.run(deck, folder, output=None)
     return parse_current((folder / "ngspice.log").read_text())
 
 
@@ -164,7 +165,7 @@ def hand_check(rows, excursion, delays, gap, current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.leakage")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.leakage")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"))
     parser.add_argument("--process", default="ff")
@@ -182,7 +183,7 @@ def main(argv=None):
             corner = {"process": arguments.process, "temp": arguments.temp, "cap": arguments.cap}
             deck = bench.write(folder, standalone=True, cells=netlists, corner=corner,
                                probes=probes(found), early=arguments.early)
-            bench.run(deck, folder)
+            sim.run(deck, folder)
         rows, excursion, delays, cycles = study(folder, found, bench.SAMPLER["gap"])
         figures = measure.figures(folder)
         current = off_current(folder / "off_current", arguments.process, arguments.temp,

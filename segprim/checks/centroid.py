@@ -103,7 +103,7 @@ def judge(text, limit=kit.GRID):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.centroid")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.checks.centroid")
     parser.add_argument("folder", type=Path, help="run folder")
     parser.add_argument("--cases", type=Path, default=Path("tests/cases"))
     arguments = parser.parse_args(argv)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from segprim import bench, measure
+from segprim import sim
+from segprim.sampler import measure
 
 CELLS = ("matched_pair_nmos_small", "matched_pair_nmos_large", "matched_pair_pmos_small", "matched_pair_pmos_large")
 SAMPLES = 40
@@ -76,7 +77,7 @@ def hand_sigma(parameters, width, length, count, transconductance):
 
 
 def deck(cell, netlist, model, width, length, count, ports, seed=None, probe=None):
-    return bench.load("pair.sp.j2").render(
+    return sim.load("pair.sp.j2").render(
         cell=cell, netlist=Path(netlist).resolve(), ports=ports, library="mos_tt_mismatch" if seed else "mos_tt",
         seed=seed, pmos=model.endswith("pmos"), vdd=VDD, current=CURRENT * width * count / length,
         probe=probe, model=model)
@@ -102,8 +103,8 @@ def run(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pair.sp").write_text(text)
-    bench.spiceinit(folder)
-    bench.run(folder / "pair.sp", folder, output=None)
+    sim.spiceinit(folder)
+    sim.run(folder / "pair.sp", folder, output=None)
     return (folder / "ngspice.log").read_text()
 
 
@@ -125,10 +126,10 @@ def study(folder, cell, netlist, parameters, jobs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.pairmismatch")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.pairmismatch")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--jobs", type=int, default=bench.cores())
+    parser.add_argument("--jobs", type=int, default=sim.cores())
     arguments = parser.parse_args(argv)
     try:
         parameters = kit_parameters()

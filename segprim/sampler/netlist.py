@@ -1,7 +1,7 @@
 import argparse
 from pathlib import Path
 
-from segprim.sizing import SIZES
+from segprim.sampler.sizing import SIZES
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -50,7 +50,7 @@ def cap_lines(prefix, size, plus, minus):
 
 
 def bootswitch(sizes=SIZES):
-    lines = ["* written by segprim.netlist from segprim.sizing", f".subckt bootswitch {' '.join(BOOTSWITCH_PORTS)}"]
+    lines = ["* written by segprim.sampler.netlist from segprim.sampler.sizing", f".subckt bootswitch {' '.join(BOOTSWITCH_PORTS)}"]
     for name, key, drain, gate, source, bulk in BOOTSWITCH_DEVICES:
         lines.append(mos_line(name, sizes[key], drain, gate, source, bulk))
     lines += cap_lines("xcb", sizes["cb"], "boot_top", "boot_bot")
@@ -59,7 +59,7 @@ def bootswitch(sizes=SIZES):
 
 
 def cs_array(sizes=SIZES):
-    lines = ["* written by segprim.netlist from segprim.sizing", f".subckt cs_array {' '.join(CS_ARRAY_PORTS)}"]
+    lines = ["* written by segprim.sampler.netlist from segprim.sampler.sizing", f".subckt cs_array {' '.join(CS_ARRAY_PORTS)}"]
     lines += cap_lines("xcs", sizes["cs"], "TOP", "BOT")
     lines += cap_lines("xch", sizes["ch"], "TOP", "VSS")
     lines.append(".ends cs_array")

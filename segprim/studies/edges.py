@@ -4,7 +4,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from segprim import bench, measure
+from segprim import sim
+from segprim.sampler import bench, measure
 
 FIGURES = ("cascode_vds", "discharge_vds", "release_vds")
 DRAIN_SOURCE_LIMIT = 1.5
@@ -21,11 +22,11 @@ INPUTS = (0.2, 0.6, 1.0)
 
 def render(corner, vdd, vin):
     timing = bench.SAMPLER
-    return bench.load("edge.sp.j2").render(
+    return sim.load("edge.sp.j2").render(
         corner={**corner, "vdd": vdd},
         vin=vin,
         cells=bench.view_cells(),
-        simulation=bench.SIMULATION,
+        simulation=sim.SIMULATION,
         period=timing["period"],
         edge=timing["edge"],
         early=timing["early"],
@@ -65,15 +66,15 @@ def simulate(folder, corner, vdd, vin):
     run_folder.mkdir(parents=True, exist_ok=True)
     deck = run_folder / "edge.sp"
     deck.write_text(render(corner, vdd, vin))
-    bench.spiceinit(run_folder)
-    bench.run(deck, run_folder, output=None)
+    sim.spiceinit(run_folder)
+    sim.run(deck, run_folder, output=None)
     return label, parse((run_folder / "ngspice.log").read_text())
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.edges")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.studies.edges")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--workers", type=int, default=bench.cores())
+    parser.add_argument("--workers", type=int, default=sim.cores())
     arguments = parser.parse_args(argv)
 
     jobs = [(corner, vdd, vin) for corner in CORNERS for vdd in SUPPLIES for vin in INPUTS]
