@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree system signoff-modulator test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -99,6 +99,16 @@ characterise: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
+# the modulator's configuration; its rows stand on signoff/pending until their blocks and benches exist
+signoff-modulator:
+	$(SIGNOFF) run signoff/modulator.toml
+
+# levels, capacitors, block budgets and clock plan of the modulator from its behavioural model
+system: $(PYTHON)
+	mkdir -p build/modulator
+	$(PYTHON) -m segprim.modulator.system > build/modulator/system.txt
+	cat build/modulator/system.txt
+
 # 500 mismatch samples at 1.08 V on the extracted netlists, one ngspice process per seed; resumes where a run
 # stopped. Not part of make test: make mc, make mc CORNER=ff_hot
 CORNER ?= tt
@@ -117,7 +127,7 @@ mc-agree:
 
 # the edge bench is left out: make stress holds the same discharge-path devices to 1.5 V drain-source at every
 # time step, at the same corners and supplies and at input levels that include those of the edge bench
-test: unit centroid rings pair-mismatch stress signoff mc-agree
+test: unit centroid rings pair-mismatch stress signoff mc-agree signoff-modulator
 
 pending:
 	@cat signoff/pending

@@ -402,8 +402,8 @@ Review of the modulator plan
 ----------------------------
 
 The plan for the modulator was reviewed once, before any of its design
-work. Its finding on run time is kept here with the work that answers it;
-the findings on the loop itself come with the modulator's system design.
+work. Its findings are kept here with the work that answers them; the
+system design is in the modulator document.
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +414,28 @@ the findings on the loop itself come with the modulator's system design.
      - severity
      - fix or reason for none
      - test or run that covers it
-   * - 17
-     - CI on two cores: about 190 runs of the extracted sampler at 60 s or
+   * - 15
+     - At OSR 64 a single-bit second-order loop reaches 67 to 72 dB of SQNR at
+       0.5 to 0.8 of full scale, below the 74 dB row, and the linear textbook
+       formula overstates it by about 14 dB.
+     - serious
+     - OSR 128. The behavioural model gives 84.96 dB mean SQNR at the input
+       level (0.653 of full scale) and is held to a second loop written in
+       its test, not to the formula.
+     - ``tests/test_modulator.py`` (plainer loop within 0.5 dB, the review's
+       figures within 1 dB); sndr row once the loop bench exists
+   * - 16
+     - With TOP switched to the DAC reference, full scale is half the
+       reference span, at most 0.54 V at 1.08 V, against the 0.57 V that the
+       input needs at -3 dBFS.
+     - serious
+     - A separate Cdac1 of 1.75 Cs on the summing node sets full scale to
+       0.6125 V from references at 0.9 V and 0.2 V; TOP joins
+       VCM = 0.6 V + Vx (1 + Cp / Cs) = 0.922 V, which also cancels the
+       constant charges of BOT and of the Metal5 plate.
+     - unit test of the charge equation at two input levels; modulator
+       document
+ about 190 runs of the extracted sampler at 60 s or
        more cannot end within 60 minutes, before DRC, LVS, extraction or the
        modulator's own runs. The review's clean clone of a2c7097 took
        74 min 2 s on eight cores.
@@ -431,4 +451,19 @@ the findings on the loop itself come with the modulator's system design.
        review's 15 s a run.
      - two-core ``.ci/run`` and the CPU table in the datasheet; ``make
        mc-study``
+   * - 18
+     - A transient holds no device noise, so an OTA with 60 uV rms of in-band
+       noise would pass a 74 dB row whose allowance is 56 uV rms.
+     - serious
+     - The noise budget is 37.97 uV rms in all: kT/C of Cs and Cdac1 at
+       125 C, 14.73 uV, and 35 uV for the OTA. The loop bench of the next
+       steps adds the computed noise of the extracted netlist.
+     - ``make system``; the loop bench's noise term when it is built
+   * - 19
+     - A bias current drawn from a source that the current row does not count
+       hides part of the supply current.
+     - moderate
+     - The plan draws IBIAS from VDD in the bench; nothing is built yet, and
+       the supply_current row stays open until the loop bench exists.
+     - supply_current row of the loop bench
 

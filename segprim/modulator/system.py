@@ -1,0 +1,275 @@
+import argparse
+import math
+import sys
+from dataclasses import replace
+
+from segprim import kit
+from segprim.modulator import model
+from segprim.sampler.sizing import SIZES
+
+VDD = 1.08
+# the sampler's input: 0.8 Vpp about 0.6 V
+INPUT_MID = 0.6
+AMPLITUDE = 0.4
+TEMPERATURE = 125
+# the OTA's output stays within this of its mid level with its gain near its peak
+OUTPUT_RANGE = 0.3
+# Metal5 bottom plate of Cs to substrate, on BOT (architecture, the sampler)
+BOTTOM_PLATE = 80e-15
+# input capacitance of the OTA taken for the feedback factor
+OTA_INPUT = 200e-15
+# tone at a fifth of the band edge, bin 51 of 65536 at OSR 128
+TONE = 0.2
+# a single-bit loop's SQNR moves by a dB or two with the tone, so costs are taken on the mean over four tones
+TONES = (0.1, 0.2, 0.5, 0.8)
+
+# levels at 1.08 V; VCM follows Vx so that TOP's transfer cancels the charge that BOT sampled against VSS
+LEVELS = {
+    "vx": 0.3,
+    "vrefp": 0.9,
+    "vrefn": 0.2,
+    "vmid": 0.55,
+}
+
+# clock plan in ns from the rise of CLK; every phase edge is 1 ns
+CLOCKS = [
+    ("CLK", 0.0, 50.0, "track of the sampler; the second integrator samples the first"),
+    ("strobe", 2.0, 4.0, "the comparator decides on the second integrator, settled at the end of transfer"),
+    ("CLKP", 0.0, 49.0, "the bottom-plate switch; its fall is the sampling instant, 1 ns before CLK"),
+    ("transfer_early", 52.0, 97.0, "the bottom-plate side of every transfer switch opens first"),
+    ("transfer", 52.0, 98.0, "both integrators take their charge; the DAC connects Cdac by the held bit"),
+]
+PERIOD = 100.0
+EDGE = 1.0
+
+
+def mim_units(count):
+    """Total capacitance of count units of the sampler's Cs unit, F."""
+    unit = SIZES["cs"]
+    return kit.mim_total({"w": unit["w"], "l": unit["l"], "units": count})
+
+
+def capacitors():
+    cs = kit.mim_total(SIZES["cs"])
+    return {
+        "cs": cs,
+        "ch": kit.mim_total(SIZES["ch"]),
+        "cdac1": mim_units(7),
+        "cf1": mim_units(25),
+        "cs2": mim_units(2),
+        "cdac2": None,
+        "cf2": mim_units(4),
+        "bottom": BOTTOM_PLATE,
+    }
+
+
+def vcm(levels, cs, bottom=BOTTOM_PLATE):
+    """The level that TOP joins in the transfer: 0.6 V above Vx, and enough more that the Metal5 plate's charge
+    Cp Vx leaves no offset."""
+    return INPUT_MID + levels["vx"] * (1 + bottom / cs)
+
+
+def reference(levels, bit):
+    if bit not in (1, -1):
+        raise model.ModelError(f"bit {bit!r} is neither 1 nor -1")
+    return levels["vrefp"] if bit == 1 else levels["vrefn"]
+
+
+def first_charge(vin, bit, levels, caps):
+    """Charge that the transfer moves into the first integrator's summing node, C. In track, TOP is at VIN, BOT
+    at VSS, the Metal5 plate of Cs (caps['bottom']) at VSS and Cdac's far plate at vmid; in the transfer, TOP
+    joins VCM, BOT and the Metal5 plate sit at Vx, and Cdac's far plate goes to the reference that bit picks.
+    Ch lies from TOP to VSS, so its charge Ch (VCM - VIN) comes from VCM and not from the summing node."""
+    vx = levels["vx"]
+    common = vcm(levels, caps["cs"], caps["bottom"])
+    sampled = caps["cs"] * (vin - 0.0) - caps["cs"] * (common - vx)
+    plate = caps["bottom"] * (vx - 0.0)
+    dac = caps["cdac1"] * (levels["vmid"] - reference(levels, bit))
+    return sampled + plate + dac
+
+
+def full_scale(levels, caps):
+    """Input amplitude about 0.6 V whose charge equals Cdac times half the reference span, V."""
+    return caps["cdac1"] * (levels["vrefp"] - levels["vrefn"]) / (2 * caps["cs"])
+
+
+def hold_charge(vin, levels, caps):
+    """Charge that Ch draws from VCM each cycle, C."""
+    return caps["ch"] * (vcm(levels, caps["cs"], caps["bottom"]) - vin)
+
+
+def design(levels=LEVELS, caps=None):
+    caps = dict(caps or capacitors())
+    scale = full_scale(levels, caps)
+    # volts at the first integrator's output per full scale of its normalised state
+    loop = model.Loop()
+    k1 = caps["cs"] * scale / (caps["cf1"] * loop.a1)
+    # the second integrator's DAC weight b2 = 1 in normalised units
+    caps["cdac2"] = 2 * caps["cs2"] * k1 / (levels["vrefp"] - levels["vrefn"])
+    k2 = caps["cs2"] * k1 / (caps["cf2"] * loop.a2)
+    # feedback factors in the transfer, with the OTA's input capacitance
+    beta1 = caps["cf1"] / (caps["cf1"] + caps["cs"] + caps["cdac1"] + caps["bottom"] + OTA_INPUT)
+    beta2 = caps["cf2"] / (caps["cf2"] + caps["cs2"] + caps["cdac2"] + OTA_INPUT)
+    return {"levels": dict(levels, vcm=vcm(levels, caps["cs"], caps["bottom"])), "caps": caps,
+            "full_scale": scale, "amplitude_fs": AMPLITUDE / scale, "k1": k1, "k2": k2, "beta": (beta1, beta2)}
+
+
+# budgets from the model
+
+def reference_run(loop, amplitude, tone=TONE):
+    return model.run(loop, amplitude, model.coherent_bin(tone))
+
+
+def mean_sndr(loop, amplitude):
+    """Mean SNDR over TONES in dB, or None when the loop runs away at any of them."""
+    found = [reference_run(loop, amplitude, tone) for tone in TONES]
+    if not all(result.stable for result in found):
+        return None
+    return sum(result.sndr_db for result in found) / len(found)
+
+
+def cost(loop, amplitude, changes, ideal):
+    found = mean_sndr(replace(loop, **changes), amplitude)
+    return math.inf if found is None else ideal - found
+
+
+SWEEPS = {
+    "gain": [100.0, 200.0, 300.0, 500.0, 1000.0, 3000.0],
+    "settling": [2.0, 3.0, 4.0, 5.0, 7.0],
+    "slew": [2.0, 3.0, 4.0, 6.0, 10.0],
+    "gain_error": [(0.1, 0.1), (0.05, 0.05), (-0.05, -0.05), (-0.1, -0.1)],
+    "offset": [0.05, 0.15, 0.3, 0.5],
+    "hysteresis": [0.01, 0.03, 0.1, 0.3],
+    "second": [2e-5, 5e-5, 1e-4, 3e-4],
+    "third": [2e-5, 5e-5, 1e-4, 3e-4],
+}
+# the budget of each non-ideality, which the sweep shows to cost under 1 dB
+BUDGETS = {"gain": 1000.0, "settling": 5.0, "slew": 4.0, "gain_error": (0.05, 0.05), "offset": 0.15,
+           "hysteresis": 0.03, "second": 5e-5, "third": 5e-5}
+
+
+def forms(amplitude, beta):
+    """Mean SNDR, peak states over their first coefficients and the cost of a low OTA gain and of short settling,
+    for the Boser-Wooley and input-feedforward forms."""
+    found = {}
+    for name, changes in (("boser-wooley", {}), ("feedforward", model.FEEDFORWARD)):
+        loop = model.Loop(beta=beta, **changes)
+        ideal = mean_sndr(loop, amplitude)
+        peak = reference_run(loop, amplitude).swing
+        found[name] = {"sndr": ideal, "x1": peak[0] / loop.a1, "x2": peak[1] / (loop.a1 * loop.a2),
+                       "gain 100": cost(loop, amplitude, {"gain": 100.0}, ideal),
+                       "settling 2": cost(loop, amplitude, {"settling": 2.0}, ideal)}
+    return found
+
+
+def sweeps(loop, amplitude):
+    ideal = mean_sndr(loop, amplitude)
+    table = {}
+    for name, values in SWEEPS.items():
+        for value in values:
+            changes = {name: value}
+            if name == "slew":
+                changes["settling"] = BUDGETS["settling"]
+            table[(name, value)] = cost(loop, amplitude, changes, ideal)
+    return ideal, table
+
+
+def noise_budget(found, ota_rms=35e-6):
+    caps = found["caps"]
+    ktc, per_sample, parts = model.ktc_noise(
+        {"Cs": (caps["cs"], 1.0), "Cdac1": (caps["cdac1"], (caps["cdac1"] / caps["cs"]) ** 2)},
+        TEMPERATURE, found["full_scale"])
+    total = math.sqrt(ktc ** 2 + ota_rms ** 2)
+    return {"ktc": ktc, "parts": parts, "ota": ota_rms, "total": total, "per_sample": per_sample,
+            "per_sample_total": total * math.sqrt(model.OSR) / found["full_scale"]}
+
+
+def predicted(found, noise):
+    """Mean SNDR over TONES with every budgeted non-ideality at its limit and the noise budget, by the model."""
+    loop = replace(model.Loop(beta=found["beta"]), **BUDGETS, noise=noise["per_sample_total"])
+    return mean_sndr(loop, found["amplitude_fs"])
+
+
+def report():
+    found = design()
+    caps, levels = found["caps"], found["levels"]
+    lines = ["system design of the modulator at 1.08 V", "", "levels (V)"]
+    lines += [f"  {name:<8}{value:8.4f}" for name, value in levels.items()]
+    lines += ["", "capacitors (fF)"] + [f"  {name:<8}{value * 1e15:9.1f}" for name, value in caps.items()]
+    lines += ["", f"full scale {found['full_scale']:.4f} V, input {AMPLITUDE} V = {found['amplitude_fs']:.4f} of it",
+              f"first integrator {found['k1']:.4f} V and second {found['k2']:.4f} V a normalised unit",
+              f"feedback factors {found['beta'][0]:.3f} and {found['beta'][1]:.3f}"]
+    loop = model.Loop(beta=found["beta"])
+    ideal, table = sweeps(loop, found["amplitude_fs"])
+    base = reference_run(loop, found["amplitude_fs"])
+    peak1 = base.swing[0] * found["k1"]
+    peak2 = base.swing[1] * found["k2"]
+    lines += ["", "forms at the input level: mean SNDR (dB), peak x1/a1 and x2/(a1 a2), cost of gain 100 and of "
+              "2 time constants (dB)"]
+    for name, row in forms(found["amplitude_fs"], found["beta"]).items():
+        lines.append(f"  {name:<13}{row['sndr']:8.2f}{row['x1']:7.2f}{row['x2']:7.2f}{row['gain 100']:7.2f}"
+                     f"{row['settling 2']:7.2f}")
+    lines += ["", f"ideal SQNR {ideal:.2f} dB, mean over tones {TONES}, tone bin {model.coherent_bin(TONE)} at "
+              f"{model.coherent_bin(TONE) * model.RATE / model.POINTS / 1e3:.2f} kHz",
+              f"integrator peaks {peak1:.3f} V and {peak2:.3f} V against the output range of {OUTPUT_RANGE} V",
+              "", "cost of each non-ideality (dB)"]
+    lines += [f"  {name:<11}{str(value):<14}{loss:8.2f}" for (name, value), loss in table.items()]
+    noise = noise_budget(found)
+    lines += ["", f"kT/C in band {noise['ktc'] * 1e6:.2f} uV ({', '.join(f'{k} {v * 1e6:.2f}' for k, v in noise['parts'].items())}),"
+              f" OTA {noise['ota'] * 1e6:.1f} uV, total {noise['total'] * 1e6:.2f} uV rms"]
+    result = predicted(found, noise)
+    if result is None:
+        raise model.ModelError("the loop runs away with every budget at its limit")
+    lines.append(f"predicted SNDR with every budget at its limit {result:.2f} dB (mean over tones {TONES})")
+    quantisation = AMPLITUDE / math.sqrt(2) / 10 ** (ideal / 20)
+    lines.append(f"by hand: {quantisation * 1e6:.2f} uV of quantisation noise and {noise['total'] * 1e6:.2f} uV of "
+                 f"noise give {model.with_noise(ideal, AMPLITUDE / math.sqrt(2), noise['total']):.2f} dB")
+    lines += ["", "budgets"] + [f"  {line}" for line in physical(found)]
+    lines += ["", f"clock plan, ns from the rise of CLK, period {PERIOD:g} ns, edges {EDGE:g} ns"]
+    lines += [f"  {name:<15}{rise:>6.1f}{fall:>7.1f}  {about}" for name, rise, fall, about in CLOCKS]
+    return "\n".join(lines)
+
+
+def transfer_time():
+    """Settled part of the transfer phase, ns."""
+    rise, fall = next((rise, fall) for name, rise, fall, _ in CLOCKS if name == "transfer")
+    return fall - rise - EDGE
+
+
+def physical(found):
+    """The budgets of the model in the units of each block."""
+    caps = found["caps"]
+    period = transfer_time() * 1e-9
+    tau = period / BUDGETS["settling"]
+    unity = 1 / (2 * math.pi * found["beta"][0] * tau)
+    slew = BUDGETS["slew"] * found["k1"] / period
+    resistance = period / (caps["cdac1"] * math.log(1e3))
+    return [f"OTA dc gain at least {BUDGETS['gain']:g} ({20 * math.log10(BUDGETS['gain']):.0f} dB)",
+            f"OTA settling {BUDGETS['settling']:g} time constants in {transfer_time():g} ns, unity-gain frequency at "
+            f"least {unity / 1e6:.1f} MHz at a feedback factor of {found['beta'][0]:.3f}",
+            f"OTA slew rate at least {slew / 1e6:.1f} V/us ({BUDGETS['slew']:g} normalised units a transfer)",
+            f"OTA output range {OUTPUT_RANGE:g} V either side of its mid level",
+            f"integrator gain error within {BUDGETS['gain_error'][0] * 100:g}%",
+            f"comparator offset within {BUDGETS['offset'] * found['k2'] * 1e3:.1f} mV, hysteresis under "
+            f"{BUDGETS['hysteresis'] * found['k2'] * 1e3:.1f} mV",
+            f"input charge second-order term under {BUDGETS['second']:g} (HD2 "
+            f"{BUDGETS['second'] * found['amplitude_fs'] ** 2 / 2 * found['full_scale'] * 1e6:.1f} uV) and third "
+            f"under {BUDGETS['third']:g} (HD3 {BUDGETS['third'] * found['amplitude_fs'] ** 3 / 4 * found['full_scale'] * 1e6:.1f} uV)",
+            f"reference source and switch resistance at most {resistance / 1e3:.1f} kohm for 0.1% DAC settling",
+            f"comparator decision, strobe to bit, within {52.0 - 4.0 - 2 * EDGE:g} ns"]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.system")
+    parser.parse_args(argv)
+    try:
+        print(report())
+    except model.ModelError as error:
+        print(f"system: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
