@@ -114,15 +114,19 @@ so the large step is taken only between them. The edge bench and the device
 voltage test keep the fine settings, because they look for peaks between
 time steps.
 
-The study (``make mc-study``, ``python3 -m segprim.studies.montecarlo study``) runs
-each candidate on the runs of the sign-off run: seeds 1 to 40 at tt and at
-ff_hot and the six corners without mismatch, 86 runs. A candidate is
-adopted only if on every run its SFDR moves by less than 0.2 dB and its
-residual by less than 2 uV from the same run with the fine settings. The
-fine figures are those of the sign-off run of commit 9cb1f93 on this
-machine, read from its post logs; the study's own fine runs of tt and of
-tt seed 1 give the same figures to every printed digit. An interrupted
-study resumes from the record each run leaves in its folder.
+The study (``segprim.studies.montecarlo.study``, which ``make mc-study``
+runs) takes each candidate over the runs of the sign-off run: seeds 1 to 40
+at tt and at ff_hot and the six corners without mismatch, 86 runs. A
+candidate is adopted only if on every run its SFDR moves by less than
+0.2 dB and its residual by less than 2 uV from the same run with the fine
+settings. For the table below the study function ran the candidates, and
+their moves were taken against the post logs of the sign-off run of commit
+9cb1f93 on the same machine, which used the fine settings (the
+``--reference`` option does the same); the study's own fine runs of tt and
+of tt seed 1 gave the same figures as those logs to every printed digit.
+``make mc-study`` runs the fine settings itself instead, 86 more runs of
+about 70 s each. An interrupted study resumes from the
+record each run leaves in its folder.
 
 The candidates were first run on one or six runs, and those that held were
 run on the whole set or until a run moved too far. The table gives the
