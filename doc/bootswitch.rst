@@ -187,7 +187,11 @@ exit status 0 in 48 min 27 s, against the budget of 60 minutes. It used
 use, so the sign-off run and the Python runners ran two jobs at once. Two
 other cores of the same 8-core machine were running the per-part timing
 below, and four more ran other simulations, so the figure includes their
-load on the memory.
+load on the memory. On commit 683a960, which adds ten mismatch runs to the
+device voltage test and moves the code into packages, the same two-core run
+ended with SIGNOFF OPEN and exit status 0 in 44 min 43 s and 87.4
+CPU-minutes, with fewer other runs on the machine (1774 s in the spec check
+and 397 s in the faults).
 
 The table gives the CPU time of each part of ``make test`` (user and
 system, from ``/usr/bin/time`` around each make target in order, on a
