@@ -59,20 +59,25 @@ def drawn_sizes(text):
     return sorted(sizes)
 
 
-def named_devices(text):
-    """Model, w, l and nf of the generator call under each device name in the Tcl."""
-    found = {}
+def device_blocks(text, span):
+    """Each device name of the Tcl with the span lines that follow its '# NAME' comment."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
         match = re.match(r"# (\S+)$", line)
-        if not match:
-            continue
-        for following in lines[index + 1:index + 4]:
-            call = re.match(r"sg13g2::(\S+)_draw \[dict merge \[\S+\] \{([^}]*)\}\]", following)
+        if match:
+            yield match.group(1), lines[index + 1:index + 1 + span]
+
+
+def named_devices(text):
+    """Model, w, l and nf of the generator call under each device name in the Tcl."""
+    found = {}
+    for name, following in device_blocks(text, 3):
+        for line in following:
+            call = re.match(r"sg13g2::(\S+)_draw \[dict merge \[\S+\] \{([^}]*)\}\]", line)
             if call:
                 words = call.group(2).split()
                 values = dict(zip(words[0::2], words[1::2]))
-                found[match.group(1)] = (call.group(1), float(values["w"]), float(values["l"]), int(values["nf"]))
+                found[name] = (call.group(1), float(values["w"]), float(values["l"]), int(values["nf"]))
                 break
     return found
 
@@ -80,15 +85,11 @@ def named_devices(text):
 def placed_devices(text):
     """Where the Tcl places the generator cell under each device name."""
     found = {}
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        match = re.match(r"# (\S+)$", line)
-        if not match:
-            continue
-        for before, following in zip(lines[index + 1:index + 6], lines[index + 2:index + 7]):
-            place = re.match(r"box values (\S+)um (\S+)um", following)
+    for name, following in device_blocks(text, 6):
+        for before, line in zip(following, following[1:]):
+            place = re.match(r"box values (\S+)um (\S+)um", line)
             if before == "load bootswitch" and place:
-                found[match.group(1)] = (float(place.group(1)), float(place.group(2)))
+                found[name] = (float(place.group(1)), float(place.group(2)))
                 break
     return found
 

@@ -215,7 +215,8 @@ def report():
               "", "cost of each non-ideality (dB)"]
     lines += [f"  {name:<11}{str(value):<14}{loss:8.2f}" for (name, value), loss in table.items()]
     noise = noise_budget(found)
-    lines += ["", f"kT/C in band {noise['ktc'] * 1e6:.2f} uV ({', '.join(f'{k} {v * 1e6:.2f}' for k, v in noise['parts'].items())}),"
+    parts = ", ".join(f"{name} {value * 1e6:.2f}" for name, value in noise["parts"].items())
+    lines += ["", f"kT/C in band {noise['ktc'] * 1e6:.2f} uV ({parts}),"
               f" OTA {noise['ota'] * 1e6:.1f} uV, total {noise['total'] * 1e6:.2f} uV rms"]
     result = predicted(found, noise)
     if result is None:
@@ -244,6 +245,7 @@ def physical(found):
     unity = 1 / (2 * math.pi * found["beta"][0] * tau)
     slew = BUDGETS["slew"] * found["k1"] / period
     resistance = period / (caps["cdac1"] * math.log(1e3))
+    third = BUDGETS["third"] * found["amplitude_fs"] ** 3 / 4 * found["full_scale"]
     return [f"OTA dc gain at least {BUDGETS['gain']:g} ({20 * math.log10(BUDGETS['gain']):.0f} dB)",
             f"OTA settling {BUDGETS['settling']:g} time constants in {transfer_time():g} ns, unity-gain frequency at "
             f"least {unity / 1e6:.1f} MHz at a feedback factor of {found['beta'][0]:.3f}",
@@ -254,7 +256,7 @@ def physical(found):
             f"{BUDGETS['hysteresis'] * found['k2'] * 1e3:.1f} mV",
             f"input charge second-order term under {BUDGETS['second']:g} (HD2 "
             f"{BUDGETS['second'] * found['amplitude_fs'] ** 2 / 2 * found['full_scale'] * 1e6:.1f} uV) and third "
-            f"under {BUDGETS['third']:g} (HD3 {BUDGETS['third'] * found['amplitude_fs'] ** 3 / 4 * found['full_scale'] * 1e6:.1f} uV)",
+            f"under {BUDGETS['third']:g} (HD3 {third * 1e6:.1f} uV)",
             f"reference source and switch resistance at most {resistance / 1e3:.1f} kohm for 0.1% DAC settling",
             f"comparator decision, strobe to bit, within {52.0 - 4.0 - 2 * EDGE:g} ns"]
     return "\n".join(lines)

@@ -74,13 +74,18 @@ def sample_path(folder, seed):
     return Path(folder) / "samples" / f"seed_{seed:04d}.json"
 
 
-def write_sample(folder, seed, record):
-    path = sample_path(folder, seed)
+def write_record(path, record):
+    """A record as JSON, through a temporary file and a rename, so that no reader sees half of it."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     spare = path.with_suffix(".part")
     spare.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     os.replace(spare, path)
     return path
+
+
+def write_sample(folder, seed, record):
+    return write_record(sample_path(folder, seed), record)
 
 
 def read_sample(folder, seed):
@@ -352,12 +357,17 @@ CANDIDATES = {
     "trtol1_2ns_trap": {"save": "written", "trtol": 1, "step": 2e-9, "method": "trap"},
     "trtol1_500ps_trap": {"save": "written", "trtol": 1, "step": 0.5e-9, "method": "trap"},
     "trtol1_1ns_reltol1e-4": {"save": "written", "trtol": 1, "step": 1e-9, "reltol": 1e-4},
-    "trtol1_1ns_trap_reltol2e-5": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap", "reltol": 2e-5},
-    "trtol1_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap", "reltol": 5e-6},
+    "trtol1_1ns_trap_reltol2e-5": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap",
+                                   "reltol": 2e-5},
+    "trtol1_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap",
+                                   "reltol": 5e-6},
     "trtol1_1ns_reltol5e-6": {"save": "written", "trtol": 1, "step": 1e-9, "reltol": 5e-6},
-    "trtol1.5_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1.5, "step": 1e-9, "method": "trap", "reltol": 5e-6},
-    "trtol2_1ns_trap_reltol5e-6": {"save": "written", "trtol": 2, "step": 1e-9, "method": "trap", "reltol": 5e-6},
-    "trtol1_2ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 2e-9, "method": "trap", "reltol": 5e-6},
+    "trtol1.5_1ns_trap_reltol5e-6": {"save": "written", "trtol": 1.5, "step": 1e-9, "method": "trap",
+                                     "reltol": 5e-6},
+    "trtol2_1ns_trap_reltol5e-6": {"save": "written", "trtol": 2, "step": 1e-9, "method": "trap",
+                                   "reltol": 5e-6},
+    "trtol1_2ns_trap_reltol5e-6": {"save": "written", "trtol": 1, "step": 2e-9, "method": "trap",
+                                   "reltol": 5e-6},
     "trtol1_1ns_trap_reltol5e-6_abstol1e-13": {"save": "written", "trtol": 1, "step": 1e-9, "method": "trap",
                                                "reltol": 5e-6, "abstol": 1e-13},
     "trtol1_300ps_trap": {"save": "written", "trtol": 1, "step": 0.3e-9, "method": "trap"},
@@ -413,11 +423,7 @@ def earlier(path, settings, stamp):
 def kept(seed, corner, netlists, work, settings, limits):
     """simulate, with the record left in the run folder for a resumed study."""
     record = simulate(seed, corner, netlists, work, settings, limits)
-    path = Path(work) / "record.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    spare = path.with_suffix(".part")
-    spare.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    os.replace(spare, path)
+    write_record(Path(work) / "record.json", record)
     return record
 
 
@@ -529,7 +535,8 @@ def main(argv=None):
     trial.add_argument("--seeds", type=seed_list, default=[1, 2, 3])
     trial.add_argument("--nominal", default=",".join(corner["name"] for corner in CORNERS),
                        help="corners run without mismatch, or none")
-    trial.add_argument("--reference", type=Path, help="folder of signoff's sampler runs, whose figures stand in for those of the fine settings")
+    trial.add_argument("--reference", type=Path,
+                       help="folder of signoff's sampler runs, whose figures stand in for those of the fine settings")
     trial.add_argument("--cells", type=Path, default=Path("build/extracted"))
     trial.add_argument("--jobs", type=int, default=sim.cores())
     arguments = parser.parse_args(argv)
