@@ -25,9 +25,11 @@ views: build/views/bootswitch.spice
 cases: $(PYTHON) views
 	$(PYTHON) -m segprim.cells tests/cases
 	$(PYTHON) -m segprim.blocks.bootswitch tests/cases
+	$(PYTHON) -m segprim.modulator.ota tests/cases --views build/views
 
 benches: $(PYTHON)
 	$(PYTHON) -m segprim.sampler.bench build/benches
+	$(PYTHON) -m segprim.modulator.otabench build/benches
 
 # sizes from the hand analysis; signoff compares them with segprim/sampler/sizing.py
 build/analysis/sizing.py: $(PYTHON) $(SOURCES) signoff/segprim.toml signoff/segprim.limits.toml
@@ -40,7 +42,7 @@ commit-sizes: analysis
 
 # copies the built netlists over the committed views
 commit-views: views
-	cp build/views/bootswitch.spice build/views/cs_array.spice views/
+	cp build/views/bootswitch.spice build/views/cs_array.spice build/views/ota.spice views/
 
 unit: all
 	$(PYTHON) -m pytest -q
@@ -56,6 +58,7 @@ centroid: cases
 # every ptap and ntap ring closed in Activ, Cont and Metal1 around its devices, from the built GDS
 rings: cases
 	$(PYTHON_EXE) -m segprim.checks.rings --config signoff/segprim.toml --gds build/gds --misses signoff/ring_misses
+	$(PYTHON_EXE) -m segprim.checks.rings --config signoff/modulator.toml --gds build/gds
 
 # gate-voltage mismatch of the extracted matched pairs against the Pelgrom figure
 PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small matched_pair_pmos_large
@@ -99,8 +102,9 @@ characterise: extracted
 signoff: all
 	$(SIGNOFF) run signoff/segprim.toml
 
-# the modulator's configuration; its rows stand on signoff/pending until their blocks and benches exist
-signoff-modulator:
+# the modulator's configuration: the ota's cell, benches and rows; the locked rows whose blocks are not built stand
+# on signoff/pending
+signoff-modulator: all
 	$(SIGNOFF) run signoff/modulator.toml
 
 # levels, capacitors, block budgets and clock plan of the modulator from its behavioural model

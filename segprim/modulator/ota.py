@@ -1,0 +1,190 @@
+"""The modulator's amplifier: a folded-cascode first stage and a class-A second stage, from one bias current.
+
+A PMOS pair (input common mode Vx = 0.3 V) folds into NMOS cascodes over NMOS sinks; a PMOS cascode mirror turns the
+first stage single-ended at O1, which drives the gate of the PMOS output device. The compensation capacitor runs from
+OUT to the low-impedance source F2 of the NMOS cascode on the output side (cascode compensation), which keeps the
+right-half-plane zero of plain Miller compensation away. IBIAS flows into a diode that sets BN1 = IBIAS; two more
+branches make BP1 (tail and BN2 mirror), BP2 (PMOS cascode gates) and BN2 (NMOS cascode gates).
+
+Sizes are those of the hand analysis in the modulator document (section Amplifier), which
+`python3 -m segprim.modulator.ota_analysis` checks against single-device operating points.
+"""
+import argparse
+import os
+import sys
+
+from segprim import kit, magic
+from segprim.blocks import channel
+from segprim.blocks.channel import Block, Tap
+from segprim.magic import Rect, Script
+from segprim.primitives import caparray, matchedpair, subcircuit, switcharray
+
+CELL = "ota"
+PORTS = ["VDD", "VSS", "IBIAS", "INP", "INN", "OUT"]
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+RING = 0.5
+
+# the bias current into IBIAS and the currents that the mirror ratios give
+IBIAS = 5e-6
+
+# (block, device, finger width um, fingers, length um, terminals); a pair's fingers are each device's
+LOWER = [
+    ("bias_n", NMOS, 8.0, 1, 4.0, [("IBIAS", "IBIAS", "VSS"), ("BP1", "IBIAS", "VSS"), ("BP2", "IBIAS", "VSS")]),
+    ("bias_n2", NMOS, 0.5, 1, 2.0, [("BN2", "BN2", "VSS")]),
+    ("sink", NMOS, 10.0, 4, 4.0, {"DA": "F1", "DB": "F2", "GA": "IBIAS", "GB": "IBIAS", "S": "VSS"}),
+    ("cascode_n", NMOS, 4.0, 2, 0.5, [("X", "BN2", "F1"), ("O1", "BN2", "F2")]),
+    ("out_n", NMOS, 9.6, 10, 4.0, [("OUT", "IBIAS", "VSS")]),
+]
+UPPER = [
+    ("bias_p", PMOS, 4.0, 1, 1.0, [("BP1", "BP1", "VDD"), ("BN2", "BP1", "VDD")]),
+    ("bias_p2", PMOS, 2.0, 1, 1.0, [("BP2", "BP2", "VDD")]),
+    ("tail", PMOS, 4.0, 4, 1.0, [("TAIL", "BP1", "VDD")]),
+    ("input", PMOS, 5.0, 8, 1.0, {"DA": "F1", "DB": "F2", "GA": "INN", "GB": "INP", "S": "TAIL"}),
+    ("cascode_p", PMOS, 4.0, 4, 0.5, [("X", "BP2", "Y1"), ("O1", "BP2", "Y2")]),
+    ("load", PMOS, 4.0, 2, 1.0, {"DA": "Y1", "DB": "Y2", "GA": "X", "GB": "X", "S": "VDD"}),
+    ("out_p", PMOS, 8.0, 8, 0.5, [("OUT", "O1", "VDD")]),
+]
+# compensation: cap_cmim units from OUT (Metal5 plate) to F2 (TopMetal1 plate)
+# blocks of one device or of devices that need not match go without dummies
+PLAIN = ("bias_n", "bias_n2", "out_n", "bias_p", "bias_p2", "tail", "out_p")
+CC = {"units": 4, "w": 11.5, "l": 11.5}
+NETS = ["VSS", "IBIAS", "BN2", "BP1", "BP2", "F1", "F2", "X", "O1", "OUT", "TAIL", "Y1", "Y2", "INN", "INP", "VDD"]
+
+
+def blocks(rows):
+    made = []
+    for name, device, width, fingers, length, terminals in rows:
+        bulk = "VSS" if device == NMOS else "VDD"
+        if isinstance(terminals, dict):
+            pattern = "abba" if terminals["GA"] == terminals["GB"] else "centroid"
+            params = {"device": device, "width": width, "length": length, "fingers": fingers, "pattern": pattern,
+                      "dummies": 1, "ring_width": RING, "bulk": bulk}
+            made.append(Block(name, matchedpair, params, dict(terminals)))
+        else:
+            params = {"device": device, "width": width, "length": length, "fingers": fingers,
+                      "switches": len(terminals), "dummies": 0 if name in PLAIN else 1, "ring_width": RING,
+                      "bulk": bulk}
+            nets = {}
+            for (drain, gate, source), names in zip(terminals, switcharray.names(params)):
+                nets.update(dict(zip(names, (drain, gate, source))))
+            made.append(Block(name, switcharray, params, nets))
+    return made
+
+
+def cc_params():
+    return {"unit_width": CC["w"], "unit_length": CC["l"],
+            "groups": [{"units": CC["units"], "top": "F2", "bottom": "OUT"}], "dummy_ring": False}
+
+
+def capacitance():
+    """Compensation capacitance in F from the cap_cmim model."""
+    return caparray.capacitance(cc_params())[0] * 1e-15
+
+
+def devices():
+    """(name, model, drain, gate, source, bulk, total width, length, fingers) of every MOS, dummies left out."""
+    found = []
+    for rows in (LOWER, UPPER):
+        for name, device, width, fingers, length, terminals in rows:
+            bulk = "VSS" if device == NMOS else "VDD"
+            if isinstance(terminals, dict):
+                for side in "AB":
+                    found.append((f"x{name}_{side.lower()}", device, terminals[f"D{side}"], terminals[f"G{side}"],
+                                  terminals["S"], bulk, kit.snap(width * fingers), length, fingers))
+            else:
+                for index, (drain, gate, source) in enumerate(terminals, start=1):
+                    suffix = f"_{index}" if len(terminals) > 1 else ""
+                    found.append((f"x{name}{suffix}", device, drain, gate, source, bulk,
+                                  kit.snap(width * fingers), length, fingers))
+    return found
+
+
+def schematic(name=CELL):
+    lines = [f"{device} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng={fingers}"
+             for device, model, drain, gate, source, bulk, width, length, fingers in devices()]
+    lines += caparray.devices(cc_params())
+    return "* written by segprim.modulator.ota from its device table\n" + subcircuit(name, PORTS, lines)
+
+
+def build(gds=None):
+    script = Script(CELL)
+    lower, upper = blocks(LOWER), blocks(UPPER)
+
+    # lower row from y = 0, its channel above, the upper row above the channel
+    channel.place(lower, 0.0, 0.0)
+    taps = channel.draw_row(script, lower, "lower")
+    channel_low = kit.snap(max(block.drawn.outer[3] for block in lower) + channel.MARGIN)
+    count = len(NETS)
+    channel_high = kit.snap(channel_low + count * channel.PITCH + channel.MARGIN)
+    offset = channel.shift_upper(taps, upper, NETS, channel_low, channel_high)
+    channel.place(upper, offset, channel_high)
+    taps += channel.draw_row(script, upper, "upper")
+    channel.well(script, upper)
+
+    # the compensation capacitor right of both rows, its buses joined to the tracks by Metal4 at its left
+    right = max(block.drawn.outer[2] for block in lower + upper)
+    cap_x = kit.snap(right + 4.0)
+    cap = caparray.draw(script, cc_params(), cap_x, kit.snap(channel_low + 3.0))
+    bottom, top = cap.groups[0].bottom, cap.groups[0].top
+    link_x = kit.snap(cap_x - 2.0)
+    script.paint("Metal3", link_x - 0.3, bottom.y0, bottom.x1, bottom.y1)
+    link_top = kit.snap(cap_x - 3.0)
+    script.paint("TopMetal1", link_top - 0.9, top.y0, top.x1, top.y1)
+    top_y = kit.snap(top.center[1])
+    script.paint("TopVia1", link_top - 0.5, top_y - 0.5, link_top + 0.5, top_y + 0.5)
+    script.paint("Metal5", link_top - 0.7, top_y - 0.7, link_top + 0.7, top_y + 0.7)
+    channel.via(script, "Via4", link_top, top_y)
+    channel.via(script, "Metal4", link_top, top_y, 0.4)
+    cap_taps = [Tap("OUT", link_x, kit.snap(bottom.center[1]), "Metal3", "cap"),
+                Tap("F2", link_top, top_y, "Metal4", "cap")]
+
+    tracks, _ = channel.route(script, taps + cap_taps, NETS, channel_low)
+    lower_rail = channel.rail(script, lower, 0)
+    upper_rail = channel.rail(script, upper, 0)
+
+    x0 = min(block.drawn.outer[0] for block in lower + upper)
+    y0 = lower_rail.y0
+    x1 = cap.outer[2]
+    y1 = max(max(block.drawn.outer[3] for block in upper), cap.outer[3])
+    labels = {"VDD": upper_rail, "VSS": lower_rail}
+    for net in ("IBIAS", "INP", "INN", "OUT"):
+        labels[net] = tracks[net]
+    for index, port in enumerate(PORTS, start=1):
+        script.label(port, labels[port], index)
+    return script.finish(gds), (x0, y0, x1, y1)
+
+
+def write(folder, gds_folder="build/gds", run=True):
+    os.makedirs(folder, exist_ok=True)
+    os.makedirs(gds_folder, exist_ok=True)
+    gds = os.path.relpath(os.path.join(gds_folder, f"{CELL}.gds"), folder)
+    text, outer = build(gds)
+    path = os.path.join(folder, f"{CELL}.tcl")
+    with open(path, "w") as handle:
+        handle.write(text)
+    if run:
+        drawn = os.path.join(folder, f"{CELL}.mag")
+        if os.path.exists(drawn):
+            os.remove(drawn)
+        result = magic.run(path, folder)
+        if result.returncode != 0 or not os.path.exists(drawn):
+            raise RuntimeError(f"Magic did not draw {CELL}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return outer
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.ota", description="draw the ota cell")
+    parser.add_argument("folder", nargs="?", default="tests/cases")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--views", default="build/views", help="folder of the schematic netlist")
+    args = parser.parse_args(argv)
+    os.makedirs(args.views, exist_ok=True)
+    with open(os.path.join(args.views, f"{CELL}.spice"), "w") as handle:
+        handle.write(schematic())
+    x0, y0, x1, y1 = write(args.folder, args.gds)
+    print(f"{CELL}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""The ota bench: open-loop gain, unity-gain frequency, loop crossover and phase margin with the first integrator's
+load, output range, in-band input noise, offset and current. `python3 -m segprim.modulator.otabench FOLDER`
+writes FOLDER/ota.sp for signoff; --standalone adds the models and the cell for a run of its own."""
+import argparse
+from pathlib import Path
+
+from segprim import sim
+from segprim.modulator import system
+from segprim.modulator.ota import IBIAS
+
+# Metal5 plate to substrate over the MIM capacitance, from the sampler's Cs (about 80 fF for 1089 fF)
+PLATE_FRACTION = system.BOTTOM_PLATE / system.capacitors()["cs"]
+
+
+def settings():
+    found = system.design()
+    caps = found["caps"]
+    vx = found["levels"]["vx"]
+    mid = found["levels"]["vmid"]
+    return {
+        "ibias": IBIAS,
+        "vx": vx,
+        # OUT rests at the level that stands for a zero state of the first integrator
+        "shift": mid - vx,
+        "mid": mid,
+        "cf": caps["cf1"],
+        "cin": caps["cs"] + caps["cdac1"] + caps["bottom"] + system.OTA_INPUT,
+        "cout": PLATE_FRACTION * caps["cf1"],
+        "beta": found["beta"][0],
+        "points": 40,
+        "start": 10.0,
+        "stop": 1e9,
+        # the band of the loop's record: one bin of 65536 at 10 MS/s up to the band edge
+        "band_low": 1e7 / 65536,
+        "band_high": 1e7 / (2 * 128),
+        # output levels of the range sweep, about mid
+        "low": 0.05,
+        "high": 1.05,
+        "step": 0.05,
+    }
+
+
+def levels(bench):
+    """Level shifts of the range sweep, so that OUT steps from bench['low'] to bench['high']."""
+    if not bench["low"] < bench["mid"] < bench["high"] or bench["step"] <= 0:
+        raise ValueError("the range sweep must run from below the mid level to above it in positive steps")
+    count = round((bench["high"] - bench["low"]) / bench["step"])
+    return [round(bench["low"] + index * bench["step"] - bench["vx"], 6) for index in range(count + 1)]
+
+
+def render(full=True, standalone=False, cell=None, corner=None, seed=None, **changes):
+    """The ota deck; full=False keeps only the operating point, for the mismatch samples of the offset."""
+    bench = {**settings(), **changes}
+    if standalone and (cell is None or corner is None):
+        raise ValueError("a standalone deck needs the cell netlist and a corner")
+    return sim.load("ota.sp.j2").render(bench=bench, levels=levels(bench), full=full, standalone=standalone, cell=cell,
+                                        corner=corner, seed=seed)
+
+
+def write(folder, name="ota", **options):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(render(**options))
+    if options.get("standalone"):
+        sim.spiceinit(folder)
+    return deck
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.otabench")
+    parser.add_argument("folder", type=Path)
+    arguments = parser.parse_args(argv)
+    print(write(arguments.folder))
+    print(write(arguments.folder, name="ota_dc", full=False))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
