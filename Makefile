@@ -26,10 +26,12 @@ cases: $(PYTHON) views
 	$(PYTHON) -m segprim.cells tests/cases
 	$(PYTHON) -m segprim.blocks.bootswitch tests/cases
 	$(PYTHON) -m segprim.modulator.ota tests/cases --views build/views
+	$(PYTHON) -m segprim.modulator.integrator tests/cases --views build/views
 
 benches: $(PYTHON)
 	$(PYTHON) -m segprim.sampler.bench build/benches
 	$(PYTHON) -m segprim.modulator.otabench build/benches
+	$(PYTHON) -m segprim.modulator.intbench build/benches
 
 # sizes from the hand analysis; signoff compares them with segprim/sampler/sizing.py
 build/analysis/sizing.py: $(PYTHON) $(SOURCES) signoff/segprim.toml signoff/segprim.limits.toml
@@ -42,7 +44,8 @@ commit-sizes: analysis
 
 # copies the built netlists over the committed views
 commit-views: views
-	cp build/views/bootswitch.spice build/views/cs_array.spice build/views/ota.spice views/
+	cp build/views/bootswitch.spice build/views/cs_array.spice build/views/ota.spice build/views/integrator1.spice \
+		build/views/integrator2.spice views/
 
 unit: all
 	$(PYTHON) -m pytest -q

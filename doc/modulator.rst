@@ -16,8 +16,10 @@ sigma over 40 seeds, and a comparator that resolves 1 mV.
 Every figure below is printed by ``make system`` (``python3 -m
 segprim.modulator.system``, the behavioural model of
 ``segprim.modulator.model`` with the sizes of ``segprim.modulator.system``)
-on the commit that adds this document, unless another run is named. No
-block of the modulator is drawn or simulated at transistor level yet.
+on the commit that adds this document, unless another run is named. The
+amplifier and both integrators are drawn and characterised after extraction
+(sections Amplifier and Integrators); the DAC's select logic, the clock
+generator, the comparator and the top cell are not built yet.
 
 Behavioural model
 -----------------
@@ -232,19 +234,232 @@ next rise of CLK starts, so neither edge overlaps the other phase. The
 comparator has from its strobe at 2 ns until the transfer at 52 ns, less
 the DAC's logic, for its decision.
 
+Amplifier
+---------
+
+The cell ``ota`` (``segprim.modulator.ota``) is the amplifier of both
+integrators. Its input common mode is Vx = 0.3 V, so the input pair is
+PMOS; its output rests at 0.55 V (VMID) and must stay within 6 dB of its
+peak gain 0.3 V either side. At 1.08 V an NMOS of sg13_lv needs about 0.2 V
+of drain-source voltage before its output resistance rises (exploratory
+single-device operating points at tt, lengths 0.5 to 8 um, not kept in the
+repository: gm/gds is 20 to 41 at 0.3 V and 1.5 to 4.3 at 0.1 V), so a
+single cascoded stage cannot swing 0.6 V. The amplifier
+is therefore a folded-cascode first stage driving a class-A PMOS output
+stage:
+
+* input pair ``input`` (PMOS 40/1 um each, centroid matched pair), tail
+  ``tail`` (PMOS 16/1 um, 20 uA);
+* NMOS sinks ``sink`` (40/4 um each, abba matched pair, 25 uA) and NMOS
+  cascodes ``cascode_n`` (8/0.5 um), which carry 15 uA each;
+* PMOS cascodes ``cascode_p`` (16/0.5 um) and the PMOS cascode mirror
+  ``load`` (8/1 um each, abba matched pair, gates on the diode side X);
+* output ``out_p`` (PMOS 64/0.5 um) and its sink ``out_n`` (NMOS 96/4 um,
+  60 uA by its mirror ratio, 69 uA at tt);
+* compensation Cc = 0.801 pF (four cap_cmim of 11.5 um) from OUT to F2, the
+  source of the output-side NMOS cascode (cascode compensation);
+* bias from IBIAS = 5 uA into a diode (``bias_n``, 8/4 um, three devices
+  that also pull BP1 and BP2), a PMOS diode for BP1 (``bias_p``, 4/1 um,
+  whose twin feeds BN2), a PMOS diode of 2/1 um for BP2 and an NMOS diode of
+  0.5/2 um for BN2.
+
+Hand analysis
+~~~~~~~~~~~~~
+
+By cascode compensation the first stage's current into Cc sets the
+unity-gain frequency, f_u = gm1 / (2 pi Cc), and the loop's crossover is
+beta f_u with beta = Cf1 / (Cf1 + Cs + Cdac1 + Cp + Cin) = 0.675. Five time
+constants in the 45 ns transfer need a crossover of 17.7 MHz at the worst
+corner, so with Cc = 0.8 pF gm1 must be at least 2 pi x 17.7 MHz x
+0.8 pF / 0.675 = 0.132 mS; with a margin of 1.45 for the hot corners and
+extraction, gm1 = 0.19 mS. A PMOS of 40/1 um at 10 uA is in weak inversion
+(gm/Id about 18, Vsg about 0.46 V), and its 40 um2 of gate keeps its
+flicker noise low. The tail is 2 x 10 uA. The output stage needs
+its pole gm11 / CL well above the crossover: CL is Cf1 in series with the
+summing node's 3.28 pF plus the Metal5 plate of Cf1 (about 0.5 pF), about
+2.7 pF, so gm11 = 0.97 mS (69 uA at tt) puts it near 57 MHz. The
+cascode branches carry 15 uA so that the NMOS cascode's gm (0.27 mS) keeps
+the loop gain from rising back above 1 between 30 and 70 MHz, which it did
+with 5 uA (a flat loop gain of 1.1 to 1.2 over that range and a second
+crossover at about 75 MHz with negative phase margin, in the schematic at tt
+on the way here). The output devices run at low current density so that the
+gain stays within 6 dB of its peak from 0.21 to 0.87 V at 125 C.
+
+``python3 -m segprim.modulator.ota_analysis`` solves the schematic at dc with
+OUT at 0.55 V and takes gm and gds of the output-side devices:
+
+    A0 = gm1 Rout1 gm11 (ro11 || ro12),
+    Rout1 = [gm6 ro6 (ro4 || ro2)] || [gm8 ro8 ro10]
+
+At tt it gives 40.49 dB for the first stage and 30.58 dB for the second,
+71.07 dB in all, f_u = 38.60 MHz and a crossover of 26.06 MHz. The ota bench
+on the same schematic reads 73.55 dB, 39.43 MHz and 25.30 MHz
+(``tests/test_ota.py`` holds them within 3 dB and 30%, which a factor of two
+would break). The PMOS load mirror runs at 0.12 V drain-source (gds 77 uS),
+near the edge of saturation; the cascode above it still leaves the first
+stage 40 dB. No hand figure of the noise is made yet, so the noise figure has
+no second opinion.
+
+The ota bench
+~~~~~~~~~~~~~
+
+``build/benches/ota.sp`` (``segprim.modulator.otabench``) opens the
+amplifier at its inverting input: a 1 MH inductor closes the loop at dc
+through a level shift, so that OUT sits at 0.55 V and INN at the input
+level, and a 1 F capacitor drives INN from the ac source. OUT carries the
+first integrator's load in its transfer: Cf1 to the summing node, which has
+Cs + Cdac1 + Cp + 200 fF to ground, and the Metal5 plate of Cf1 (7.3% of
+it) to ground. The post script ``segprim.modulator.otapost`` reads the gain
+at 10 Hz, the frequency at which the open-loop gain falls through 1, the
+highest crossover of the loop gain (the voltage of the summing node over
+INN) and its phase margin, and the output range from the gain at 10 Hz at
+operating points of OUT from 0.05 to 1.05 V in 50 mV steps, interpolated
+where the gain crosses half its peak. The deck prints the current from VDD
+(IBIAS is drawn from it), the input-referred noise from 152.6 Hz to
+39.0625 kHz of a ``.noise`` run, and the offset. ``ota_dc.sp`` is the same
+deck with only the operating point, for the 40 mismatch samples of the
+offset. A dc sweep of the level shift in place of the operating points read
+the gain from the step of INN between levels; it jumped between solutions
+and was dropped.
+
+Figures after extraction (``signoff run signoff/modulator.toml``, rc
+extraction, the tree of the commit that adds the integrators):
+
+=============  ======  ======  =======  ======  ======  ======  ========
+figure         tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
+=============  ======  ======  =======  ======  ======  ======  ========
+gain (dB)      73.32   71.29   74.33    68.44   71.14   70.50   >= 60
+f_u (MHz)      40.25   31.40   49.28    35.34   32.89   33.58   >= 26.2
+loop (MHz)     25.28   19.83   30.85    21.44   20.50   20.73   >= 17.7
+margin (deg)   67.01   69.52   64.69    68.66   69.25   69.01   >= 60
+range low (V)  0.161   0.209   0.128    0.214   0.209   0.210
+range high     0.891   0.866   0.906    0.873   0.867   0.869
+swing (V)      0.341   0.316   0.356    0.323   0.317   0.319   >= 0.3
+noise (uV)     22.17   28.24   17.77    26.03   27.58   27.15   <= 35
+current (uA)   142.71  141.73  144.48   145.02  143.81  143.32  <= 150
+=============  ======  ======  =======  ======  ======  ======  ========
+
+The offset over 40 fixed-seed mismatch samples at tt runs from -2.55 to
+3.67 mV at three sigma about its mean (row: within 20 mV, a tenth of the
+0.21 V between the input's peak and full scale). The worst corner is ff_hot
+for the gain (68.44 dB), ss_hot for the crossover (19.83 MHz), the swing
+(0.316 V) and the noise (28.24 uV), and ff_cold for the phase margin
+(64.69 degrees). The current row allots each of the two amplifiers half of
+the modulator's 300 uA; both draw about 143 uA, which leaves the
+comparator, the clocks and the references about 14 uA, so the modulator's
+current row is at risk.
+
+The cell is 165.64 x 47.48 um (7871 um2 in signoff's figure): two rows of
+ringed primitives, NMOS below and PMOS above one channel of 26 Metal3 tracks,
+each terminal brought to its track by one Metal4 line
+(``segprim.blocks.channel``), and Cc right of the rows. The channel has
+room for an integrator's nets, which carries it on to the left.
+
+Integrators
+-----------
+
+``integrator1`` and ``integrator2`` (``segprim.modulator.integrator``) each
+hold the ``ota`` cell, their capacitor arrays and their switches:
+
+* integrator1: BOT to SUM (NMOS 10/0.13 um, transfer_early), TOP to VCM
+  (transmission gate, PMOS 10/0.13 um and NMOS 5/0.13 um, transfer), the
+  near plate of Cdac1 to SUM (transfer_early) and to VX (CLKP), its far plate
+  to VMID (transmission gate, CLK), VREFP (PMOS, DPB) and VREFN (NMOS, DN),
+  each 5/0.13 um; Cf1 (50 units) and Cdac1 (14 units) of half the sampler's
+  Cs unit (10.5 x 8.55 um, 136.2 fF) in one common-centroid array with a ring
+  of 36 dummies on VDD;
+* integrator2: IN to A (CLK) and A to VMID (transfer) through transmission
+  gates, B to VX (CLKP) and to SUM (transfer_early), and the same DAC
+  switches at 2/0.13 um NMOS and 4/0.13 um PMOS; Cs2 (4 units) and Cf2 (8
+  units) in one array with its ring of dummies, Cdac2 as two units of
+  10.5 x 9.58 um (305.0 fF) in an array of its own with a ring.
+
+The summing-side plate of each capacitor is the TopMetal1 plate. DPB and DN
+are the selects that the dac block (next step) makes from the held bit and
+the transfer phase. SUM is a port, for the benches' reset. Both cells are
+DRC and LVS clean in ``signoff run``. They are large: integrator1 is
+203.36 x 170.78 um and integrator2 205.70 x 167.37 um (34616 and 34317 um2
+in signoff's figures), against 40,000 um2 for the whole modulator. The
+arrays lie above the rows and the ota, stacked, and the bounding box holds
+much empty room; a floor plan that fills it is the top cell's work, and the
+area row stays on signoff/pending.
+
+The integrator benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+``build/benches/integrator1.sp`` and ``integrator2.sp``
+(``segprim.modulator.intbench``) run each integrator, extracted with
+capacitances only, through the clock plan of the system design: a reset
+holds SUM at VX and OUT at VMID for 40 ns, one period after it is not
+judged, then a staircase of inputs (0.2 to 1.0 V in 0.1 V steps into
+integrator1 through the drawn cs_array with the sampler's two switches as
+ideal fixtures; 0.3 to 0.8 V in 0.05 V steps into integrator2's IN), each
+with the DAC bit that keeps the ideal state nearest 0.55 V, then the largest
+step (input at its top with the bit low), its opposite, and the largest step
+again with a transfer 400 ns long. The levels come through 200 ohm each.
+``segprim.modulator.intpost`` reads the state in each track phase and fits
+each transfer's change to g times the ideal change plus an offset for each
+bit and minus (1 - p) times the state's distance from 0.55 V, the
+behavioural model's x[n+1] = p x[n] + g u[n]: gain_error_pct is g less one,
+leak_pct 1 - p, and nonlinearity_uv the largest departure from the fit
+referred to the input through Cf / Cs. settling_pct is how far the output
+still moves in the long transfer after the instant at which a normal one
+ends, over the whole step. On the rc-extracted integrator1 at tt, with a
+staircase of 17 levels, one thread each: gear at reltol 1e-5 read 0.0678%
+in 153 s, trapezoidal integration at the same reltol 0.0671% in 114 s;
+extraction with capacitances only, trapezoidal, read 0.0774% in 55 s. The
+run with gear at 1e-6 was stopped before it ended.
+
+Figures after extraction (same run as the amplifier's):
+
+=====================  ======  ======  =======  ======  ======  ======  =======
+figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
+=====================  ======  ======  =======  ======  ======  ======  =======
+1: gain error (%)      -0.067  0.131   -0.238   -0.415  -0.298  -0.354  +-5
+1: leak 1 - p (%)      0.106   0.335   0.013    0.039   0.108   0.085
+1: settling (%)        0.077   0.280   0.058    0.302   0.319   0.333   <= 0.67
+1: nonlinearity (uV)   1210    1957    104      1207    903     1125    <= 6.5
+2: gain error (%)      0.003   -1.049  0.559    0.056   -0.194  -0.196  +-5
+2: settling (%)        1.315   3.047   0.488    1.539   2.005   1.979   <= 0.67
+2: nonlinearity (uV)   1425    1465    1394     1327    1332    1341    <= 6.5
+=====================  ======  ======  =======  ======  ======  ======  =======
+
+The behavioural model's settling term is e^-N with N the transfer time over
+the loop's time constant, 2 pi f_loop x 45 ns. With the ota bench's
+crossover of 25.28 MHz at tt it predicts 0.079% for integrator1, which reads
+0.077%; at ss_hot 19.83 MHz predicts 0.37% against 0.280%. For integrator2
+the crossover scales with its feedback factor (0.509 / 0.675) to 19.06 MHz
+at tt, which predicts 0.46% against 1.315%: integrator2 settles about three
+times worse than the linear term says, and misses its row at five corners.
+Its amplifier is the same cell as integrator1's, with the same 0.8 pF
+compensation, so at its lower feedback factor it crosses over lower.
+
+The nonlinearity rows are missed by 16 to 300 times. The
+departures are about 0.1 to 0.3 mV at the output, 0.1 to 0.5% of a step.
+They follow neither the input level nor the state smoothly (adding the
+square and cube of the state to the fit does not shrink them), and they
+stay when every transfer lasts 450 ns (815 uV at tt on the schematic, where
+the normal run reads 737 uV), so the settling does not set them. Their
+source is not found yet; it may lie in the simulator's charge balance over
+a long record rather than in the circuit, which a run with an ideal amplifier
+in place of the ota would tell apart. The three rows stand on
+signoff/pending with their figures.
+
 Sign-off
 --------
 
-``signoff/modulator.toml`` includes the copy of the locked limits. No block
-is drawn yet, so the configuration lists no cell and no bench, and every row
-stands in ``signoff/pending`` with its reason: sndr and supply_current wait
-for the loop bench and the blocks that it runs, area for the modulator top
-cell, and comparator_offset and comparator_resolution for the comparator
-and its bench. ``make test`` runs the configuration after the sampler's and
-it ends with SIGNOFF OPEN. The blocks (clockgen, ota, integrator1,
-integrator2, dac, comparator and modulator) join as cells, and the ota,
-integrator and clockgen benches with their own rows, with the parts that
-they build. signoff takes a pending row only for a check of the
-configuration with an item that fails, and a named cell or bench whose file
-does not exist is an error rather than an open item, so those parts are
-named in the reasons of the rows that wait for them.
+``signoff/modulator.toml`` includes the copy of the locked limits and lists
+the cells ``ota``, ``integrator1``, ``integrator2`` and ``cs_array`` (the
+sampler's, which integrator1's bench loads), the benches ``ota``,
+``ota_dc``, ``integrator1`` and ``integrator2``, and their own rows from the
+block budgets above. ``make test`` runs it after the sampler's
+configuration, and it ends with SIGNOFF OPEN: the locked rows sndr and
+supply_current wait for the loop bench and the blocks that it runs, area
+for the modulator top cell, comparator_offset and comparator_resolution for
+the comparator, and the integrators' rows integrator1_nonlinearity,
+integrator2_settling and integrator2_nonlinearity are missed and stand in
+``signoff/pending`` with their figures. signoff takes a pending row only for
+a check of the configuration with an item that fails, and a named cell or
+bench whose file does not exist is an error rather than an open item, so the
+blocks not built yet are named in the reasons of the rows that wait for
+them.

@@ -1,8 +1,6 @@
 """The ota: its netlist, the channel router's clash check, the bench's post script on made-up records, and the
 hand analysis against the bench on the schematic at tt (second opinion)."""
-import cmath
 import math
-from pathlib import Path
 
 import pytest
 

@@ -108,6 +108,9 @@ def test_cap_limits():
     raises(caparray, {"unit_width": 76.0, "unit_length": 75.0}, "area", "MIM.g")
     raises(caparray, {"unit_width": 29.0}, "unit_width", "Slt.c")
     raises(caparray, {"unit_length": 5.002}, "unit_length", "grid")
+    # a side that is an odd number of 5 nm steps puts the unit's centre, and its 1.9 um TopVia2, off the grid,
+    # which cut the via to 1.895 um and left it without a cut
+    raises(caparray, {"unit_length": 8.545}, "unit_length", "10 nm grid")
     raises(caparray, {"groups": [{"units": 3, "top": "A", "bottom": "B"},
                                  {"units": 2, "top": "C", "bottom": "D"}]}, "odd")
     raises(caparray, {"groups": [{"units": 0, "top": "A", "bottom": "B"}]}, "units")

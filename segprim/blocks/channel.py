@@ -3,13 +3,14 @@
 Every terminal that is not tied to its ring rises through a via stack to Metal4 at a tap, and a Metal4 line runs
 from the tap straight to its net's Metal3 track in the channel. Each net has one track. The lower row's taps lie
 below the channel and the upper row's above it, so a Metal4 line only crosses its own block; in the channel two
-lines at nearly the same x must not overlap, which `Plan.conflicts` finds before anything is drawn.
+lines at nearly the same x must not overlap, which `conflicts` finds before anything is drawn; `shift_upper` moves
+the upper row until none do, and the nets' order in the channel (their slots) is the caller's.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from segprim import kit
 from segprim.magic import Rect, Script
-from segprim.primitives import matchedpair, ring, switcharray
+from segprim.primitives import matchedpair, switcharray
 
 VIA = 0.2
 PAD = 0.38
@@ -155,20 +156,6 @@ def pair_channel_edge(params, pair):
     return kit.snap(left + 2 * switcharray.span(params, count))
 
 
-@dataclass
-class Plan:
-    lower: list
-    upper: list
-    nets: list
-    gap: float = GAP
-    taps: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
-    spans: dict = field(default_factory=dict)
-    rails: dict = field(default_factory=dict)
-    outer: tuple = (0.0, 0.0, 0.0, 0.0)
-    channel: tuple = (0.0, 0.0)
-
-
 def place(blocks, start, base, top_aligned=False):
     cursor = start
     for block in blocks:
@@ -191,16 +178,12 @@ def draw_row(script, blocks, row):
     return taps
 
 
-def heights(blocks):
-    return max(block.size()[1] for block in blocks)
-
-
-def conflicts(taps, tracks, track_y):
-    """Pairs of Metal4 lines that come within LINE_GAP in x and overlap in y."""
+def conflicts(taps, slots, track_y):
+    """Pairs of Metal4 lines of two nets that come within LINE_GAP in x and overlap in y."""
     found = []
     lines = []
     for tap in taps:
-        y = track_y(tracks[tap.net])
+        y = track_y(slots[tap.net])
         lines.append((tap, min(tap.y, y), max(tap.y, y)))
     for index, (one, low, high) in enumerate(lines):
         for other, low2, high2 in lines[index + 1:]:
@@ -214,40 +197,44 @@ def track_place(channel_low, index):
     return kit.snap(channel_low + PITCH / 2 + index * PITCH)
 
 
-def shift_upper(lower_taps, upper, nets, channel_low, channel_high, row="upper", reach=8.0, step=0.1):
-    """Place the upper row at the first offset from 0 to reach at which no Metal4 line crosses another; the lower
-    row's taps are already known. Returns the offset."""
-    order = {net: index for index, net in enumerate(nets)}
+def slot_map(nets):
+    """One track a net, in the order given."""
+    return {net: index for index, net in enumerate(nets)}
+
+
+def shift_upper(lower_taps, upper, slots, channel_low, channel_high, start=0.0, reach=8.0, step=0.1, extra=()):
+    """Place the upper row at the first offset from start to start + reach at which no Metal4 line crosses
+    another; the lower row's taps are already known. Returns the offset."""
     for count in range(int(round(reach / step)) + 1):
-        offset = kit.snap(count * step)
+        offset = kit.snap(start + count * step)
         place(upper, offset, channel_high)
-        scratch = Script("scratch")
-        taps = draw_row(scratch, upper, row)
-        if not conflicts(lower_taps + taps, order, lambda index: track_place(channel_low, index)):
+        taps = draw_row(Script("scratch"), upper, "upper")
+        if not conflicts(list(lower_taps) + taps + list(extra), slots, lambda index: track_place(channel_low, index)):
             return offset
     raise ValueError(f"no offset of the upper row up to {reach:g} um keeps its Metal4 lines clear of the lower row's")
 
 
-def route(script, taps, nets, channel_low, extra=()):
-    """One Metal3 track a net from channel_low up, a Metal4 line from each tap; returns the tracks' rects."""
-    order = {net: index for index, net in enumerate(nets)}
-    missing = sorted({tap.net for tap in taps} - set(order))
+def route(script, taps, slots, channel_low, reach=None):
+    """A Metal3 track a net at its slot from channel_low up, and a Metal4 line from each tap to it; reach gives a
+    net's track an x that it must span as well (to join a track of a cell below). Returns the tracks' rects."""
+    missing = sorted({tap.net for tap in taps} - set(slots))
     if missing:
         raise ValueError(f"no track for net {missing[0]}")
+    reach = reach or {}
 
     def track_y(index):
         return track_place(channel_low, index)
 
-    clashes = conflicts(list(taps) + list(extra), order, track_y)
+    clashes = conflicts(taps, slots, track_y)
     if clashes:
         one, other = clashes[0]
         raise ValueError(f"Metal4 lines of {one.net} at x {one.x:g} and {other.net} at x {other.x:g} cross")
     rects = {}
-    for net in nets:
-        xs = [tap.x for tap in list(taps) + list(extra) if tap.net == net]
+    for net in sorted(slots, key=slots.get):
+        xs = [tap.x for tap in taps if tap.net == net] + ([reach[net]] if net in reach else [])
         if not xs:
             continue
-        y = track_y(order[net])
+        y = track_y(slots[net])
         low, high = kit.snap(min(xs) - PAD / 2), kit.snap(max(xs) + PAD / 2)
         if high - low < 1.0:
             high = kit.snap(low + 1.0)
@@ -255,11 +242,42 @@ def route(script, taps, nets, channel_low, extra=()):
         script.rect(rects[net])
     for tap in taps:
         stack(script, tap.layer, tap.x, tap.y)
-        y = track_y(order[tap.net])
+        y = track_y(slots[tap.net])
         script.paint("Metal4", tap.x - 0.1, min(tap.y, y) - 0.145, tap.x + 0.1, max(tap.y, y) + 0.145)
         via(script, "Via3", tap.x, y)
         via(script, "Metal4", tap.x, y, 0.29)
-    return rects, track_y(len(nets) - 1) + PITCH / 2
+    return rects
+
+
+def gaps(blocks):
+    """x of the middle of each gap between neighbouring rings of a row, left to right."""
+    outers = sorted(block.drawn.outer for block in blocks)
+    return [kit.snap((one[2] + two[0]) / 2) for one, two in zip(outers, outers[1:])]
+
+
+def link_bus(script, net, bus, x, row="cap"):
+    """Carry a capacitor array's bus (Metal3 or TopMetal1) sideways to x and down to Metal4 there; returns the
+    tap."""
+    y = kit.snap(bus.center[1])
+    right = x > bus.center[0]
+    if bus.layer == "Metal3":
+        low, high = (bus.x1 - 0.5, x + 0.3) if right else (x - 0.3, bus.x0 + 0.5)
+        script.paint("Metal3", low, bus.y0, high, bus.y1)
+        return Tap(net, x, y, "Metal3", row)
+    if bus.layer != "TopMetal1":
+        raise ValueError(f"a bus on {bus.layer} cannot be linked")
+    low, high = (bus.x1 - 1.0, x + 0.9) if right else (x - 0.9, bus.x0 + 1.0)
+    script.paint("TopMetal1", low, bus.y0, high, bus.y1)
+    script.paint("TopVia1", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    script.paint("Metal5", x - 0.7, y - 0.7, x + 0.7, y + 0.7)
+    via(script, "Via4", x, y)
+    via(script, "Metal4", x, y, 0.4)
+    return Tap(net, x, y, "Metal4", row)
+
+
+def rail_tap(net, rail, x):
+    """A tap on a row's Metal1 rail at x, to bring the rail's net to its track."""
+    return Tap(net, x, kit.snap(rail.center[1]), "Metal1", "rail")
 
 
 def rail(script, blocks, side):
@@ -278,10 +296,6 @@ def rail(script, blocks, side):
         shape = Rect("Metal1", rings[0][0], kit.snap(y1 - width), rings[-1][2], y1)
     script.rect(shape)
     return shape
-
-
-def ring_params_width(blocks):
-    return {block.params.get("ring_width", ring.defaults()["ring_width"]) for block in blocks}
 
 
 def well(script, blocks):

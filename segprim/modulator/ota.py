@@ -12,10 +12,11 @@ Sizes are those of the hand analysis in the modulator document (section Amplifie
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 from segprim import kit, magic
 from segprim.blocks import channel
-from segprim.blocks.channel import Block, Tap
+from segprim.blocks.channel import Block
 from segprim.magic import Rect, Script
 from segprim.primitives import caparray, matchedpair, subcircuit, switcharray
 
@@ -49,6 +50,8 @@ UPPER = [
 PLAIN = ("bias_n", "bias_n2", "out_n", "bias_p", "bias_p2", "tail", "out_p")
 CC = {"units": 4, "w": 11.5, "l": 11.5}
 NETS = ["VSS", "IBIAS", "BN2", "BP1", "BP2", "F1", "F2", "X", "O1", "OUT", "TAIL", "Y1", "Y2", "INN", "INP", "VDD"]
+# tracks in the channel: the ota's nets and room for those of an integrator that carries the channel on
+SLOTS = 26
 
 
 def blocks(rows):
@@ -106,52 +109,57 @@ def schematic(name=CELL):
     return "* written by segprim.modulator.ota from its device table\n" + subcircuit(name, PORTS, lines)
 
 
-def build(gds=None):
-    script = Script(CELL)
-    lower, upper = blocks(LOWER), blocks(UPPER)
+@dataclass
+class Drawn:
+    """Where the ota's rows, channel, tracks and rails lie, for a cell that holds it."""
+    outer: tuple
+    channel_low: float
+    channel_high: float
+    tracks: dict
+    rails: dict
+    well: Rect
 
-    # lower row from y = 0, its channel above, the upper row above the channel
+
+def draw(script):
+    """Draw the ota with its lower row's rings from y = 0 and x = 0; returns where its parts lie."""
+    lower, upper = blocks(LOWER), blocks(UPPER)
+    slots = channel.slot_map(NETS)
+
     channel.place(lower, 0.0, 0.0)
     taps = channel.draw_row(script, lower, "lower")
     channel_low = kit.snap(max(block.drawn.outer[3] for block in lower) + channel.MARGIN)
-    count = len(NETS)
-    channel_high = kit.snap(channel_low + count * channel.PITCH + channel.MARGIN)
-    offset = channel.shift_upper(taps, upper, NETS, channel_low, channel_high)
+    channel_high = kit.snap(channel_low + SLOTS * channel.PITCH + channel.MARGIN)
+    offset = channel.shift_upper(taps, upper, slots, channel_low, channel_high)
     channel.place(upper, offset, channel_high)
     taps += channel.draw_row(script, upper, "upper")
-    channel.well(script, upper)
-
-    # the compensation capacitor right of both rows, its buses joined to the tracks by Metal4 at its left
-    right = max(block.drawn.outer[2] for block in lower + upper)
-    cap_x = kit.snap(right + 4.0)
-    cap = caparray.draw(script, cc_params(), cap_x, kit.snap(channel_low + 3.0))
-    bottom, top = cap.groups[0].bottom, cap.groups[0].top
-    link_x = kit.snap(cap_x - 2.0)
-    script.paint("Metal3", link_x - 0.3, bottom.y0, bottom.x1, bottom.y1)
-    link_top = kit.snap(cap_x - 3.0)
-    script.paint("TopMetal1", link_top - 0.9, top.y0, top.x1, top.y1)
-    top_y = kit.snap(top.center[1])
-    script.paint("TopVia1", link_top - 0.5, top_y - 0.5, link_top + 0.5, top_y + 0.5)
-    script.paint("Metal5", link_top - 0.7, top_y - 0.7, link_top + 0.7, top_y + 0.7)
-    channel.via(script, "Via4", link_top, top_y)
-    channel.via(script, "Metal4", link_top, top_y, 0.4)
-    cap_taps = [Tap("OUT", link_x, kit.snap(bottom.center[1]), "Metal3", "cap"),
-                Tap("F2", link_top, top_y, "Metal4", "cap")]
-
-    tracks, _ = channel.route(script, taps + cap_taps, NETS, channel_low)
+    well = channel.well(script, upper)
     lower_rail = channel.rail(script, lower, 0)
     upper_rail = channel.rail(script, upper, 0)
 
+    # the compensation capacitor right of both rows, its buses brought to the tracks by Metal4 at its left; a
+    # cell that holds the ota carries the channel on to the left
+    right = max(block.drawn.outer[2] for block in lower + upper)
+    cap_x = kit.snap(right + 4.0)
+    cap = caparray.draw(script, cc_params(), cap_x, kit.snap(channel_low + 3.0))
+    group = cap.groups[0]
+    taps.append(channel.link_bus(script, "OUT", group.bottom, kit.snap(cap_x - 2.0)))
+    taps.append(channel.link_bus(script, "F2", group.top, kit.snap(cap_x - 3.0)))
+    tracks = channel.route(script, taps, slots, channel_low)
+
     x0 = min(block.drawn.outer[0] for block in lower + upper)
-    y0 = lower_rail.y0
-    x1 = cap.outer[2]
-    y1 = max(max(block.drawn.outer[3] for block in upper), cap.outer[3])
-    labels = {"VDD": upper_rail, "VSS": lower_rail}
-    for net in ("IBIAS", "INP", "INN", "OUT"):
-        labels[net] = tracks[net]
+    x1 = max([block.drawn.outer[2] for block in lower + upper] + [cap.outer[2]])
+    y1 = max(well.y1, cap.outer[3])
+    return Drawn((x0, lower_rail.y0, x1, y1), channel_low, channel_high, tracks,
+                 {"VSS": lower_rail, "VDD": upper_rail}, well)
+
+
+def build(gds=None):
+    script = Script(CELL)
+    drawn = draw(script)
+    labels = {**drawn.rails, **{net: drawn.tracks[net] for net in ("IBIAS", "INP", "INN", "OUT")}}
     for index, port in enumerate(PORTS, start=1):
         script.label(port, labels[port], index)
-    return script.finish(gds), (x0, y0, x1, y1)
+    return script.finish(gds), drawn.outer
 
 
 def write(folder, gds_folder="build/gds", run=True):

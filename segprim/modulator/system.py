@@ -259,7 +259,6 @@ def physical(found):
             f"under {BUDGETS['third']:g} (HD3 {third * 1e6:.1f} uV)",
             f"reference source and switch resistance at most {resistance / 1e3:.1f} kohm for 0.1% DAC settling",
             f"comparator decision, strobe to bit, within {52.0 - 4.0 - 2 * EDGE:g} ns"]
-    return "\n".join(lines)
 
 
 def main(argv=None):

@@ -34,6 +34,11 @@ def check(params):
         on_grid(name, params[name])
         at_least(name, params[name], kit.rule("MIM.a"), kit.describe("MIM.a"))
         at_least(name, params[name], kit.rule("TM1.a") + 2 * kit.MIM_GENERATOR_INSET, "the kit generator's TopMetal1 plate (TM1.a)")
+    for name in ("unit_width", "unit_length"):
+        # a unit is drawn about its centre, and its TopVia2 cuts about the centre too: half a side on the grid
+        if not kit.on_grid(params[name] / 2):
+            raise ValueError(f"{name} = {params[name]} um is off the {2 * kit.GRID * 1000:g} nm grid, so its centre "
+                             f"and its TopVia2 cuts fall off the {kit.GRID * 1000:g} nm grid")
     at_least("unit area", width * length, kit.rule("MIM.f"), kit.describe("MIM.f"))
     at_most("unit area", width * length, kit.rule("MIM.g"), kit.describe("MIM.g"))
     widest = kit.rule("Slt.c") - 2 * kit.rule("MIM.c")
