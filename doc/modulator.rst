@@ -237,8 +237,9 @@ the DAC's logic, for its decision.
 Amplifier
 ---------
 
-The cell ``ota`` (``segprim.modulator.ota``) is the amplifier of both
-integrators. Its input common mode is Vx = 0.3 V, so the input pair is
+The cell ``ota`` (``segprim.modulator.ota``) is the amplifier of the first
+integrator, and ``ota2``, the same circuit with a smaller compensation
+capacitor, that of the second. Its input common mode is Vx = 0.3 V, so the input pair is
 PMOS; its output rests at 0.55 V (VMID) and must stay within 6 dB of its
 peak gain 0.3 V either side. At 1.08 V an NMOS of sg13_lv needs about 0.2 V
 of drain-source voltage before its output resistance rises (exploratory
@@ -345,11 +346,33 @@ The offset over 40 fixed-seed mismatch samples at tt runs from -2.55 to
 for the gain (68.44 dB), ss_hot for the crossover (19.83 MHz), the swing
 (0.316 V) and the noise (28.24 uV), and ff_cold for the phase margin
 (64.69 degrees). The current row allots each of the two amplifiers half of
-the modulator's 300 uA; both draw about 143 uA, which leaves the
+the modulator's 300 uA; both cells draw about 143 uA, which leaves the
 comparator, the clocks and the references about 14 uA, so the modulator's
 current row is at risk.
 
-The cell is 165.64 x 47.48 um (7871 um2 in signoff's figure): two rows of
+``ota2``, integrator2's amplifier, is the same circuit with Cc = 0.50 pF (two
+units of 12.86 um). With 0.8 pF its loop crossed over at 0.754 of
+integrator1's (the ratio of the feedback factors, 0.509 / 0.675): 15 MHz at
+ss_hot, four time constants, and integrator2 settled to 0.49 to 3.05% of its
+largest step (first run of this section's benches). With 0.40 pF (two units of
+11.5 um) its phase margin was 58.16 degrees at ff_cold after extraction;
+0.50 pF meets every row. Its bench, ``ota2.sp``, loads it as integrator2's
+transfer does: Cf2 to the summing node, Cs2 + Cdac2 + 200 fF from there to
+ground, and the Metal5 plate of Cf2 on OUT. Its gain, range, current and
+operating point are those of the ota; its noise and offset reach the input
+divided by the first integrator's gain, so they have no rows:
+
+=============  ======  ======  =======  ======  ======  ======  ========
+ota2           tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
+=============  ======  ======  =======  ======  ======  ======  ========
+f_u (MHz)      53.03   42.71   63.20    46.84   44.34   44.99   >= 34.8
+loop (MHz)     27.95   22.15   33.77    23.75   22.83   23.03   >= 17.7
+margin (deg)   67.73   70.10   65.65    69.55   69.92   69.77   >= 60
+=============  ======  ======  =======  ======  ======  ======  ========
+
+The f_u row of ota2 is 17.7 MHz over its feedback factor. The cell ``ota``
+is 165.64 x 47.48 um (7871 um2 in signoff's figure), ``ota2`` 168.36 x
+47.48 um (8000 um2): two rows of
 ringed primitives, NMOS below and PMOS above one channel of 26 Metal3 tracks,
 each terminal brought to its track by one Metal4 line
 (``segprim.blocks.channel``), and Cc right of the rows. The channel has
@@ -368,7 +391,8 @@ hold the ``ota`` cell, their capacitor arrays and their switches:
   each 5/0.13 um; Cf1 (50 units) and Cdac1 (14 units) of half the sampler's
   Cs unit (10.5 x 8.55 um, 136.2 fF) in one common-centroid array with a ring
   of 36 dummies on VDD;
-* integrator2: IN to A (CLK) and A to VMID (transfer) through transmission
+* integrator2 (holding ``ota2``): IN to A (CLK) and A to VMID (transfer)
+  through transmission
   gates, B to VX (CLKP) and to SUM (transfer_early), and the same DAC
   switches at 2/0.13 um NMOS and 4/0.13 um PMOS; Cs2 (4 units) and Cf2 (8
   units) in one array with its ring of dummies, Cdac2 as two units of
@@ -378,7 +402,7 @@ The summing-side plate of each capacitor is the TopMetal1 plate. DPB and DN
 are the selects that the dac block (next step) makes from the held bit and
 the transfer phase. SUM is a port, for the benches' reset. Both cells are
 DRC and LVS clean in ``signoff run``. They are large: integrator1 is
-203.36 x 170.78 um and integrator2 205.70 x 167.37 um (34616 and 34317 um2
+203.36 x 170.78 um and integrator2 208.42 x 167.37 um (34616 and 34772 um2
 in signoff's figures), against 40,000 um2 for the whole modulator. The
 arrays lie above the rows and the ota, stacked, and the bounding box holds
 much empty room; a floor plan that fills it is the top cell's work, and the
@@ -410,7 +434,7 @@ in 153 s, trapezoidal integration at the same reltol 0.0671% in 114 s;
 extraction with capacitances only, trapezoidal, read 0.0774% in 55 s. The
 run with gear at 1e-6 was stopped before it ended.
 
-Figures after extraction (same run as the amplifier's):
+Figures after extraction (same run as the amplifiers'):
 
 =====================  ======  ======  =======  ======  ======  ======  =======
 figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
@@ -419,20 +443,20 @@ figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
 1: leak 1 - p (%)      0.106   0.335   0.013    0.039   0.108   0.085
 1: settling (%)        0.077   0.280   0.058    0.302   0.319   0.333   <= 0.67
 1: nonlinearity (uV)   1210    1957    104      1207    903     1125    <= 6.5
-2: gain error (%)      0.003   -1.049  0.559    0.056   -0.194  -0.196  +-5
-2: settling (%)        1.315   3.047   0.488    1.539   2.005   1.979   <= 0.67
-2: nonlinearity (uV)   1425    1465    1394     1327    1332    1341    <= 6.5
+2: gain error (%)      0.669   0.486   0.759    0.725   0.735   0.729   +-5
+2: leak 1 - p (%)      -0.012  0.002   -0.009   0.015   0.014   0.014
+2: settling (%)        0.233   0.414   0.151    0.078   0.111   0.118   <= 0.67
+2: nonlinearity (uV)   1390    1400    1372     1349    1355    1345    <= 6.5
 =====================  ======  ======  =======  ======  ======  ======  =======
 
 The behavioural model's settling term is e^-N with N the transfer time over
 the loop's time constant, 2 pi f_loop x 45 ns. With the ota bench's
 crossover of 25.28 MHz at tt it predicts 0.079% for integrator1, which reads
 0.077%; at ss_hot 19.83 MHz predicts 0.37% against 0.280%. For integrator2
-the crossover scales with its feedback factor (0.509 / 0.675) to 19.06 MHz
-at tt, which predicts 0.46% against 1.315%: integrator2 settles about three
-times worse than the linear term says, and misses its row at five corners.
-Its amplifier is the same cell as integrator1's, with the same 0.8 pF
-compensation, so at its lower feedback factor it crosses over lower.
+ota2's crossover of 27.95 MHz at tt predicts 0.037% against 0.233%, six
+times more: its steps are 0.22 V at the output, a third larger than
+integrator1's over a quarter of the load, and it slews for part of the
+transfer, which the linear term leaves out. Both meet the row.
 
 The nonlinearity rows are missed by 16 to 300 times. The
 departures are about 0.1 to 0.3 mV at the output, 0.1 to 0.5% of a step.
@@ -449,16 +473,16 @@ Sign-off
 --------
 
 ``signoff/modulator.toml`` includes the copy of the locked limits and lists
-the cells ``ota``, ``integrator1``, ``integrator2`` and ``cs_array`` (the
-sampler's, which integrator1's bench loads), the benches ``ota``,
-``ota_dc``, ``integrator1`` and ``integrator2``, and their own rows from the
+the cells ``ota``, ``ota2``, ``integrator1``, ``integrator2`` and
+``cs_array`` (the sampler's, which integrator1's bench loads), the benches
+``ota``, ``ota_dc``, ``ota2``, ``integrator1`` and ``integrator2``, and their own rows from the
 block budgets above. ``make test`` runs it after the sampler's
 configuration, and it ends with SIGNOFF OPEN: the locked rows sndr and
 supply_current wait for the loop bench and the blocks that it runs, area
 for the modulator top cell, comparator_offset and comparator_resolution for
-the comparator, and the integrators' rows integrator1_nonlinearity,
-integrator2_settling and integrator2_nonlinearity are missed and stand in
-``signoff/pending`` with their figures. signoff takes a pending row only for
+the comparator, and the integrators' rows integrator1_nonlinearity and
+integrator2_nonlinearity are missed and stand in ``signoff/pending`` with
+their figures. signoff takes a pending row only for
 a check of the configuration with an item that fails, and a named cell or
 bench whose file does not exist is an error rather than an open item, so the
 blocks not built yet are named in the reasons of the rows that wait for

@@ -1,5 +1,5 @@
 {% if full %}
-ota bench: the amplifier open at its inverting input, loaded as in the first integrator's transfer
+{{ bench.cell }} bench: the amplifier open at its inverting input, loaded as in its integrator's transfer
 {% else %}
 ota operating point: offset and current of the amplifier, closed at dc as in the ota bench
 {% endif %}
@@ -26,7 +26,7 @@ vsupply VDD 0 {vdd}
 vground VSS 0 0
 ibias VDD IBIAS {ibias}
 vinp INP 0 {vx}
-xdut VDD VSS IBIAS INP INN OUT ota
+xdut VDD VSS IBIAS INP INN OUT {{ bench.cell }}
 
 * the loop is closed at DC through a level shift, so that OUT sits at vx + shift and INN at the input level, and
 * open above a fraction of a hertz: INN is driven through a large capacitor

@@ -23,13 +23,22 @@ def test_schematic_lists_every_device_once_with_its_ports():
     assert len(names) == len(set(names))
     devices = [name for name in names if not name.startswith("XC")]
     assert len(devices) == len(ota.devices()) == 20
-    assert sum(name.startswith("XC") for name in names) == ota.CC["units"]
+    assert sum(name.startswith("XC") for name in names) == ota.VARIANTS["ota"][0]
     assert all(" m=" not in line for line in text.splitlines())
 
 
-def test_compensation_capacitance_follows_the_unit():
-    unit = 1.5 * ota.CC["w"] * ota.CC["l"] + 2 * 0.04 * (ota.CC["w"] + ota.CC["l"])
-    assert ota.capacitance() == pytest.approx(ota.CC["units"] * unit * 1e-15)
+@pytest.mark.parametrize("name, hand", [("ota", 0.80e-12), ("ota2", 0.50e-12)])
+def test_compensation_capacitance_by_hand(name, hand):
+    units, side = ota.VARIANTS[name]
+    unit = 1.5 * side * side + 2 * 0.04 * (2 * side)
+    assert ota.capacitance(name) == pytest.approx(units * unit * 1e-15)
+    assert ota.capacitance(name) == pytest.approx(hand, rel=0.01)
+
+
+def test_the_two_cells_differ_only_in_compensation():
+    one, two = ota.schematic("ota").splitlines(), ota.schematic("ota2").splitlines()
+    assert [line for line in one[2:-1] if not line.startswith("XC")] == \
+        [line for line in two[2:-1] if not line.startswith("XC")]
 
 
 # channel router

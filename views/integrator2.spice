@@ -54,5 +54,5 @@ XC39 VDD VDD cap_cmim w=10.5u l=9.58u
 XC40 VDD VDD cap_cmim w=10.5u l=9.58u
 XC41 VDD VDD cap_cmim w=10.5u l=9.58u
 XC42 VDD VDD cap_cmim w=10.5u l=9.58u
-xota VDD VSS IBIAS VX SUM OUT ota
+xota VDD VSS IBIAS VX SUM OUT ota2
 .ends integrator2

@@ -1,4 +1,5 @@
-"""The modulator's two integrators, each an `ota` cell with its capacitor arrays and its transfer and DAC switches.
+"""The modulator's two integrators, each an amplifier cell with its capacitor arrays and its transfer and DAC
+switches.
 
 integrator1 takes the sampler's plates: in the transfer BOT joins the summing node SUM (transfer_early) and TOP
 joins VCM through a transmission gate (transfer). Its DAC capacitor Cdac1 has its near plate NEAR at VX in
@@ -7,7 +8,8 @@ VREFP or VREFN in the transfer, as the dac block's selects DPB (low for VREFP) a
 lies from SUM to OUT. integrator2 samples IN (the first integrator's output) on Cs2 in track, its summing-side
 plate B at VX (CLKP), and in the transfer takes A to VMID and B to SUM; its DAC is the first one's.
 
-The summing-side plate of every capacitor is the TopMetal1 plate, whose parasitic to substrate is small; the
+integrator1 holds the ``ota`` cell and integrator2 the ``ota2`` cell, the same circuit with half the compensation
+for its lower feedback factor. The summing-side plate of every capacitor is the TopMetal1 plate, whose parasitic to substrate is small; the
 Metal5 plate lies on OUT, FAR or A. The arrays use half of the sampler's Cs unit, so that Cf1 : Cdac1 = 50 : 14
 and Cf2 : Cs2 = 8 : 4 share one centroid and a ring of dummies; Cdac2 (305.0 fF, which is no whole number of
 half units) is two units of its own with its own ring. Dummies sit on VDD.
@@ -56,6 +58,8 @@ class Design:
     arrays: list
     # the ota's pins and the integrator's nets on them
     pins: dict
+    # the amplifier cell that it holds
+    amplifier: str = ota.CELL
 
 
 def designs():
@@ -89,6 +93,7 @@ def designs():
          {"unit_width": dac_w, "unit_length": dac_l, "dummy_ring": True, "dummy_net": "VDD",
           "groups": [{"units": 2, "top": "NEAR", "bottom": "FAR"}]}],
         {"INP": "VX", "INN": "SUM", "OUT": "OUT", "IBIAS": "IBIAS"},
+        "ota2",
     )
     return {design.name: design for design in (first, second)}
 
@@ -136,7 +141,7 @@ def schematic(design):
                 lines.append(f"XC{count} {net} {net} cap_cmim w={params['unit_width']:g}u l={params['unit_length']:g}u")
                 count += 1
     pins = " ".join(design.pins.get(pin, pin) for pin in ota.PORTS)
-    lines.append(f"xota {pins} ota")
+    lines.append(f"xota {pins} {design.amplifier}")
     return "* written by segprim.modulator.integrator from its device table\n" + subcircuit(design.name, design.ports, lines)
 
 
@@ -162,7 +167,7 @@ def slots(design, below, above):
 
 def draw(design, script):
     # the ota first, in a scratch script, for where its channel and rails lie
-    held = ota.draw(Script("scratch"))
+    held = ota.draw(Script("scratch"), ota.VARIANTS[design.amplifier])
     channel_low, channel_high = held.channel_low, held.channel_high
     lower, upper = switch_blocks(design.lower), switch_blocks(design.upper)
 
@@ -194,7 +199,7 @@ def draw(design, script):
     right = max(block.drawn.outer[2] for block in lower + upper)
     ota_x = kit.snap(right + channel.GAP - held.outer[0])
     script.box(ota_x, 0.0, ota_x, 0.0)
-    script.add("getcell ota child 0 0")
+    script.add(f"getcell {design.amplifier} child 0 0")
 
     # the rails and the well carried on to the ota's
     script.paint("Metal1", lower_rail.x1 - 0.1, lower_rail.y0, ota_x + held.rails["VSS"].x0 + 0.1, lower_rail.y1)
@@ -247,8 +252,8 @@ def write(design, folder, gds_folder="build/gds", run=True):
         drawn = os.path.join(folder, f"{design.name}.mag")
         if os.path.exists(drawn):
             os.remove(drawn)
-        if not os.path.exists(os.path.join(folder, f"{ota.CELL}.mag")):
-            raise RuntimeError(f"{design.name} holds the {ota.CELL} cell, which is not drawn in {folder}")
+        if not os.path.exists(os.path.join(folder, f"{design.amplifier}.mag")):
+            raise RuntimeError(f"{design.name} holds the {design.amplifier} cell, which is not drawn in {folder}")
         result = magic.run(path, folder)
         if result.returncode != 0 or not os.path.exists(drawn):
             raise RuntimeError(f"Magic did not draw {design.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

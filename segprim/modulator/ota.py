@@ -45,10 +45,13 @@ UPPER = [
     ("load", PMOS, 4.0, 2, 1.0, {"DA": "Y1", "DB": "Y2", "GA": "X", "GB": "X", "S": "VDD"}),
     ("out_p", PMOS, 8.0, 8, 0.5, [("OUT", "O1", "VDD")]),
 ]
-# compensation: cap_cmim units from OUT (Metal5 plate) to F2 (TopMetal1 plate)
 # blocks of one device or of devices that need not match go without dummies
 PLAIN = ("bias_n", "bias_n2", "out_n", "bias_p", "bias_p2", "tail", "out_p")
-CC = {"units": 4, "w": 11.5, "l": 11.5}
+# compensation: cap_cmim units from OUT (Metal5 plate) to F2 (TopMetal1 plate). The cells drawn from this
+# circuit, with the units of compensation of each and their side (um): integrator2's
+# feedback factor is 0.509 against integrator1's 0.675 and its load about a quarter, so its amplifier has 0.50 pF
+# in place of 0.80 pF
+VARIANTS = {"ota": (4, 11.5), "ota2": (2, 12.86)}
 NETS = ["VSS", "IBIAS", "BN2", "BP1", "BP2", "F1", "F2", "X", "O1", "OUT", "TAIL", "Y1", "Y2", "INN", "INP", "VDD"]
 # tracks in the channel: the ota's nets and room for those of an integrator that carries the channel on
 SLOTS = 26
@@ -74,14 +77,15 @@ def blocks(rows):
     return made
 
 
-def cc_params():
-    return {"unit_width": CC["w"], "unit_length": CC["l"],
-            "groups": [{"units": CC["units"], "top": "F2", "bottom": "OUT"}], "dummy_ring": False}
+def cc_params(variant=VARIANTS["ota"]):
+    units, side = variant
+    return {"unit_width": side, "unit_length": side,
+            "groups": [{"units": units, "top": "F2", "bottom": "OUT"}], "dummy_ring": False}
 
 
-def capacitance():
-    """Compensation capacitance in F from the cap_cmim model."""
-    return caparray.capacitance(cc_params())[0] * 1e-15
+def capacitance(name=CELL):
+    """Compensation capacitance of cell name in F from the cap_cmim model."""
+    return caparray.capacitance(cc_params(VARIANTS[name]))[0] * 1e-15
 
 
 def devices():
@@ -103,9 +107,10 @@ def devices():
 
 
 def schematic(name=CELL):
+    variant = VARIANTS[name]
     lines = [f"{device} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng={fingers}"
              for device, model, drain, gate, source, bulk, width, length, fingers in devices()]
-    lines += caparray.devices(cc_params())
+    lines += caparray.devices(cc_params(variant))
     return "* written by segprim.modulator.ota from its device table\n" + subcircuit(name, PORTS, lines)
 
 
@@ -120,8 +125,9 @@ class Drawn:
     well: Rect
 
 
-def draw(script):
-    """Draw the ota with its lower row's rings from y = 0 and x = 0; returns where its parts lie."""
+def draw(script, variant=VARIANTS["ota"]):
+    """Draw the ota with its lower row's rings from y = 0 and x = 0 and the (units, side) of compensation of
+    variant; returns where its parts lie."""
     lower, upper = blocks(LOWER), blocks(UPPER)
     slots = channel.slot_map(NETS)
 
@@ -140,7 +146,7 @@ def draw(script):
     # cell that holds the ota carries the channel on to the left
     right = max(block.drawn.outer[2] for block in lower + upper)
     cap_x = kit.snap(right + 4.0)
-    cap = caparray.draw(script, cc_params(), cap_x, kit.snap(channel_low + 3.0))
+    cap = caparray.draw(script, cc_params(variant), cap_x, kit.snap(channel_low + 3.0))
     group = cap.groups[0]
     taps.append(channel.link_bus(script, "OUT", group.bottom, kit.snap(cap_x - 2.0)))
     taps.append(channel.link_bus(script, "F2", group.top, kit.snap(cap_x - 3.0)))
@@ -153,44 +159,45 @@ def draw(script):
                  {"VSS": lower_rail, "VDD": upper_rail}, well)
 
 
-def build(gds=None):
-    script = Script(CELL)
-    drawn = draw(script)
+def build(name=CELL, gds=None):
+    script = Script(name)
+    drawn = draw(script, VARIANTS[name])
     labels = {**drawn.rails, **{net: drawn.tracks[net] for net in ("IBIAS", "INP", "INN", "OUT")}}
     for index, port in enumerate(PORTS, start=1):
         script.label(port, labels[port], index)
     return script.finish(gds), drawn.outer
 
 
-def write(folder, gds_folder="build/gds", run=True):
+def write(folder, gds_folder="build/gds", run=True, name=CELL):
     os.makedirs(folder, exist_ok=True)
     os.makedirs(gds_folder, exist_ok=True)
-    gds = os.path.relpath(os.path.join(gds_folder, f"{CELL}.gds"), folder)
-    text, outer = build(gds)
-    path = os.path.join(folder, f"{CELL}.tcl")
+    gds = os.path.relpath(os.path.join(gds_folder, f"{name}.gds"), folder)
+    text, outer = build(name, gds)
+    path = os.path.join(folder, f"{name}.tcl")
     with open(path, "w") as handle:
         handle.write(text)
     if run:
-        drawn = os.path.join(folder, f"{CELL}.mag")
+        drawn = os.path.join(folder, f"{name}.mag")
         if os.path.exists(drawn):
             os.remove(drawn)
         result = magic.run(path, folder)
         if result.returncode != 0 or not os.path.exists(drawn):
-            raise RuntimeError(f"Magic did not draw {CELL}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+            raise RuntimeError(f"Magic did not draw {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return outer
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.ota", description="draw the ota cell")
+    parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.ota", description="draw the ota cells")
     parser.add_argument("folder", nargs="?", default="tests/cases")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--views", default="build/views", help="folder of the schematic netlist")
+    parser.add_argument("--views", default="build/views", help="folder of the schematic netlists")
     args = parser.parse_args(argv)
     os.makedirs(args.views, exist_ok=True)
-    with open(os.path.join(args.views, f"{CELL}.spice"), "w") as handle:
-        handle.write(schematic())
-    x0, y0, x1, y1 = write(args.folder, args.gds)
-    print(f"{CELL}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    for name in VARIANTS:
+        with open(os.path.join(args.views, f"{name}.spice"), "w") as handle:
+            handle.write(schematic(name))
+        x0, y0, x1, y1 = write(args.folder, args.gds, name=name)
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return 0
 
 

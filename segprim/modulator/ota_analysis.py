@@ -74,6 +74,7 @@ def parallel(*values):
 
 
 def figures(points, cc=None, bench=None):
+    """Hand figures of the ota cell with the first integrator's load, or of cc and bench's load if given."""
     bench = bench or otabench.settings()
     cc = ota.capacitance() if cc is None else cc
     role = {key: points[name] for key, name in ROLES.items()}

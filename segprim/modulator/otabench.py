@@ -1,6 +1,7 @@
-"""The ota bench: open-loop gain, unity-gain frequency, loop crossover and phase margin with the first integrator's
-load, output range, in-band input noise, offset and current. `python3 -m segprim.modulator.otabench FOLDER`
-writes FOLDER/ota.sp for signoff; --standalone adds the models and the cell for a run of its own."""
+"""The ota bench: open-loop gain, unity-gain frequency, loop crossover and phase margin with an integrator's load,
+output range, in-band input noise, offset and current. `python3 -m segprim.modulator.otabench FOLDER` writes
+FOLDER/ota.sp (the ota cell with the first integrator's load), ota_dc.sp (its operating point alone) and ota2.sp
+(the ota2 cell with the second integrator's load) for signoff."""
 import argparse
 from pathlib import Path
 
@@ -12,21 +13,28 @@ from segprim.modulator.ota import IBIAS
 PLATE_FRACTION = system.BOTTOM_PLATE / system.capacitors()["cs"]
 
 
-def settings():
+def settings(cell="ota"):
+    """The bench of cell: ota with the first integrator's load in its transfer, ota2 with the second's."""
     found = system.design()
     caps = found["caps"]
     vx = found["levels"]["vx"]
     mid = found["levels"]["vmid"]
+    if cell == "ota":
+        load = {"cf": caps["cf1"], "cin": caps["cs"] + caps["cdac1"] + caps["bottom"] + system.OTA_INPUT,
+                "cout": PLATE_FRACTION * caps["cf1"], "beta": found["beta"][0]}
+    elif cell == "ota2":
+        load = {"cf": caps["cf2"], "cin": caps["cs2"] + caps["cdac2"] + system.OTA_INPUT,
+                "cout": PLATE_FRACTION * caps["cf2"], "beta": found["beta"][1]}
+    else:
+        raise ValueError(f"no ota bench for cell {cell!r}")
     return {
+        "cell": cell,
+        **load,
         "ibias": IBIAS,
         "vx": vx,
         # OUT rests at the level that stands for a zero state of the first integrator
         "shift": mid - vx,
         "mid": mid,
-        "cf": caps["cf1"],
-        "cin": caps["cs"] + caps["cdac1"] + caps["bottom"] + system.OTA_INPUT,
-        "cout": PLATE_FRACTION * caps["cf1"],
-        "beta": found["beta"][0],
         "points": 40,
         "start": 10.0,
         "stop": 1e9,
@@ -48,9 +56,10 @@ def levels(bench):
     return [round(bench["low"] + index * bench["step"] - bench["vx"], 6) for index in range(count + 1)]
 
 
-def render(full=True, standalone=False, cell=None, corner=None, seed=None, **changes):
-    """The ota deck; full=False keeps only the operating point, for the mismatch samples of the offset."""
-    bench = {**settings(), **changes}
+def render(full=True, standalone=False, cell=None, corner=None, seed=None, amplifier="ota", **changes):
+    """The deck of amplifier; full=False keeps only the operating point, for the mismatch samples of the offset.
+    cell is the netlist file of a standalone deck."""
+    bench = {**settings(amplifier), **changes}
     if standalone and (cell is None or corner is None):
         raise ValueError("a standalone deck needs the cell netlist and a corner")
     return sim.load("ota.sp.j2").render(bench=bench, levels=levels(bench), full=full, standalone=standalone, cell=cell,
@@ -73,6 +82,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     print(write(arguments.folder))
     print(write(arguments.folder, name="ota_dc", full=False))
+    print(write(arguments.folder, name="ota2", amplifier="ota2"))
     return 0
 
 
