@@ -387,13 +387,13 @@ hold the ``ota`` cell, their capacitor arrays and their switches:
 * integrator1: BOT to SUM (NMOS 10/0.13 um, transfer_early), TOP to VCM
   (transmission gate, PMOS 10/0.13 um and NMOS 5/0.13 um, transfer), the
   near plate of Cdac1 to SUM (transfer_early) and to VX (CLKP), its far plate
-  to VMID (transmission gate, CLK), VREFP (PMOS, DPB) and VREFN (NMOS, DN),
-  each 5/0.13 um; Cf1 (50 units) and Cdac1 (14 units) of half the sampler's
+  to VREFP (PMOS, DPB) and VREFN (NMOS, DN), each 5/0.13 um, and to VMID
+  through a transmission gate of 40/0.13 um each side (CLK); Cf1 (50 units) and Cdac1 (14 units) of half the sampler's
   Cs unit (10.5 x 8.55 um, 136.2 fF) in one common-centroid array with a ring
   of 36 dummies on VDD;
-* integrator2 (holding ``ota2``): IN to A (CLK) and A to VMID (transfer)
-  through transmission
-  gates, B to VX (CLKP) and to SUM (transfer_early), and the same DAC
+* integrator2 (holding ``ota2``): IN to A (CLK), A to VMID (transfer) and
+  the DAC's far plate to VMID (CLK) through transmission gates of 20/0.13 um
+  each side, B to VX (CLKP) and to SUM (transfer_early) and the other DAC
   switches at 2/0.13 um NMOS and 4/0.13 um PMOS; Cs2 (4 units) and Cf2 (8
   units) in one array with its ring of dummies, Cdac2 as two units of
   10.5 x 9.58 um (305.0 fF) in an array of its own with a ring.
@@ -402,7 +402,7 @@ The summing-side plate of each capacitor is the TopMetal1 plate. DPB and DN
 are the selects that the dac block (next step) makes from the held bit and
 the transfer phase. SUM is a port, for the benches' reset. Both cells are
 DRC and LVS clean in ``signoff run``. They are large: integrator1 is
-203.36 x 170.78 um and integrator2 208.42 x 167.37 um (34616 and 34772 um2
+209.90 x 170.78 um and integrator2 214.96 x 167.37 um (35733 and 35867 um2
 in signoff's figures), against 40,000 um2 for the whole modulator. The
 arrays lie above the rows and the ota, stacked, and the bounding box holds
 much empty room; a floor plan that fills it is the top cell's work, and the
@@ -439,35 +439,72 @@ Figures after extraction (same run as the amplifiers'):
 =====================  ======  ======  =======  ======  ======  ======  =======
 figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
 =====================  ======  ======  =======  ======  ======  ======  =======
-1: gain error (%)      -0.067  0.131   -0.238   -0.415  -0.298  -0.354  +-5
-1: leak 1 - p (%)      0.106   0.335   0.013    0.039   0.108   0.085
-1: settling (%)        0.077   0.280   0.058    0.302   0.319   0.333   <= 0.67
-1: nonlinearity (uV)   1210    1957    104      1207    903     1125    <= 6.5
-2: gain error (%)      0.669   0.486   0.759    0.725   0.735   0.729   +-5
-2: leak 1 - p (%)      -0.012  0.002   -0.009   0.015   0.014   0.014
-2: settling (%)        0.233   0.414   0.151    0.078   0.111   0.118   <= 0.67
-2: nonlinearity (uV)   1390    1400    1372     1349    1355    1345    <= 6.5
+1: gain error (%)      -0.311  -0.310  -0.281   -0.343  -0.241  -0.350  +-5
+1: leak 1 - p (%)      -0.028  0.093   -0.009   0.053   0.120   0.065
+1: settling (%)        0.076   0.282   0.058    0.302   0.321   0.334   <= 0.67
+1: nonlinearity (uV)   415     1346    244      1059    656     1240    <= 6.5
+2: gain error (%)      0.743   0.780   0.759    0.719   0.751   0.745   +-5
+2: leak 1 - p (%)      -0.008  0.018   -0.010   0.014   0.009   0.010
+2: settling (%)        0.138   0.046   0.144    0.070   0.062   0.071   <= 0.67
+2: nonlinearity (uV)   1266    1247    1279     1243    1247    1246    <= 6.5
 =====================  ======  ======  =======  ======  ======  ======  =======
 
 The behavioural model's settling term is e^-N with N the transfer time over
 the loop's time constant, 2 pi f_loop x 45 ns. With the ota bench's
 crossover of 25.28 MHz at tt it predicts 0.079% for integrator1, which reads
-0.077%; at ss_hot 19.83 MHz predicts 0.37% against 0.280%. For integrator2
-ota2's crossover of 27.95 MHz at tt predicts 0.037% against 0.233%, six
-times more: its steps are 0.22 V at the output, a third larger than
+0.076%; at ss_hot 19.83 MHz predicts 0.37% against 0.282%. For integrator2
+ota2's crossover of 27.95 MHz at tt predicts 0.037% against 0.138%, about
+four times more: its steps are 0.22 V at the output, a third larger than
 integrator1's over a quarter of the load, and it slews for part of the
 transfer, which the linear term leaves out. Both meet the row.
 
-The nonlinearity rows are missed by 16 to 300 times. The
-departures are about 0.1 to 0.3 mV at the output, 0.1 to 0.5% of a step.
-They follow neither the input level nor the state smoothly (adding the
-square and cube of the state to the fit does not shrink them), and they
-stay when every transfer lasts 450 ns (815 uV at tt on the schematic, where
-the normal run reads 737 uV), so the settling does not set them. Their
-source is not found yet; it may lie in the simulator's charge balance over
-a long record rather than in the circuit, which a run with an ideal amplifier
-in place of the ota would tell apart. The three rows stand on
-signoff/pending with their figures.
+The nonlinearity rows are missed by 37 to 207 times. Three runs on the
+schematic at tt, with the bench unchanged, tell where the departures come
+from (scripts of the session that made them, not kept in the repository):
+
+* with every MOS switch of integrator1 replaced by an ideal switch (50 ohm)
+  and the amplifier by a linear one of gain 1e5, the bench reads 0.003 uV
+  and a gain error of -0.0014%, so the measurement itself adds nothing that
+  matters;
+* with the linear amplifier and the MOS switches it read 658 uV against
+  737 uV with the ota, so the amplifier did not set the departures; keeping
+  one group of MOS switches at a time, the transmission gate that takes
+  Cdac1's far plate to VMID gave 269 uV alone, the near-plate switches
+  13.8 uV and the gate that takes TOP to VCM 0.005 uV;
+* at 0.55 V on a 1.08 V supply both halves of that gate are near their
+  thresholds, and at 5 um it did not bring the far plate back to VMID within
+  the track phase, so each transfer's charge remembered the bit before it.
+  With that gate four times wider, and every other switch still MOS, the
+  bench read 18.7 uV.
+
+The gates to VMID are now 40 um wide in integrator1 and 20 um in
+integrator2, whose input gate (IN to A, which tracks levels about 0.55 V) is
+widened with them. On the schematic integrator1 then reads 145 uV at tt and
+272 uV at ss_hot, integrator2 56 uV at ss_hot; after extraction the figures
+above are larger, most for integrator2 (about 1250 uV at every corner
+against 56 uV on the schematic). Their source after extraction is not
+found. The two rows stand on
+signoff/pending with their figures. integrator2's departures reach the
+modulator's input divided by the first integrator's gain in the band, so
+its row is harsher than the loop needs, but it is the budget as written.
+
+Predicted SNDR with the measured blocks
+---------------------------------------
+
+``segprim.modulator.system.measured_prediction`` runs the behavioural model
+with the worst figure of each built block after extraction (the run of the
+tables above) in place of its budget: an OTA gain of 399.5, the lower of the
+amplifiers' 68.44 dB (2643) and the gain whose leak equals integrator1's
+largest measured leak of 0.120% at a feedback factor of 0.675; 5.70 time
+constants of settling, from the worse settling of the two integrators
+(0.334%); gain errors of -0.350% and +0.780%; and 28.24 uV of OTA noise,
+which makes 31.85 uV in all with the kT/C noise. Slew, the comparator's
+offset and hysteresis and the input charge's nonlinearity keep their budgets,
+because their blocks are not built or not measured in the band, and the
+integrators' missed staircase nonlinearity has no term in the model. The
+mean SNDR over the four tones is 78.53 dB, against 76.66 dB with every
+budget at its limit; the difference is mostly the noise (31.85 against
+37.97 uV).
 
 Sign-off
 --------

@@ -166,3 +166,19 @@ def test_budgets_in_block_units_against_hand_figures():
 
 def test_a_runaway_has_no_mean_sndr():
     assert system.mean_sndr(Loop(sign=-1.0), 0.5) is None
+
+
+def test_leak_gain_by_hand_and_its_limits():
+    # (1 - 0.675) / (A 0.675 + 1) = 0.0012 gives A = (0.325 / 0.0012 - 1) / 0.675 = 399.7
+    assert system.leak_gain(0.12, 0.675) == pytest.approx(399.7, abs=0.1)
+    for leak in (0.0, -0.1, 32.5):
+        with pytest.raises(model.ModelError):
+            system.leak_gain(leak, 0.675)
+
+
+def test_prediction_with_the_measured_figures_takes_the_lower_gain():
+    found = system.design()
+    result = system.measured_prediction(found)
+    assert result["gain"] == pytest.approx(system.leak_gain(system.MEASURED["leak_pct"], found["beta"][0]))
+    assert result["settling"] == pytest.approx(-math.log(system.MEASURED["settling_pct"] / 100))
+    assert result["sndr_db"] > 74

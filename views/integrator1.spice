@@ -4,11 +4,11 @@ xbottom_1 SUM TE BOT VSS sg13_lv_nmos w=10u l=0.13u ng=4
 xswitch_n_1 TOP T VCM VSS sg13_lv_nmos w=5u l=0.13u ng=4
 xswitch_n_2 SUM TE NEAR VSS sg13_lv_nmos w=5u l=0.13u ng=4
 xswitch_n_3 NEAR CP VX VSS sg13_lv_nmos w=5u l=0.13u ng=4
-xswitch_n_4 FAR C VMID VSS sg13_lv_nmos w=5u l=0.13u ng=4
-xswitch_n_5 FAR DN VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=4
+xswitch_n_4 FAR DN VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=4
+xmiddle_n_1 FAR C VMID VSS sg13_lv_nmos w=40u l=0.13u ng=4
 xcommon_p_1 TOP TB VCM VDD sg13_lv_pmos w=10u l=0.13u ng=4
-xswitch_p_1 FAR CB VMID VDD sg13_lv_pmos w=5u l=0.13u ng=4
-xswitch_p_2 FAR DPB VREFP VDD sg13_lv_pmos w=5u l=0.13u ng=4
+xswitch_p_1 FAR DPB VREFP VDD sg13_lv_pmos w=5u l=0.13u ng=4
+xmiddle_p_1 FAR CB VMID VDD sg13_lv_pmos w=40u l=0.13u ng=4
 XC1 SUM OUT cap_cmim w=10.5u l=8.55u
 XC2 SUM OUT cap_cmim w=10.5u l=8.55u
 XC3 SUM OUT cap_cmim w=10.5u l=8.55u

@@ -1,17 +1,17 @@
 * written by segprim.modulator.integrator from its device table
 .subckt integrator2 VDD VSS IBIAS VX VMID VREFP VREFN IN SUM OUT T TB TE C CB CP DPB DN
-xswitch_n_1 A C IN VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_2 A T VMID VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_3 B CP VX VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_4 SUM TE B VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_5 SUM TE NEAR VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_6 NEAR CP VX VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_7 FAR C VMID VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_n_8 FAR DN VREFN VSS sg13_lv_nmos w=2u l=0.13u ng=4
-xswitch_p_1 A CB IN VDD sg13_lv_pmos w=4u l=0.13u ng=4
-xswitch_p_2 A TB VMID VDD sg13_lv_pmos w=4u l=0.13u ng=4
-xswitch_p_3 FAR CB VMID VDD sg13_lv_pmos w=4u l=0.13u ng=4
-xswitch_p_4 FAR DPB VREFP VDD sg13_lv_pmos w=4u l=0.13u ng=4
+xswitch_n_1 B CP VX VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xswitch_n_2 SUM TE B VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xswitch_n_3 SUM TE NEAR VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xswitch_n_4 NEAR CP VX VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xswitch_n_5 FAR DN VREFN VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xmiddle_n_1 A C IN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xmiddle_n_2 A T VMID VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xmiddle_n_3 FAR C VMID VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xswitch_p_1 FAR DPB VREFP VDD sg13_lv_pmos w=4u l=0.13u ng=4
+xmiddle_p_1 A CB IN VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xmiddle_p_2 A TB VMID VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xmiddle_p_3 FAR CB VMID VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XC1 SUM OUT cap_cmim w=10.5u l=8.55u
 XC2 SUM OUT cap_cmim w=10.5u l=8.55u
 XC3 SUM OUT cap_cmim w=10.5u l=8.55u

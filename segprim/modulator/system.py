@@ -190,6 +190,41 @@ def predicted(found, noise):
     return mean_sndr(loop, found["amplitude_fs"])
 
 
+# the worst figure of each block after extraction, from the sign-off run that the modulator document names
+# (sections Amplifier and Integrators); None keeps the budget of a block that is not built
+MEASURED = {
+    "ota_gain_db": 68.44,
+    "settling_pct": 0.334,
+    "gain_error": (-0.00350, 0.00780),
+    "leak_pct": 0.120,
+    "ota_noise_uv": 28.24,
+}
+
+
+def leak_gain(leak_pct, beta):
+    """The OTA gain whose leak (1 - beta) / (A beta + 1) equals leak_pct, so that the model's one gain term
+    carries a measured leak."""
+    leak = leak_pct / 100
+    if not 0 < leak < 1 - beta:
+        raise model.ModelError(f"leak {leak_pct}% is outside what a gain can give at a feedback factor of {beta}")
+    return ((1 - beta) / leak - 1) / beta
+
+
+def measured_prediction(found, measured=None):
+    """Mean SNDR over TONES with the measured block figures in place of their budgets: the lower of the OTA's
+    gain and the gain that the first integrator's measured leak stands for, the worse settling as time
+    constants, both gain errors and the OTA's noise; slew, comparator and input nonlinearity keep their budgets."""
+    measured = measured or MEASURED
+    gain = min(10 ** (measured["ota_gain_db"] / 20), leak_gain(measured["leak_pct"], found["beta"][0]))
+    settling = -math.log(measured["settling_pct"] / 100)
+    noise = noise_budget(found, ota_rms=measured["ota_noise_uv"] * 1e-6)
+    loop = replace(model.Loop(beta=found["beta"]), **{**BUDGETS, "gain": gain, "settling": settling,
+                                                      "gain_error": measured["gain_error"]},
+                   noise=noise["per_sample_total"])
+    return {"gain": gain, "settling": settling, "noise_uv": noise["total"] * 1e6,
+            "sndr_db": mean_sndr(loop, found["amplitude_fs"])}
+
+
 def report():
     found = design()
     caps, levels = found["caps"], found["levels"]
