@@ -91,3 +91,20 @@ def run(script_path, folder):
     """Run one Tcl script in batch Magic inside folder; returns the completed process."""
     command = ["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), os.path.abspath(script_path)]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def draw_cell(folder, name, text, draw=True):
+    """Write name.tcl into folder and, with draw, draw name.mag (and what the script writes, its GDS) there;
+    returns the script's path."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.tcl")
+    with open(path, "w") as handle:
+        handle.write(text)
+    if draw:
+        drawn = os.path.join(folder, f"{name}.mag")
+        if os.path.exists(drawn):
+            os.remove(drawn)
+        result = run(path, folder)
+        if result.returncode != 0 or not os.path.exists(drawn):
+            raise RuntimeError(f"Magic did not draw {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return path

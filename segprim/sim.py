@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -90,6 +91,27 @@ def spiceinit(folder):
     if not root:
         raise RuntimeError("PDK_ROOT is not set, so .spiceinit cannot be copied")
     shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
+
+
+def write_deck(folder, name, text, standalone=False):
+    """Write name.sp into folder; a standalone deck gets the kit's .spiceinit beside it. Returns its path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    if standalone:
+        spiceinit(folder)
+    return deck
+
+
+def run_folder(folder, program):
+    """The run folder that a post script was given, else $SIGNOFF_DIR; None, after saying so, without either."""
+    if folder is not None:
+        return Path(folder)
+    if not os.environ.get("SIGNOFF_DIR"):
+        print(f"{program}: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return None
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def run(deck, folder=None, output="waves.raw"):

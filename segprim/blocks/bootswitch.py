@@ -709,20 +709,10 @@ def build(sizes=SIZES, gds=None):
 
 def write(folder, gds_folder="build/gds", sizes=SIZES, run=True):
     """Write bootswitch.tcl into folder and, with run, draw bootswitch.mag and its GDS."""
-    os.makedirs(folder, exist_ok=True)
     os.makedirs(gds_folder, exist_ok=True)
     gds = os.path.relpath(os.path.join(gds_folder, f"{CELL}.gds"), folder)
     layout = build(sizes, gds)
-    script_path = os.path.join(folder, f"{CELL}.tcl")
-    with open(script_path, "w") as handle:
-        handle.write(layout.script)
-    if run:
-        drawn = os.path.join(folder, f"{CELL}.mag")
-        if os.path.exists(drawn):
-            os.remove(drawn)
-        result = magic.run(script_path, folder)
-        if result.returncode != 0 or not os.path.exists(drawn):
-            raise RuntimeError(f"Magic did not draw {CELL}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    magic.draw_cell(folder, CELL, layout.script, run)
     return layout
 
 

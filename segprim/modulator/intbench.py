@@ -161,13 +161,7 @@ def render(name, standalone=False, cells=(), corner=None, **changes):
 
 
 def write(folder, name, **options):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(render(name, **options))
-    if options.get("standalone"):
-        sim.spiceinit(folder)
-    return deck
+    return sim.write_deck(folder, name, render(name, **options), options.get("standalone", False))
 
 
 def main(argv=None):

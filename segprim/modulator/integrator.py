@@ -242,23 +242,13 @@ def draw(design, script):
 
 
 def write(design, folder, gds_folder="build/gds", run=True):
-    os.makedirs(folder, exist_ok=True)
     os.makedirs(gds_folder, exist_ok=True)
     gds = os.path.relpath(os.path.join(gds_folder, f"{design.name}.gds"), folder)
     script = Script(design.name)
     outer = draw(design, script)
-    path = os.path.join(folder, f"{design.name}.tcl")
-    with open(path, "w") as handle:
-        handle.write(script.finish(gds))
-    if run:
-        drawn = os.path.join(folder, f"{design.name}.mag")
-        if os.path.exists(drawn):
-            os.remove(drawn)
-        if not os.path.exists(os.path.join(folder, f"{design.amplifier}.mag")):
-            raise RuntimeError(f"{design.name} holds the {design.amplifier} cell, which is not drawn in {folder}")
-        result = magic.run(path, folder)
-        if result.returncode != 0 or not os.path.exists(drawn):
-            raise RuntimeError(f"Magic did not draw {design.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    if run and not os.path.exists(os.path.join(folder, f"{design.amplifier}.mag")):
+        raise RuntimeError(f"{design.name} holds the {design.amplifier} cell, which is not drawn in {folder}")
+    magic.draw_cell(folder, design.name, script.finish(gds), run)
     return outer
 
 

@@ -11,12 +11,12 @@ the largest step, which lasts 400 ns, how far the output still moves after the i
 transfer ends, over the whole step.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from segprim import sim
 from segprim.sim import MeasureError
 from segprim.modulator import intbench
 
@@ -78,12 +78,9 @@ def main(argv=None):
     parser.add_argument("name", choices=["integrator1", "integrator2"])
     parser.add_argument("folder", nargs="?", type=Path, help="run folder, else $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder
+    folder = sim.run_folder(arguments.folder, "intpost")
     if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("intpost: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return 2
     bench = intbench.settings(arguments.name)
     try:
         time, out = read(folder / f"{arguments.name}_out.txt")

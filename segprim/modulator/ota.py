@@ -169,20 +169,10 @@ def build(name=CELL, gds=None):
 
 
 def write(folder, gds_folder="build/gds", run=True, name=CELL):
-    os.makedirs(folder, exist_ok=True)
     os.makedirs(gds_folder, exist_ok=True)
     gds = os.path.relpath(os.path.join(gds_folder, f"{name}.gds"), folder)
     text, outer = build(name, gds)
-    path = os.path.join(folder, f"{name}.tcl")
-    with open(path, "w") as handle:
-        handle.write(text)
-    if run:
-        drawn = os.path.join(folder, f"{name}.mag")
-        if os.path.exists(drawn):
-            os.remove(drawn)
-        result = magic.run(path, folder)
-        if result.returncode != 0 or not os.path.exists(drawn):
-            raise RuntimeError(f"Magic did not draw {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    magic.draw_cell(folder, name, text, run)
     return outer
 
 

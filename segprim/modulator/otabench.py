@@ -67,13 +67,7 @@ def render(full=True, standalone=False, cell=None, corner=None, seed=None, ampli
 
 
 def write(folder, name="ota", **options):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(render(**options))
-    if options.get("standalone"):
-        sim.spiceinit(folder)
-    return deck
+    return sim.write_deck(folder, name, render(**options), options.get("standalone", False))
 
 
 def main(argv=None):

@@ -10,10 +10,10 @@ peak over the levels of the sweep, its ends interpolated linearly.
 import argparse
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
+from segprim import sim
 from segprim.sim import MeasureError
 from segprim.modulator.otabench import settings
 
@@ -152,12 +152,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.otapost")
     parser.add_argument("folder", nargs="?", type=Path, help="run folder, else $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder
+    folder = sim.run_folder(arguments.folder, "otapost")
     if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("otapost: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return 2
     try:
         found = figures(folder)
     except MeasureError as error:

@@ -167,13 +167,7 @@ def render(ideal=False, standalone=False, cells=None, corner=None, probes=(), li
 
 
 def write(folder, name="sampler", **options):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(render(**options))
-    if options.get("standalone"):
-        sim.spiceinit(folder)
-    return deck
+    return sim.write_deck(folder, name, render(**options), options.get("standalone", False))
 
 
 def main(argv=None):

@@ -1,8 +1,8 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
+from segprim import sim
 from segprim.sampler.measure import MeasureError, figures
 
 LIMITS = Path("signoff/segprim.limits.toml")
@@ -14,12 +14,9 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS)
     arguments = parser.parse_args(argv)
 
-    folder = arguments.folder
+    folder = sim.run_folder(arguments.folder, "post")
     if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("post: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return 2
 
     try:
         result = figures(folder, arguments.limits)
