@@ -298,8 +298,14 @@ on the same schematic reads 73.55 dB, 39.43 MHz and 25.30 MHz
 (``tests/test_ota.py`` holds them within 3 dB and 30%, which a factor of two
 would break). The PMOS load mirror runs at 0.12 V drain-source (gds 77 uS),
 near the edge of saturation; the cascode above it still leaves the first
-stage 40 dB. No hand figure of the noise is made yet, so the noise figure has
-no second opinion.
+stage 40 dB. For the noise, the hand figure is the first stage's thermal
+floor, 2 x 4 k T gamma (gm1 + gm4 + gm10) / gm1^2 with gamma = 2/3: 19.3
+nV/sqrt(Hz) at tt. The ota bench's noise from 3 to 4 MHz, where the flicker
+noise has mostly faded, reads 24.2 nV/sqrt(Hz) (27.6 from 1 to 2 MHz), and
+the test holds the ratio between 0.5 and 1, since the hand figure leaves out
+the cascodes and excess noise. This checks the bench's referral of the noise
+to the input; the in-band figure, which flicker noise sets, has no hand
+figure.
 
 The ota bench
 ~~~~~~~~~~~~~

@@ -211,3 +211,20 @@ def test_hand_gain_and_frequencies_agree_with_the_bench_at_tt(tmp_path):
     assert hand["gain_db"] == pytest.approx(bench["gain_db"], abs=3.0)
     assert hand["ugf_mhz"] == pytest.approx(bench["ugf_mhz"], rel=0.3)
     assert hand["loop_mhz"] == pytest.approx(bench["loop_mhz"], rel=0.3)
+
+
+@pytest.mark.ngspice
+def test_hand_thermal_floor_agrees_with_the_bench_above_the_flicker_corner(tmp_path):
+    cell = tmp_path / "ota.spice"
+    cell.write_text(ota.schematic())
+    points = ota_analysis.operating_points(tmp_path / "op", cell, TT)
+    hand = ota_analysis.thermal_floor(points, TT["temp"])
+    # the bench's noise from 3 to 4 MHz, where the flicker of these devices has mostly faded
+    folder = tmp_path / "bench"
+    deck = otabench.write(folder, standalone=True, cell=str(cell.resolve()), corner=TT, band_low=3e6, band_high=4e6)
+    sim.run(deck, folder, output="ota_ac.txt")
+    text = (folder / "ngspice.log").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("noise_uv = "))
+    density = float(line.split("=")[1]) * 1e-6 / math.sqrt(1e6)
+    # the hand floor leaves out the cascodes and excess noise, so it may read lower, but not by a factor of two
+    assert 0.5 < hand / density < 1.0

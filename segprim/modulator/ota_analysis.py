@@ -7,6 +7,7 @@ parameters of each device (gm, gds) then give the figures by the textbook expres
     Rout1  = [gm6 ro6 (ro4 || ro2)] || [gm8 ro8 ro10]
     f_u    = gm1 / (2 pi Cc)               (cascode compensation: the first stage's current into Cc)
     f_loop = beta f_u, beta = Cf1 / (Cf1 + Cs + Cdac1 + Cp + Cin)
+    S_in   = 2 x 4 k T gamma (gm1 + gm4 + gm10) / gm1^2        (thermal floor of the first stage)
 
 where 1, 2 are the input pair's output-side device, 4 the sink, 6 and 8 the NMOS and PMOS cascodes, 10 the load
 and 11, 12 the output devices, all on the output side of the first stage.
@@ -89,6 +90,20 @@ def figures(points, cc=None, bench=None):
     return {"gain_db": 20 * math.log10(first * second), "first_db": 20 * math.log10(first),
             "second_db": 20 * math.log10(second), "ugf_mhz": unity / 1e6, "loop_mhz": beta * unity / 1e6,
             "beta": beta, "gm1_ms": gm["input"] * 1e3, "cc_ff": cc * 1e15}
+
+
+BOLTZMANN = 1.380649e-23
+# channel thermal noise factor of a saturated MOS in strong inversion, taken for every device here
+GAMMA = 2 / 3
+
+
+def thermal_floor(points, temp):
+    """Input-referred thermal noise density of the first stage, V/sqrt(Hz): both devices of the input pair, the
+    sinks and the PMOS loads, each 4 k T gamma gm referred through gm1 squared; the cascodes, whose noise
+    returns to their own source, and the output stage, which the first stage's gain divides, are left out."""
+    gm1 = points[ROLES["input"]]["gm"]
+    total = sum(points[ROLES[role]]["gm"] for role in ("input", "sink", "load")) / gm1 ** 2
+    return math.sqrt(2 * 4 * BOLTZMANN * (temp + 273.15) * GAMMA * total)
 
 
 def report(points, found):
