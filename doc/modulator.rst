@@ -330,7 +330,8 @@ the gain from the step of INN between levels; it jumped between solutions
 and was dropped.
 
 Figures after extraction (``signoff run signoff/modulator.toml``, rc
-extraction, the tree of the commit that adds the integrators):
+extraction, on the tree of commit abeb1f3; the two-core ``.ci/run`` of
+commit 52b20f9 printed the same figures to every digit):
 
 =============  ======  ======  =======  ======  ======  ======  ========
 figure         tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
@@ -366,7 +367,9 @@ largest step (first run of this section's benches). With 0.40 pF (two units of
 transfer does: Cf2 to the summing node, Cs2 + Cdac2 + 200 fF from there to
 ground, and the Metal5 plate of Cf2 on OUT. Its gain, range, current and
 operating point are those of the ota; its noise and offset reach the input
-divided by the first integrator's gain, so they have no rows:
+divided by the first integrator's gain, so they have no rows. Figures after
+extraction (``signoff run`` on the tree of commit 72b2c12, and the same to
+every digit in the two-core ``.ci/run`` of commit 52b20f9):
 
 =============  ======  ======  =======  ======  ======  ======  ========
 ota2           tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
@@ -440,7 +443,9 @@ in 153 s, trapezoidal integration at the same reltol 0.0671% in 114 s;
 extraction with capacitances only, trapezoidal, read 0.0774% in 55 s. The
 run with gear at 1e-6 was stopped before it ended.
 
-Figures after extraction (same run as the amplifiers'):
+Figures after extraction (capacitances only; ``signoff run`` on the tree
+of commit 854030d, and the same figures to every digit in the two-core
+``.ci/run`` of commit 52b20f9):
 
 =====================  ======  ======  =======  ======  ======  ======  =======
 figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
