@@ -156,12 +156,36 @@ def pair_channel_edge(params, pair):
     return kit.snap(left + 2 * switcharray.span(params, count))
 
 
-def place(blocks, start, base, top_aligned=False):
+def row_blocks(rows, ring_width, plain=()):
+    """Blocks of rows of (name, device, finger width, fingers, length, terminals): a dict of DA, DB, GA, GB and S
+    makes a matched pair (abba with one gate net, centroid with two), a list of (drain, gate, source) a switch
+    array, with a dummy at each end unless its name is in plain. NMOS sit on VSS, PMOS on VDD."""
+    made = []
+    for name, device, width, fingers, length, terminals in rows:
+        bulk = "VSS" if device == "sg13_lv_nmos" else "VDD"
+        if isinstance(terminals, dict):
+            pattern = "abba" if terminals["GA"] == terminals["GB"] else "centroid"
+            params = {"device": device, "width": width, "length": length, "fingers": fingers, "pattern": pattern,
+                      "dummies": 1, "ring_width": ring_width, "bulk": bulk}
+            made.append(Block(name, matchedpair, params, dict(terminals)))
+        else:
+            params = {"device": device, "width": width, "length": length, "fingers": fingers,
+                      "switches": len(terminals), "dummies": 0 if name in plain else 1, "ring_width": ring_width,
+                      "bulk": bulk}
+            nets = {}
+            for (drain, gate, source), names in zip(terminals, switcharray.names(params)):
+                nets.update(dict(zip(names, (drain, gate, source))))
+            made.append(Block(name, switcharray, params, nets))
+    return made
+
+
+def place(blocks, start, base):
+    """Place blocks left to right from start, their rings' lower edges at base; returns the right edge."""
     cursor = start
     for block in blocks:
-        width, height, dx, dy = block.size()
+        width, _, dx, dy = block.size()
         block.x = kit.snap(cursor + dx)
-        block.y = kit.snap(base - height + dy) if top_aligned else kit.snap(base + dy)
+        block.y = kit.snap(base + dy)
         cursor += width + GAP
     return kit.snap(cursor - GAP)
 
@@ -202,14 +226,14 @@ def slot_map(nets):
     return {net: index for index, net in enumerate(nets)}
 
 
-def shift_upper(lower_taps, upper, slots, channel_low, channel_high, start=0.0, reach=8.0, step=0.1, extra=()):
+def shift_upper(lower_taps, upper, slots, channel_low, channel_high, start=0.0, reach=8.0, step=0.1):
     """Place the upper row at the first offset from start to start + reach at which no Metal4 line crosses
     another; the lower row's taps are already known. Returns the offset."""
     for count in range(int(round(reach / step)) + 1):
         offset = kit.snap(start + count * step)
         place(upper, offset, channel_high)
         taps = draw_row(Script("scratch"), upper, "upper")
-        if not conflicts(list(lower_taps) + taps + list(extra), slots, lambda index: track_place(channel_low, index)):
+        if not conflicts(list(lower_taps) + taps, slots, lambda index: track_place(channel_low, index)):
             return offset
     raise ValueError(f"no offset of the upper row up to {reach:g} um keeps its Metal4 lines clear of the lower row's")
 
@@ -280,20 +304,14 @@ def rail_tap(net, rail, x):
     return Tap(net, x, kit.snap(rail.center[1]), "Metal1", "rail")
 
 
-def rail(script, blocks, side):
-    """Metal1 joining the rings of a row along their bottom (side 0) or top (side 1) edges."""
+def rail(script, blocks):
+    """Metal1 joining the rings of a row along their bottom edges, which place() lines up."""
     rings = [block.drawn.outer for block in blocks]
     width = blocks[0].params["ring_width"]
-    if side == 0:
-        y0 = min(outer[1] for outer in rings)
-        if any(abs(outer[1] - y0) > 1e-6 for outer in rings):
-            raise ValueError("the rings of a row must share their bottom edge")
-        shape = Rect("Metal1", rings[0][0], y0, rings[-1][2], kit.snap(y0 + width))
-    else:
-        y1 = max(outer[3] for outer in rings)
-        if any(abs(outer[3] - y1) > 1e-6 for outer in rings):
-            raise ValueError("the rings of a row must share their top edge")
-        shape = Rect("Metal1", rings[0][0], kit.snap(y1 - width), rings[-1][2], y1)
+    y0 = min(outer[1] for outer in rings)
+    if any(abs(outer[1] - y0) > 1e-6 for outer in rings):
+        raise ValueError("the rings of a row must share their bottom edge")
+    shape = Rect("Metal1", rings[0][0], y0, rings[-1][2], kit.snap(y0 + width))
     script.rect(shape)
     return shape
 

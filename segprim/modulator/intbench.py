@@ -13,10 +13,11 @@ from segprim import kit, sim
 from segprim.modulator import integrator, ota, system
 from segprim.sampler.sizing import SIZES
 
-PERIOD = 100.0
-EDGE = 1.0
-# phases in ns from the start of a period: (rise, fall), each edge EDGE long
-PHASES = {"C": (0.0, 50.0), "CP": (0.0, 49.0), "TE": (52.0, 97.0), "T": (52.0, 98.0)}
+PERIOD = system.PERIOD
+EDGE = system.EDGE
+# phases of the system design's clock plan in ns from the start of a period: (rise, fall), each edge EDGE long
+PLAN = {name: (rise, fall) for name, rise, fall, _ in system.CLOCKS}
+PHASES = {"C": PLAN["CLK"], "CP": PLAN["CLKP"], "TE": PLAN["transfer_early"], "T": PLAN["transfer"]}
 # the state is read here in each period, in the track phase after the transfer before it
 READ = 45.0
 # the input moves here in each period, after CLKP has fallen and before the next track

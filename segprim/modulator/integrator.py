@@ -25,10 +25,9 @@ from dataclasses import dataclass
 
 from segprim import kit, magic
 from segprim.blocks import channel
-from segprim.blocks.channel import Block
 from segprim.magic import Script
 from segprim.modulator import ota, system
-from segprim.primitives import caparray, subcircuit, switcharray
+from segprim.primitives import caparray, subcircuit
 from segprim.sampler.sizing import SIZES
 
 NMOS, PMOS = ota.NMOS, ota.PMOS
@@ -101,16 +100,7 @@ def designs():
 
 
 def switch_blocks(rows):
-    made = []
-    for name, device, width, fingers, length, terminals in rows:
-        bulk = "VSS" if device == NMOS else "VDD"
-        params = {"device": device, "width": width, "length": length, "fingers": fingers,
-                  "switches": len(terminals), "dummies": 1, "ring_width": RING, "bulk": bulk}
-        nets = {}
-        for (drain, gate, source), names in zip(terminals, switcharray.names(params)):
-            nets.update(dict(zip(names, (drain, gate, source))))
-        made.append(Block(name, switcharray, params, nets))
-    return made
+    return channel.row_blocks(rows, RING)
 
 
 def capacitance(design):
@@ -192,8 +182,8 @@ def draw(design, script):
     channel.place(upper, offset, channel_high)
     upper_taps = channel.draw_row(script, upper, "upper")
     well = channel.well(script, upper)
-    lower_rail = channel.rail(script, lower, 0)
-    upper_rail = channel.rail(script, upper, 0)
+    lower_rail = channel.rail(script, lower)
+    upper_rail = channel.rail(script, upper)
     between = channel.gaps(upper)
     rail_x = between[0] if between else kit.snap(upper[-1].drawn.outer[2] + channel.GAP / 2)
     taps = lower_taps + upper_taps + [channel.rail_tap("VDD", upper_rail, rail_x)]

@@ -16,9 +16,8 @@ from dataclasses import dataclass
 
 from segprim import kit, magic
 from segprim.blocks import channel
-from segprim.blocks.channel import Block
 from segprim.magic import Rect, Script
-from segprim.primitives import caparray, matchedpair, subcircuit, switcharray
+from segprim.primitives import caparray, subcircuit
 
 CELL = "ota"
 PORTS = ["VDD", "VSS", "IBIAS", "INP", "INN", "OUT"]
@@ -58,23 +57,7 @@ SLOTS = 26
 
 
 def blocks(rows):
-    made = []
-    for name, device, width, fingers, length, terminals in rows:
-        bulk = "VSS" if device == NMOS else "VDD"
-        if isinstance(terminals, dict):
-            pattern = "abba" if terminals["GA"] == terminals["GB"] else "centroid"
-            params = {"device": device, "width": width, "length": length, "fingers": fingers, "pattern": pattern,
-                      "dummies": 1, "ring_width": RING, "bulk": bulk}
-            made.append(Block(name, matchedpair, params, dict(terminals)))
-        else:
-            params = {"device": device, "width": width, "length": length, "fingers": fingers,
-                      "switches": len(terminals), "dummies": 0 if name in PLAIN else 1, "ring_width": RING,
-                      "bulk": bulk}
-            nets = {}
-            for (drain, gate, source), names in zip(terminals, switcharray.names(params)):
-                nets.update(dict(zip(names, (drain, gate, source))))
-            made.append(Block(name, switcharray, params, nets))
-    return made
+    return channel.row_blocks(rows, RING, PLAIN)
 
 
 def cc_params(variant=VARIANTS["ota"]):
@@ -139,8 +122,8 @@ def draw(script, variant=VARIANTS["ota"]):
     channel.place(upper, offset, channel_high)
     taps += channel.draw_row(script, upper, "upper")
     well = channel.well(script, upper)
-    lower_rail = channel.rail(script, lower, 0)
-    upper_rail = channel.rail(script, upper, 0)
+    lower_rail = channel.rail(script, lower)
+    upper_rail = channel.rail(script, upper)
 
     # the compensation capacitor right of both rows, its buses brought to the tracks by Metal4 at its left; a
     # cell that holds the ota carries the channel on to the left

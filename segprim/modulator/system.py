@@ -190,8 +190,8 @@ def predicted(found, noise):
     return mean_sndr(loop, found["amplitude_fs"])
 
 
-# the worst figure of each block after extraction, from the sign-off run that the modulator document names
-# (sections Amplifier and Integrators); None keeps the budget of a block that is not built
+# the worst figure of each built block after extraction, from the sign-off run that the modulator document names
+# (sections Amplifier and Integrators); the blocks not built keep their budgets in measured_prediction
 MEASURED = {
     "ota_gain_db": 68.44,
     "settling_pct": 0.334,
