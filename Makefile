@@ -7,8 +7,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
+# the netlists that the sign-off run extracts, the same files as signoff extract writes
+SIGNED := build/signoff/segprim/netlists
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree system signoff-modulator test unit signoff pending clean
+.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -130,11 +132,23 @@ mc-study: extracted
 
 # seed 1 of make mc at the sign-off bench's step against signoff's own sample of seed 1; after signoff
 mc-agree:
-	$(PYTHON) -m segprim.studies.montecarlo agree build/mc --corner tt --seed 1
+	$(PYTHON) -m segprim.studies.montecarlo agree build/mc --corner tt --seed 1 --cells $(SIGNED)
+
+# short forms of the sampler bench on the 166 runs of a sign-off run of the form before them (REFERENCE, its
+# spec/sampler folder) and against the long form at the six corners; outside CI
+FORMS ?= n23_three
+REFERENCE ?= build/signoff/segprim/spec/sampler
+form-study: extracted
+	$(PYTHON) -m segprim.studies.forms build/forms --forms $(FORMS) --reference $(REFERENCE) --jobs $(JOBS)
+
+# the matched-pair mismatch and the device voltage test of make test, on the netlists of the sign-off run
+signed-studies: signoff
+	$(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --cells $(SIGNED) --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.stress build/stress --extracted $(SIGNED) --jobs $(JOBS)
 
 # the edge bench is left out: make stress holds the same discharge-path devices to 1.5 V drain-source at every
 # time step, at the same corners and supplies and at input levels that include those of the edge bench
-test: unit centroid rings pair-mismatch stress signoff mc-agree signoff-modulator
+test: unit centroid rings signoff mc-agree signed-studies signoff-modulator
 
 pending:
 	@cat signoff/pending

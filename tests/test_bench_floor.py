@@ -19,7 +19,7 @@ def test_sampler_deck():
     assert ".lib" not in deck and ".include" not in deck and ".param vdd" not in deck
     control = deck[deck.index(".control") : deck.index(".endc")]
     assert "{" not in control
-    assert "tran 5e-10 3.75e-06 0 1e-09" in control
+    assert "tran 5e-10 2.65e-06 0 1e-09" in control
     assert "v(xdut.gate)" in control
     assert not re.search(r"^\s*(print|meas)", control, re.MULTILINE)
 
@@ -58,7 +58,7 @@ def test_floor(tmp_path):
     measure.check_length(waves, setup)
     measure.check_phases(waves, setup, measure.supply(waves))
     held = measure.held_values(waves, setup)
-    assert held.size == 32
+    assert held.size == bench.SAMPLER["record"] == 23
     sfdr = measure.sfdr_db(held, setup["cycles"])
     residual = measure.residual(held, setup["cycles"])
     print(f"floor sfdr {sfdr:.1f} dB, residual {residual * 1e6:.2f} uV")

@@ -14,24 +14,6 @@ def test_vgs_values_are_read_per_level_in_order(tmp_path):
     assert characterise.vgs_values(waves, setup) == pytest.approx(drive[:5], abs=1e-9)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_the_peak_is_the_largest_error_of_either_sign(sign):
-    held = sine_record()
-    held[7] += sign * 30e-6
-    held[20] -= sign * 20e-6
-    index, phase, size = characterise.peak(held, 15)
-    assert index == 7
-    assert phase == pytest.approx((360 * 15 * 7 / 32) % 360)
-    assert np.sign(size) == sign and abs(size) > 20e-6
-
-
-def test_the_peak_moves_with_the_larger_error():
-    held = sine_record()
-    held[7] += 20e-6
-    held[20] -= 30e-6
-    assert characterise.peak(held, 15)[0] == 20
-
-
 def test_short_form_just_past_a_fifth_below_the_long_form_is_understated():
     assert characterise.understated(79.9, 100.0)
     assert not characterise.understated(80.1, 100.0)
@@ -50,6 +32,14 @@ def test_a_run_folder_is_read_with_its_arrays(tmp_path):
     assert found["ron"] == pytest.approx([40.0, 41.0, 42.0, 43.0, 44.0], rel=1e-6)
     assert found["held"].size == 32 and found["cycles"] == 15
     assert found["pass"] in (0, 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_peak_of_a_run_is_the_residual_with_its_sign(tmp_path, sign):
+    held = sine_record(spurs=[(2, sign * 30e-6), (3, 5e-6)])
+    found = characterise.read(write_run(tmp_path / "run", held=held), LIMITS)
+    assert abs(found["peak_uv"]) == pytest.approx(found["residual_uv"], rel=1e-9)
+    assert np.sign(found["peak_uv"]) == sign
 
 
 def test_a_missing_or_garbled_run_fails(tmp_path):

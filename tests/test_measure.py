@@ -77,6 +77,57 @@ def test_residual_limit(run_folder, microvolts, passing):
     assert result["pass"] == passing
 
 
+def test_residual_reads_a_peak_that_falls_between_samples():
+    # 32 samples at 15/32 fs put the second harmonic on 16 phases 22.5 degrees apart; one that peaks
+    # half-way between two of them reads cos(11.25 degrees) of its size at the samples alone
+    record, cycles, second = 32, 15, 1e-4
+    angle = 2 * math.pi * cycles * np.arange(record) / record
+    held = sine_record(AMPLITUDE, record=record, cycles=cycles) + second * np.cos(2 * angle - math.pi / 16)
+    assert measure.sampled_residual(held, cycles) == pytest.approx(second * math.cos(math.pi / 16), rel=1e-6)
+    assert measure.residual(held, cycles) == pytest.approx(second, rel=1e-5)
+
+
+def test_residual_peak_gives_its_sign_and_input_phase():
+    record, cycles = 23, 11
+    angle = 2 * math.pi * cycles * np.arange(record) / record
+    held = sine_record(AMPLITUDE, record=record, cycles=cycles) - 5e-5 * np.cos(2 * (angle - math.radians(40)))
+    size, phase = measure.residual_peak(held, cycles)
+    assert size == pytest.approx(-5e-5, rel=1e-5)
+    assert min(abs(phase - 40), abs(phase - 220)) < 0.11
+    shifted = angle - math.radians(25)
+    held = sine_record(AMPLITUDE, record=record, cycles=cycles) + 3e-5 * np.cos(3 * shifted) \
+        + 1e-5 * np.cos(2 * shifted)
+    size, phase = measure.residual_peak(held, cycles)
+    assert size == pytest.approx(4e-5, rel=1e-5)
+    assert phase == pytest.approx(25, abs=0.11)
+
+
+def test_rebuilt_error_passes_through_every_sample():
+    held = sine_record(AMPLITUDE, spurs=[(2, 4e-5), (3, 1e-5), (7, 2e-6)], offset=0.02)
+    held[11] += 3e-6
+    samples = 2 * math.pi * 15 * np.arange(32) / 32
+    wave = measure.error_wave(held, 15, samples)
+    assert np.max(np.abs(wave - (held - measure.fit(held, 15)))) < 1e-15
+
+
+def test_harmonic_orders_of_a_record():
+    orders = measure.harmonic_orders(32, 15)
+    # the second harmonic of bin 15 aliases to bin 30, the third to bin 13, the sixteenth to Nyquist
+    assert (orders[30], orders[13], orders[15], orders[17], orders[16]) == (2, 3, 1, -1, 16)
+    assert sorted(abs(order) for order in measure.harmonic_orders(19, 9)) == sorted([0] + 2 * list(range(1, 10)))
+
+
+def test_residual_of_a_nyquist_pattern():
+    held = sine_record(AMPLITUDE) + 2e-5 * np.cos(math.pi * np.arange(32))
+    assert measure.residual(held, 15) == pytest.approx(2e-5, rel=1e-6)
+
+
+@pytest.mark.parametrize("record, cycles", [(32, 10), (32, 16), (19, 0), (21, 7)])
+def test_residual_refuses_a_record_that_is_not_coherent(record, cycles):
+    with pytest.raises(MeasureError, match="not a coherent record"):
+        measure.residual(np.zeros(record) + np.arange(record) * 1e-6, cycles)
+
+
 def test_record_must_be_finite():
     held = sine_record(AMPLITUDE)
     held[3] = math.nan

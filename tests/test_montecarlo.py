@@ -16,7 +16,8 @@ GOOD = {"sfdr_db": 78.3, "ron_max_ohm": 41.8, "vgs_min_ratio": 0.895, "residual_
 
 
 def record(seed, status="ok", draw=None, **changes):
-    found = {"seed": seed, "corner": "tt", "settings": bench.settings_of(), "seconds": 20.0, "status": status}
+    found = {"seed": seed, "corner": "tt", "settings": bench.settings_of(), "form": montecarlo.form_of(),
+             "seconds": 20.0, "status": status}
     if status == "ok":
         found["figures"] = {**GOOD, **changes}
         found["drawn"] = {"device": "x0", "delvto_v": draw if draw is not None else 1e-3 * seed}
@@ -152,7 +153,7 @@ def test_gather_fails_on_a_missing_sample(tmp_path, capsys):
 def test_run_resumes_and_counts_failures(tmp_path, monkeypatch, capsys):
     ran = []
 
-    def simulate(seed, corner, netlists, work, settings, limits):
+    def simulate(seed, corner, netlists, work, settings, limits, form=None):
         ran.append(seed)
         return record(seed, status="failed" if seed == 4 else "ok")
 
@@ -263,7 +264,7 @@ def test_a_resumed_run_refuses_files_of_other_netlists(tmp_path, monkeypatch):
     netlist.write_text(".subckt bootswitch a\n.ends\n")
     netlists = {"bootswitch": netlist}
     montecarlo.write_sample(tmp_path / "tt", 1, {**record(1), "netlists": montecarlo.fingerprint(netlists)})
-    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: {**record(seed), "netlists": "x"})
+    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest, **options: {**record(seed), "netlists": "x"})
     montecarlo.run(tmp_path / "tt", {"name": "tt"}, netlists, 1, 1)
     netlist.write_text(".subckt bootswitch a b\n.ends\n")
     with pytest.raises(SampleError, match="was run with netlists"):
@@ -272,13 +273,29 @@ def test_a_resumed_run_refuses_files_of_other_netlists(tmp_path, monkeypatch):
 
 def test_a_resumed_run_refuses_files_of_other_settings(tmp_path, monkeypatch):
     montecarlo.write_sample(tmp_path / "tt", 1, {**record(1), "settings": bench.settings_of({"step": 1e-9})})
-    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: record(seed))
+    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest, **options: record(seed))
     with pytest.raises(SampleError, match="was run with settings"):
         montecarlo.run(tmp_path / "tt", {"name": "tt"}, {}, 2, 1)
 
 
+def test_a_resumed_run_refuses_files_of_another_form(tmp_path, monkeypatch):
+    longer = montecarlo.form_of({"record": 32, "cycles": 15, "levels": [0.2, 0.4, 0.6, 0.8, 1.0]})
+    montecarlo.write_sample(tmp_path / "tt", 1, {**record(1), "form": {**longer, "record": 64, "cycles": 29}})
+    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest, **options: record(seed))
+    with pytest.raises(SampleError, match="was run with form"):
+        montecarlo.run(tmp_path / "tt", {"name": "tt"}, {}, 2, 1)
+    with pytest.raises(SampleError, match="differ in form"):
+        montecarlo.summarise([record(1), {**record(2), "form": longer | {"record": 64}}], LIMITS)
+
+
+def test_a_form_sets_only_the_record_and_the_staircase():
+    assert montecarlo.form_of({"record": 19, "cycles": 9})["levels"] == list(bench.SAMPLER["levels"])
+    with pytest.raises(SampleError, match="sets gap"):
+        montecarlo.form_of({"gap": 10e-9})
+
+
 def study_with(tmp_path, monkeypatch, moved, candidates, reference=None, points=(("tt", 1), ("tt", 2))):
-    def simulate(seed, corner, netlists, work, settings, limits):
+    def simulate(seed, corner, netlists, work, settings, limits, form=None):
         key = (seed, settings.get("step"))
         return {**record(seed), "corner": corner["name"], "seconds": 10.0 * len(settings),
                 "settings": bench.settings_of(settings),
@@ -347,7 +364,7 @@ def test_a_resumed_study_reruns_only_what_is_missing_or_different(tmp_path, monk
     (tmp_path / "coarse" / "tt_sample_2" / "record.json").write_text("{garbled")
     ran = []
 
-    def simulate(seed, corner, netlists, work, settings, limits):
+    def simulate(seed, corner, netlists, work, settings, limits, form=None):
         ran.append((seed, settings.get("step")))
         return {**record(seed), "settings": bench.settings_of(settings)}
 
@@ -359,7 +376,7 @@ def test_a_resumed_study_reruns_only_what_is_missing_or_different(tmp_path, monk
 
 
 def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest: record(seed, status="failed"))
+    monkeypatch.setattr(montecarlo, "simulate", lambda seed, *rest, **options: record(seed, status="failed"))
     with pytest.raises(SampleError, match="ngspice failed"):
         montecarlo.study(tmp_path, CANDIDATES, [("tt", 1)], {}, 1)
 

@@ -18,10 +18,12 @@ SAMPLER = {
     "early": TIMING["early"],
     # longest delay from the fall of CLK to the charge transfer
     "gap": 20e-9,
-    "levels": [0.2, 0.4, 0.6, 0.8, 1.0],
+    # the short form of the form study in the yield document; Ron rises and Vgs falls with the input over the
+    # nine levels of the long form, so the ends and the middle of the range hold both rows
+    "levels": [0.2, 0.6, 1.0],
     "current": 20e-6,
-    "record": 32,
-    "cycles": 15,
+    "record": 23,
+    "cycles": 11,
     "offset": 0.6,
     "amplitude": 0.4,
     "cs": kit.mim_total(SIZES["cs"]),

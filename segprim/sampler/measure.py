@@ -209,7 +209,47 @@ def fit(held, cycles):
     return basis @ coefficients
 
 
+# phases of one input cycle at which the rebuilt error is read, besides those of the samples
+PHASES = 3600
+
+
+def harmonic_orders(record, cycles):
+    """The harmonic of the input that each bin of a coherent record holds: bin b holds the harmonic k with
+    k * cycles = b modulo the record, k taken from -record/2 to record/2, and a negative k as the conjugate."""
+    if math.gcd(record, cycles) != 1 or not 0 < cycles < record / 2:
+        raise MeasureError(f"{cycles} cycles in {record} samples is not a coherent record")
+    orders = (np.arange(record) * pow(cycles, -1, record)) % record
+    return np.where(orders > record / 2, orders - record, orders)
+
+
+def error_wave(held, cycles, phases):
+    """The held values less the fit, rebuilt from the harmonics of the record as a function of the input
+    phase in radians; sample n lies at the phase 2 pi cycles n / record. Harmonics above half the record
+    alias onto lower ones and are taken as those."""
+    held = finite("held values", held)
+    orders = harmonic_orders(held.size, cycles)
+    spectrum = np.fft.fft(held - fit(held, cycles))
+    phases = np.asarray(phases, dtype=float)
+    return np.real(np.exp(1j * np.outer(phases, orders)) @ spectrum) / held.size
+
+
+def residual_peak(held, cycles):
+    """Signed size and input phase in degrees of the largest rebuilt error over a whole input cycle, so that
+    the figure does not hang on where the samples fall."""
+    held = finite("held values", held)
+    samples = np.mod(2 * math.pi * cycles * np.arange(held.size) / held.size, 2 * math.pi)
+    phases = np.concatenate([np.linspace(0, 2 * math.pi, PHASES, endpoint=False), samples])
+    wave = error_wave(held, cycles, phases)
+    index = int(np.argmax(np.abs(wave)))
+    return float(wave[index]), float(math.degrees(phases[index]))
+
+
 def residual(held, cycles):
+    return abs(residual_peak(held, cycles)[0])
+
+
+def sampled_residual(held, cycles):
+    """The largest error at the samples alone, as the record of 32 samples read the residual before."""
     held = finite("held values", held)
     return float(np.max(np.abs(held - fit(held, cycles))))
 
@@ -312,6 +352,7 @@ def figures(folder, limits_path=None):
     result = {
         "sfdr_db": sfdr_db(held, setup["cycles"]),
         "residual_uv": residual(held, setup["cycles"]) * 1e6,
+        "sampled_residual_uv": sampled_residual(held, setup["cycles"]) * 1e6,
         "vgs_min_ratio": vgs_min(waves, setup) / vdd,
         "ron_max_ohm": ron_max(waves, setup),
         "clock_current_ua": clock_current(waves, setup) * 1e6,

@@ -43,13 +43,6 @@ def errors(held, cycles):
     return held - measure.fit(held, cycles), phase
 
 
-def peak(held, cycles):
-    """Index, phase in degrees and signed size in volts of the largest fit error."""
-    error, phase = errors(held, cycles)
-    index = int(np.argmax(np.abs(error)))
-    return index, float(phase[index]), float(error[index])
-
-
 def read(folder, limits):
     """Figures of one run and the arrays behind the plots."""
     folder = Path(folder)
@@ -57,9 +50,9 @@ def read(folder, limits):
     setup = measure.read_setup(folder / measure.SETUP)
     waves = measure.read_waves(folder / measure.WAVES)
     held = measure.held_values(waves, setup)
-    index, phase, size = peak(held, setup["cycles"])
+    size, phase = measure.residual_peak(held, setup["cycles"])
     found.update(held=held, cycles=setup["cycles"], ron=measure.ron_values(waves, setup),
-                 vgs=vgs_values(waves, setup), peak_index=index, peak_phase=phase, peak_uv=size * 1e6)
+                 vgs=vgs_values(waves, setup), peak_phase=phase, peak_uv=size * 1e6)
     return found
 
 

@@ -24,6 +24,7 @@ VDD = 1.08
 FIGURES = {"sfdr": "sfdr_db", "ron": "ron_max_ohm", "vgs": "vgs_min_ratio", "residual": "residual_uv"}
 UNITS = {"sfdr": "dB", "ron": "ohm", "vgs": "VDD", "residual": "uV"}
 TOGETHER = "all four"
+FORM_KEYS = ("record", "cycles", "levels")
 DRAW = re.compile(r"^@n\.xdut\.(\S+)\.nsg13_lv_nmos\[delvto\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -155,12 +156,24 @@ def drawn(log):
         raise SampleError(f"the drawn threshold shift {value!r} is not a number") from None
 
 
-def simulate(seed, corner, netlists, work, settings=None, limits=LIMITS):
+def form_of(form=None):
+    """Record length, fundamental bin and staircase of the sampler bench, with form in place of some of them."""
+    merged = {key: bench.SAMPLER[key] for key in FORM_KEYS}
+    unknown = set(form or {}) - set(FORM_KEYS)
+    if unknown:
+        raise SampleError(f"a form sets {', '.join(sorted(unknown))}, not only {', '.join(FORM_KEYS)}")
+    merged.update(form or {})
+    merged["levels"] = list(merged["levels"])
+    return merged
+
+
+def simulate(seed, corner, netlists, work, settings=None, limits=LIMITS, form=None):
     """Runs seed in the folder work and returns its record; a failed run gives a record with its reason.
     Seed None runs the corner without mismatch. Settings replace some of the simulator settings, and None
-    keeps the sign-off bench's."""
+    keeps the sign-off bench's; form does the same for the record and the staircase."""
     begin = time.monotonic()
-    record = {"seed": seed, "corner": corner["name"], "settings": bench.settings_of(settings)}
+    record = {"seed": seed, "corner": corner["name"], "settings": bench.settings_of(settings),
+              "form": form_of(form)}
     try:
         record["netlists"] = fingerprint(netlists)
         draws = []
@@ -169,7 +182,7 @@ def simulate(seed, corner, netlists, work, settings=None, limits=LIMITS):
             draws = [f"@n.xdut.{device}.nsg13_lv_nmos[delvto]"]
         deck = bench.write(work, standalone=True, cells=netlists, seed=seed, settings=settings, draws=draws,
                            corner={"process": corner["process"], "temp": corner["temp"], "cap": corner["cap"],
-                                   "vdd": VDD})
+                                   "vdd": VDD}, **(form or {}))
         for stale in (measure.WAVES, measure.SETUP):
             (Path(work) / stale).unlink(missing_ok=True)
         sim.run(deck, work)
@@ -200,7 +213,7 @@ def summarise(records, limits):
     seeds = [record["seed"] for record in records]
     if len(set(seeds)) != len(seeds):
         raise SampleError("a seed is counted twice")
-    for key in ("corner", "settings", "netlists"):
+    for key in ("corner", "settings", "form", "netlists"):
         values = {json.dumps(record.get(key)) for record in records}
         if len(values) > 1:
             raise SampleError(f"the samples differ in {key}: {', '.join(sorted(values))}")
@@ -301,7 +314,7 @@ def run(folder, corner, netlists, count, jobs, settings=None, limits=LIMITS):
     """Runs every seed from 1 to count that has no file yet, on jobs workers with a run folder each."""
     folder = Path(folder)
     todo = [seed for seed in range(1, count + 1) if not sample_path(folder, seed).exists()]
-    stamp = {"corner": corner["name"], "settings": bench.settings_of(settings),
+    stamp = {"corner": corner["name"], "settings": bench.settings_of(settings), "form": form_of(),
              "netlists": fingerprint(netlists) if netlists else None}
     for seed in sorted(set(range(1, count + 1)) - set(todo)):
         found = read_sample(folder, seed)
@@ -406,8 +419,9 @@ def within(largest):
     return all(abs(largest[figure]) < limit for figure, limit in TOLERANCE.items())
 
 
-def earlier(path, settings, stamp):
-    """The record of a study run that an interrupted study left, if it ran the same settings and netlists."""
+def earlier(path, settings, stamp, form=None):
+    """The record of a study run that an interrupted study left, if it ran the same settings, form and
+    netlists."""
     if not Path(path).is_file():
         return None
     try:
@@ -415,42 +429,49 @@ def earlier(path, settings, stamp):
     except (json.JSONDecodeError, UnicodeDecodeError):
         return None
     if record.get("status") != "ok" or record.get("settings") != bench.settings_of(settings) \
-            or record.get("netlists") != stamp:
+            or record.get("netlists") != stamp or record.get("form") != form_of(form):
         return None
     return record
 
 
-def kept(seed, corner, netlists, work, settings, limits):
+def kept(seed, corner, netlists, work, settings, limits, form=None):
     """simulate, with the record left in the run folder for a resumed study."""
-    record = simulate(seed, corner, netlists, work, settings, limits)
+    record = simulate(seed, corner, netlists, work, settings, limits, form=form)
     write_record(Path(work) / "record.json", record)
     return record
 
 
-def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIMITS):
-    """Every candidate of simulator settings at every (corner, seed) point; a seed of None is the corner
-    without mismatch. Moves are taken from the reference figures, else from the candidate named fine."""
+def run_resumed(folder, runs, netlists, jobs, limits):
+    """Every (label, corner, seed) of runs, a map to its (settings, form), in the folder label/point under
+    folder, taking the records that an interrupted study left there; a run that failed is an error."""
     corners = {corner["name"]: corner for corner in CORNERS}
-    unknown = sorted({corner for corner, _ in points} - set(corners))
+    unknown = sorted({corner for _, corner, _ in runs} - set(corners))
     if unknown:
         raise SampleError(f"no corner {', '.join(unknown)}")
-    if reference is None and "fine" not in candidates:
-        raise SampleError("without reference figures the study must run the fine settings")
     stamp = fingerprint(netlists) if netlists else None
     results, calls = {}, {}
-    for name, settings in candidates.items():
-        for corner, seed in points:
-            work = Path(folder) / name / point_name(corner, seed)
-            found = earlier(work / "record.json", settings, stamp)
-            if found:
-                results[(name, corner, seed)] = found
-            else:
-                calls[(name, corner, seed)] = (kept, seed, corners[corner], netlists, work, settings, limits)
+    for (label, corner, seed), (settings, form) in runs.items():
+        work = Path(folder) / label / point_name(corner, seed)
+        found = earlier(work / "record.json", settings, stamp, form)
+        if found:
+            results[(label, corner, seed)] = found
+        else:
+            calls[(label, corner, seed)] = (kept, seed, corners[corner], netlists, work, settings, limits, form)
     ran, failures = sim.parallel(calls, jobs)
     results.update(ran)
     failed = [f"{key}: {record['reason']}" for key, record in results.items() if record["status"] != "ok"]
     if failures or failed:
         raise SampleError("; ".join(failures + failed))
+    return results
+
+
+def study(folder, candidates, points, netlists, jobs, reference=None, limits=LIMITS):
+    """Every candidate of simulator settings at every (corner, seed) point; a seed of None is the corner
+    without mismatch. Moves are taken from the reference figures, else from the candidate named fine."""
+    if reference is None and "fine" not in candidates:
+        raise SampleError("without reference figures the study must run the fine settings")
+    runs = {(name, corner, seed): (settings, None) for name, settings in candidates.items() for corner, seed in points}
+    results = run_resumed(folder, runs, netlists, jobs, limits)
     if reference is None:
         reference = {(corner, seed): results[("fine", corner, seed)]["figures"] for corner, seed in points}
     missing = [point for point in points if point not in reference]

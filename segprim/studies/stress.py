@@ -15,8 +15,8 @@ from segprim.studies.edges import CORNERS, SUPPLIES
 LIMITS = {"gate-source": 1.65, "gate-drain": 1.65, "gate-bulk, off": 1.65, "drain-source": 1.5}
 # a channel counts as off while the gate is less than this above the lower of source and drain (NMOS)
 OFF_DRIVE = 0.3
-# a short sampler record: the staircase of five levels and eight held samples
-SHORT = {"record": 8, "cycles": 3}
+# a short sampler record: a staircase of five levels and eight held samples
+SHORT = {"record": 8, "cycles": 3, "levels": [0.2, 0.4, 0.6, 0.8, 1.0]}
 # mismatch draws of the run with the least margin
 SEEDS = tuple(range(1, 11))
 
