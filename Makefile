@@ -10,7 +10,7 @@ SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 # the netlists that the sign-off run extracts, the same files as signoff extract writes
 SIGNED := build/signoff/segprim/netlists
 
-.PHONY: all views cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies test unit signoff pending clean
+.PHONY: all views sampler-build cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -23,6 +23,12 @@ build/views/bootswitch.spice build/views/cs_array.spice &: $(PYTHON) $(SOURCES)
 	$(PYTHON) -m segprim.sampler.netlist build/views
 
 views: build/views/bootswitch.spice
+
+# what a fault of the sampler rebuilds in its copy: the sampler's netlists, its two cells and its bench
+sampler-build: $(PYTHON) views
+	$(PYTHON) -m segprim.cells tests/cases --only cs_array
+	$(PYTHON) -m segprim.blocks.bootswitch tests/cases
+	$(PYTHON) -m segprim.sampler.bench build/benches
 
 cases: $(PYTHON) views
 	$(PYTHON) -m segprim.cells tests/cases
@@ -138,8 +144,11 @@ mc-agree:
 # spec/sampler folder) and against the long form at the six corners; outside CI
 FORMS ?= n23_three
 REFERENCE ?= build/signoff/segprim/spec/sampler
+LONG_AT ?=
+CORNERS ?= tt,ff_hot,fs_hot,tt_hot
 form-study: extracted
-	$(PYTHON) -m segprim.studies.forms build/forms --forms $(FORMS) --reference $(REFERENCE) --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.forms build/forms --forms $(FORMS) --reference $(REFERENCE) --corners $(CORNERS) \
+		--long-at "$(LONG_AT)" --jobs $(JOBS)
 
 # the matched-pair mismatch and the device voltage test of make test, on the netlists of the sign-off run
 signed-studies: signoff

@@ -109,22 +109,26 @@ voltages`_), and the other devices keep the sizes of the first cut
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/segprim.toml`` on commit
-12b7665, on four cores of an 8-core machine, with 914 s in the spec check
-and 280 s in the faults. Every cell is extracted with wire resistance
-(``parasitics = "rc"``). The bench is the short form (five staircase levels,
-32 held samples, fin = 15/32 fs) at 1.08 V, with t_early = 1 ns, the 20 ns
-transfer gap and the simulator settings of the yield document. The margin
-is the distance to the limit at the worst corner.
+The figures below come from ``signoff run signoff/segprim.toml`` in the
+two-core ``.ci/run`` of commit ae4201f (see `Run time of CI`_), with 1457 s
+in the spec check and 433 s in the faults. A run of the same bench and
+layout on eight cores, 350 s in the spec check, wrote the same post log for
+every one of the 166 runs and of the fault runs. Every cell is extracted with wire
+resistance (``parasitics = "rc"``). The bench is the short form (three
+staircase levels, 23 held samples at fin = 11/23 fs, the residual the peak
+of the held error rebuilt over the input phase, see the yield document) at
+1.08 V, with t_early = 1 ns, the 20 ns transfer gap and the simulator
+settings of the yield document. The margin is the distance to the limit at
+the worst corner.
 
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  margin
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
-SFDR (dB)           at least 66    78.39   76.57   79.60    84.75   80.76   78.87   10.57 dB
-residual (uV)       at most 150    49.86   60.49   42.27    31.27   40.88   48.37   89.5 uV
+SFDR (dB)           at least 66    78.19   76.32   79.40    84.16   80.41   78.55   10.32 dB
+residual (uV)       at most 150    50.64   62.91   44.03    33.34   42.60   50.30   87.1 uV
 smallest Vgs (VDD)  at least 0.85  0.8960  0.8983  0.8928   0.8899  0.8933  0.8948  0.0399
 largest Ron (ohm)   at most 500    41.33   49.38   37.04    41.27   42.78   44.75   451 ohm
-clock current (uA)  stretch, 1.0   2.97    3.05    2.97     3.56    3.23    3.22    missed
+clock current (uA)  stretch, 1.0   2.97    3.05    2.97     3.56    3.23    3.23    missed
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 
 ff_hot, fs_hot and tt_hot are at 125 C. The SFDR stretch row (74 dB) is met
@@ -139,17 +143,26 @@ spread over the samples, read from each sample's post log, is:
 =========  ==============  ==============  ================  ==============
 corner     SFDR (dB)       residual (uV)   Vgs (VDD)         Ron (ohm)
 =========  ==============  ==============  ================  ==============
-tt         78.07 to 78.60  47.96 to 51.03  0.8939 to 0.8975  40.98 to 41.98
-ff_hot     81.77 to 89.01  29.20 to 37.16  0.8873 to 0.8920  41.03 to 41.89
-fs_hot     79.47 to 82.01  37.68 to 45.31  0.8911 to 0.8951  42.51 to 43.42
-tt_hot     78.08 to 79.45  45.84 to 52.17  0.8927 to 0.8965  44.43 to 45.46
+tt         77.83 to 78.39  49.09 to 52.55  0.8939 to 0.8975  40.98 to 41.98
+ff_hot     81.32 to 87.71  30.49 to 39.47  0.8873 to 0.8920  41.03 to 41.89
+fs_hot     79.16 to 81.57  39.91 to 47.07  0.8911 to 0.8951  42.51 to 43.42
+tt_hot     77.77 to 79.18  47.43 to 53.95  0.8927 to 0.8965  44.43 to 45.46
 =========  ==============  ==============  ================  ==============
+
+The circuit and layout are those of commit 12b7665, whose sign-off run
+with the record before (five levels, 32 held samples at 15/32 fs, the
+largest held error) read 78.39, 76.57, 79.60, 84.75, 80.76 and 78.87 dB and
+49.86, 60.49, 42.27, 31.27, 40.88 and 48.37 uV at the six corners, and the
+same Vgs and Ron. The new record reads the SFDR 0.20 to 0.59 dB lower and
+the residual 0.77 to 2.43 uV higher at every corner, closer to the long
+form (see `Long form`_). The spread of the residual over the mismatch
+samples moved from 47.96 to 51.03 uV to 49.09 to 52.55 uV at tt and from
+29.20 to 37.16 uV to 30.49 to 39.47 uV at ff_hot.
 
 Against the run of commit ed8bc95 (fine settings, the tap strip, one ground
 device on the bottom of Cb), the smallest Vgs rose from 0.8883 to
-0.8899 VDD, because the hand analysis sized Cb for the ring's larger well,
-the worst residual fell from 60.57 to 60.49 uV and the worst SFDR rose
-from 76.48 to 76.57 dB. The clock current fell from 3.05 to 3.91 uA to
+0.8899 VDD, because the hand analysis sized Cb for the ring's larger well.
+The clock current fell from 3.05 to 3.91 uA to
 2.97 to 3.56 uA. The settings alone moved it by under 0.002 uA (two-core
 run of 8990a42), and the hand analysis' charge per cycle rose from 160.5
 to 165.4 fC at tt (the gate of the second ground device), so the fall comes
@@ -157,12 +170,14 @@ from current that the hand analysis does not count. The likely cause is
 the shorter crowbar of the second delay inverter, whose input now falls
 faster, but no run has traced it.
 
-``make mc`` repeated the tt row with 500 samples on the layout of c8a2269
-(the yield document). All 500 met the four rows, a yield of 1 with a 95%
-interval of 0.9926 to 1, and the worst values were 77.98 dB, 51.51 uV,
-0.8914 VDD and 42.50 ohm. At ff_hot, with the fine settings, all 500 met
-them too, with worst values of 81.40 dB, 39.60 uV, 0.8835 VDD and
-42.49 ohm. Neither has been run on the present layout.
+``make mc`` repeated the tt row with 500 samples on the present layout
+and the short form of commit ae4201f (the yield document). All 500 met the
+four rows, a yield of 1 with a 95% interval of 0.9926 to 1, and the worst
+values were 77.83 dB, 52.80 uV, 0.8923 VDD and 41.98 ohm. On the layout of
+c8a2269 and the record before, the same run gave worst values of 77.98 dB,
+51.51 uV, 0.8914 VDD and 42.50 ohm, and at ff_hot, with the fine settings,
+81.40 dB, 39.60 uV, 0.8835 VDD and 42.49 ohm. ff_hot has not been run with
+500 samples on the present layout.
 
 The area of ``bootswitch`` is 1026.5 um2 against 1500 um2.
 
@@ -171,71 +186,79 @@ more gate drive (0.8960 against 0.9212 at tt) and adds about 9 ohm of wiring
 to Ron (41.33 against 32.60 ohm at tt), which is signal independent. The
 crossings outside CI, run on the same layout, are in the crossings document.
 
-One sampler run on the extracted netlists at tt takes 22.9 s on one thread
-with the bench's present simulator settings, against 73.2 s with the fine
-settings that it used before, timed side by side with four runs at once on
-the layout of 9cb1f93. The settings study that chose them is in the yield
-document.
+One sampler run on the extracted netlists at tt takes 14.0 s on one thread
+with the short form of 23 held samples, against 19.5 s with the record of
+32 before it, timed side by side with seven runs at once (yield document,
+form study). With the fine settings that the bench used before the settings
+study, the record of 32 took 73.2 s against 22.9 s with the present
+settings, side by side with four runs at once on the layout of 9cb1f93.
 
 Run time of CI
 --------------
 
-``.ci/run`` on a clean clone of commit 8990a42 with an empty HOME,
-restricted to two cores (``taskset -c 0,1``), ended with SIGNOFF OPEN and
-exit status 0 in 48 min 27 s, against the budget of 60 minutes. It used
-95.0 CPU-minutes. Every job count follows the cores that the process may
-use, so the sign-off run and the Python runners ran two jobs at once. Two
-other cores of the same 8-core machine were running the per-part timing
-below, and four more ran other simulations, so the figure includes their
-load on the memory. On commit 683a960, which adds ten mismatch runs to the
-device voltage test and moves the code into packages, the same two-core run
-ended with SIGNOFF OPEN and exit status 0 in 44 min 43 s and 87.4
-CPU-minutes, with fewer other runs on the machine (1774 s in the spec check
-and 397 s in the faults).
+``.ci/run`` on a clean clone of commit ae4201f with an empty HOME,
+restricted to two cores (``taskset -c 2,3``), ended with SIGNOFF OPEN and
+exit status 0 in 44 min 49 s, against the budget of 60 minutes. The same
+run of commit 102e247, the last before the new record, ran at the same time
+on two other cores of the same 8-core machine (``taskset -c 0,1``) and
+ended with SIGNOFF OPEN and exit status 0 in 56 min 15 s. The other four
+cores ran short studies for part of the time. Every job count follows the
+cores that the process may use, so the sign-off runs and the Python runners
+ran two jobs at once.
 
-The table gives the CPU time of each part of ``make test`` (user and
-system, from ``/usr/bin/time`` around each make target in order, on a
-second clean clone on two other cores of the same machine at the same
-time) against the run of commit 9cb1f93 before the settings study, which
-ran on four cores with the study on the other four. The checks of the
-sign-off run are given as their wall time, and the CPU time of the spec
-and faults checks is close to the wall time times the number of cores.
+The table gives the CPU time (user and system) and the wall time of each
+part of ``.ci/run`` in those two runs, from ``/usr/bin/time`` around every
+recipe line of ``make test`` (make's ``SHELL``), so the lines of the fault
+builds, which run inside the sampler's sign-off run, are counted in it and
+given again on their own.
 
-=====================================  ============  ============  ===================
-part                                   before        after         after, wall on
-                                       (CPU s)       (CPU s)       two cores (s)
-=====================================  ============  ============  ===================
-virtual environment                    19            18            19
-make (views, cases, benches, analysis) 47            52            29
-unit tests                             72            53            37
-edge bench                             83            not run       not run
-centroid check                         7             6             6
-ring check                             5             5             5
-matched-pair mismatch                  208           231           119
-device voltage test                    348           337           175
-signoff: drc, lvs, pex                 (20 s wall)   (99 s wall)   99
-signoff: spec                          (3133 s wall  (2055 s wall  2055
-                                       on 4 cores)   on 2 cores)
-signoff: faults                        (939 s wall   (458 s wall   458
-                                       on 4 cores)   on 2 cores)
-signoff, all checks                    15115         4996          2518
-agreement of make mc with signoff      74            26            26
-all                                    15977         5724          2935
-=====================================  ============  ============  ===================
+======================================  ==========  ==========  ==========  ==========
+part                                    before      after       before      after
+                                        (CPU s)     (CPU s)     (wall s)    (wall s)
+======================================  ==========  ==========  ==========  ==========
+virtual environment                     21          21          22          22
+make (views, cases, benches, analysis)  81          82          49          50
+unit tests                              73          67          49          46
+centroid and ring checks                6           6           6           6
+matched-pair mismatch                   220         218         111         110
+device voltage test                     573         617         290         320
+signoff run of the sampler              5146        3713        2588        1891
+of it, the fault builds                 122         134         124         135
+agreement of make mc with signoff       24          22          24          22
+signoff run of the modulator            463         440         239         225
+all                                     6606        5187        3378        2691
+======================================  ==========  ==========  ==========  ==========
 
-The sign-off run went from 252 to 83 CPU-minutes, most of it through the
-sampler bench's settings (yield document), which cut the 166 runs of the
-spec check and the 36 runs of the faults check to about a third. Two runs
-were cut because they cost more than they proved. The edge bench holds the
-drain-source voltage of the discharge path at the corners, supplies and
-input levels where the device voltage test holds every device at every time
-step, so it left ``make test`` and stays as ``make edges``. The fault
-builds ran ``make``, whose hand analysis (about 40 CPU-seconds) only feeds
-the rebuilt check, which the fault runs do not hold, so they now run ``make
-views cases benches``. The rest proves something that no other part does
-and stays: the unit tests, the centroid and ring checks, the matched-pair
-mismatch against its Pelgrom figure, the device voltage test and the
-agreement of the yield runner with the sign-off run.
+The sampler's sign-off run went from 5146 to 3713 CPU-seconds, 72% of what
+it cost on commit 102e247, against the aim of 60%. Its spec check took
+2094 s before and 1457 s after, and its faults check 493 s and 433 s. Most
+of the saving is the record (yield document): 26.5 periods of 100 ns
+against 37.5, 14.0 s against 19.5 s a run. The records that would reach 60%
+(19 held samples at 9/19 fs with three levels, 12.0 s a run, or 15 or 16
+samples) read the residual more than 2% below the long form at tt and
+ff_hot, so they were not taken. numpy's BLAS started a thread for every
+core that the post script of each run may use, and those threads spent CPU
+time waiting, so the library now sets one thread. A post script at tt took
+0.26 against 1.14 CPU-seconds on eight cores, about 180 CPU-seconds over
+the 202 runs of the spec and faults checks there, and about 0.24 against
+0.30 CPU-seconds on two, where the saving is under 20 CPU-seconds. The matched-pair mismatch and the device voltage test now run
+after the sign-off run and read the netlists that it extracted, in place of
+two more ``signoff extract`` calls (about 8 CPU-seconds), and so does the
+agreement of ``make mc``. The faults of the sampler rebuild only the
+sampler's netlists, its two cells and its bench (``make sampler-build``)
+since the run above, in place of every cell and bench of both
+configurations, about 12 CPU-seconds a fault. The rest proves something
+that no other part does and stays: the unit tests, the centroid and ring
+checks, the matched-pair mismatch against its Pelgrom figure, the device
+voltage test and the agreement of the yield runner with the sign-off run.
+The device voltage test and the matched-pair mismatch differ between the
+two runs by the load on the machine, since their runs did not change.
+
+Before this change, the settings study had taken the sign-off run from 252
+to 83 CPU-minutes (two-core run of 8990a42, 48 min 27 s), most of it through
+the sampler bench's simulator settings, and the edge bench had left ``make
+test``, because the device voltage test holds the same devices at every time
+step, at the same corners, supplies and input levels.
 
 Long form
 ---------
@@ -244,40 +267,47 @@ Long form
 extracted netlists at the six sign-off corners, beside the short form that
 the sign-off run uses. The long form has nine staircase levels (0.2 V to
 1.0 V in 0.1 V steps) and 128 held samples at fin = 61/128 fs, and takes
-about 75 s a run with the bench's settings. The figures below are from
-``make characterise`` on commit 12b7665, whose circuit and layout are those
-of cf3dd6f. The peak is the held value that is furthest from the fit, given
-by the input phase at that sample and its signed size.
+about 75 s a run with the bench's settings. The figures below are from the
+runs of the form study of the yield document on the bench and layout of
+commit ae4201f, the same decks that ``make characterise`` writes. The peak
+is the largest error of the held values against the fit, rebuilt over the
+input phase, given by its phase and its signed size, and the last column
+is the largest error at the samples alone.
 
-=======  =====  =========  =============  =========  =========  =========  ==========
-corner   form   SFDR (dB)  residual (uV)  Vgs (VDD)  Ron (ohm)  peak at    peak (uV)
-=======  =====  =========  =============  =========  =========  =========  ==========
-tt       short  78.39      49.86          0.8960     41.33      45.0 deg   -49.86
-tt       long   78.21      50.76          0.8960     41.33      42.2 deg   -50.76
-ss_hot   short  76.57      60.49          0.8983     49.38      33.8 deg   -60.49
-ss_hot   long   76.35      62.74          0.8983     49.38      36.6 deg   -62.74
-ff_cold  short  79.60      42.27          0.8928     37.04      135.0 deg  +42.27
-ff_cold  long   79.44      43.20          0.8928     37.04      309.4 deg  +43.20
-ff_hot   short  84.75      31.27          0.8899     41.27      22.5 deg   -31.27
-ff_hot   long   84.24      33.37          0.8899     41.27      22.5 deg   -33.37
-fs_hot   short  80.76      40.87          0.8933     42.78      33.8 deg   -40.87
-fs_hot   long   80.46      42.46          0.8933     42.78      28.1 deg   -42.46
-tt_hot   short  78.87      48.37          0.8948     44.75      45.0 deg   -48.37
-tt_hot   long   78.61      49.67          0.8948     44.75      33.8 deg   -49.67
-=======  =====  =========  =============  =========  =========  =========  ==========
+=======  =====  =========  =============  =========  =========  =========  ==========  =========
+corner   form   SFDR (dB)  residual (uV)  Vgs (VDD)  Ron (ohm)  peak at    peak (uV)   sampled
+                                                                                       (uV)
+=======  =====  =========  =============  =========  =========  =========  ==========  =========
+tt       short  78.19      50.64          0.8960     41.33      308.7 deg  +50.64      49.91
+tt       long   78.21      50.89          0.8960     41.33      41.5 deg   -50.89      50.76
+ss_hot   short  76.32      62.91          0.8983     49.38      33.9 deg   -62.91      62.61
+ss_hot   long   76.35      62.84          0.8983     49.38      35.3 deg   -62.84      62.74
+ff_cold  short  79.40      44.03          0.8928     37.04      218.4 deg  -44.03      44.01
+ff_cold  long   79.44      43.31          0.8928     37.04      310.8 deg  +43.31      43.20
+ff_hot   short  84.16      33.34          0.8899     41.27      22.4 deg   -33.34      32.23
+ff_hot   long   84.24      33.44          0.8899     41.27      23.7 deg   -33.44      33.37
+fs_hot   short  80.41      42.60          0.8933     42.78      27.3 deg   -42.60      42.20
+fs_hot   long   80.46      42.46          0.8933     42.78      28.2 deg   -42.46      42.46
+tt_hot   short  78.55      50.30          0.8948     44.75      36.0 deg   -50.30      49.71
+tt_hot   long   78.61      49.94          0.8948     44.75      40.8 deg   -49.94      49.67
+=======  =====  =========  =============  =========  =========  =========  ==========  =========
 
-At every corner the short form reads a residual within 7% of the long
-form's (0.91 to 4.2 uV lower) and an SFDR within 0.51 dB, so no corner
-reads more than 20% low and the short record is kept. The error of the
-held values against the fit is mostly a second harmonic of the input at
-every corner (below), whose extremes lie 90 degrees apart, near 35, 125,
-215 and 305 degrees. The 32 phases of the short record are 11.25 degrees
-apart, so one of them lies within 5.6 degrees of an extreme, which reads
-the second harmonic at least 98% of its peak. At ff -40 C the lobes are of
-nearly equal size, so the two forms pick different ones. At ff 125 C the review's own bench (64 held samples at
+At every corner the short form reads a residual within -0.50% and +1.67%
+of the long form's and an SFDR 0.02 to 0.08 dB below it. The record before
+(32 held samples at 15/32 fs, the largest held error) read the residual
+2.0% to 6.5% below the long form (31.27 against 33.37 uV at ff_hot, commit
+12b7665) and the SFDR up to 0.51 dB above it. The error of the held values
+against the fit is mostly a second harmonic of the input at every corner
+(below), whose extremes lie 90 degrees apart, near 35, 125, 215 and 305
+degrees, so the two forms may pick different extremes where two are of
+nearly equal size (tt and ff -40 C). The rebuilt peak reads an extreme
+whole wherever it falls between samples. At ff_hot the leakage of the off
+bottom switch adds a third and a fourth harmonic of 11 and 5 uV whose
+phases move with fin, and 11/23 fs lies nearer to the long form's 61/128 fs
+than 15/32 fs does. At ff 125 C the review's own bench (64 held samples at
 29/64 fs, its own integrator, netlists of a2c7097) gave 51.4 uV where the
 sign-off run gave 35.62 uV on that layout. The long form here, on the
-present layout, reads 33.37 uV, so the difference is not a phase that the
+present layout, reads 33.44 uV, so the difference is not a phase that the
 short record misses. Its cause is not known, because that bench is not part
 of the project.
 
@@ -297,13 +327,13 @@ Turn-off instants
 -----------------
 
 ``make turnoff`` runs the sampler bench on the extracted netlists at the six
-sign-off corners with a 0.05 ns output grid and reads, at each of the 32
-sampling edges, when each switch opens. A switch counts as open once its
+sign-off corners with a 0.05 ns output grid and reads, at each sampling
+edge of the held record, when each switch opens. A switch counts as open once its
 gate drive is below 0.3 V: CLKP over the lower of BOT and VSS for the
 bottom switch, the main gate over the higher of VIN and TOP for the main
 switch. Times are from the start of the CLK fall. The figures below are
 from ``make turnoff`` on commit 12b7665 (the layout of cf3dd6f), with the
-sampler bench's settings.
+sampler bench's settings and the record of that time (32 sampling edges).
 
 =======  ==============  ============  ============  ============  =================
 corner   t_early (ns)    bottom (ns)   main (ns)     skew (ns)     BOT (mV)
@@ -436,8 +466,8 @@ therefore even in the input and appears as a second harmonic.
 saves the channel current (``ids`` of the PSP model) of every finger of the
 bottom-plate switch and of the main switch, integrates it over the early
 window (from the end of the CLKP fall to the turn-off of the main switch) and
-over the float (from the turn-off to the start of the transfer) for each of
-the 32 held samples, and reads the signal-dependent part of the bottom-plate
+over the float (from the turn-off to the start of the transfer) for each
+held sample, and reads the signal-dependent part of the bottom-plate
 charge onto Cs as the residual does. It also checks the largest float charge
 against a DC operating point of the drawn bottom switch at the lowest BOT.
 
@@ -453,7 +483,7 @@ the CLKP fall to the first 0.5 ns point after the main switch opens, so it
 takes in more of the turn-off than the window of ``make turnoff``.
 
 =================================================  ===========  ===========  ===========  ===========
-quantity at ff, 125 C, 1.08 V                      first cut    repaired     resized  now
+quantity at ff, 125 C, 1.08 V                      first cut    repaired     resized      now
 =================================================  ===========  ===========  ===========  ===========
 bottom-plate switch                                2 x 5 um     2 x 1 um     2 x 1 um     2 x 1 um
 t_early                                            2 ns         1 ns         1 ns         1 ns

@@ -14,40 +14,47 @@ once outside CI with the same short sampler bench on the netlists that
 The target extracts ``bootswitch`` and ``cs_array``, runs
 ``python3 -m segprim.studies.crossings`` with one ngspice process and one thread a
 crossing, and writes the table to ``build/crossings/crossings.txt``. The
-bench is the short form (five staircase levels, 32 held samples,
-fin = 15/32 fs) with t_early = 1 ns and the 20 ns transfer gap. cap_bcs and
+bench is the short form of the sign-off run (three staircase levels, 23
+held samples at fin = 11/23 fs, the residual rebuilt over the input phase)
+with t_early = 1 ns and the 20 ns transfer gap. cap_bcs and
 cap_wcs scale every cap_cmim, so Cb, Cs and Ch move together.
 
 Results
 -------
 
-The table below is the output of ``make crossings`` on commit 12b7665
-(the layout of cf3dd6f, with the boot_top ring, the second ground device
-and the shorter first delay NMOS), with the sampler bench's settings of
-the yield document, on four cores of an 8-core machine. Each run took 19 to
-22 s with four runs at once.
+The table below is the output of ``make crossings`` on commit ae4201f (the
+layout of cf3dd6f, with the boot_top ring, the second ground device and the
+shorter first delay NMOS), with the sampler bench's settings of the yield
+document, on four cores of an 8-core machine while the other four ran
+two clean-clone CI runs. Each run took 15 to 21 s with four runs at once.
 
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 crossing      process  temp C  cap   SFDR    residual     Vgs       Ron (ohm)  pass
                                      (dB)    (uV)         (VDD)
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
-ss_cold       ss       -40     typ   76.14   64.48        0.8989    46.33      1
-ss_hot_bcs    ss       125     bcs   77.41   50.60        0.8881    50.72      1
-ss_hot_wcs    ss       125     wcs   75.71   73.54        0.9067    48.32      1
-ff_cold_wcs   ff       -40     wcs   79.02   49.49        0.9016    36.27      1
-ff_hot_bcs    ff       125     bcs   86.57   24.97        0.8791    42.12      1
-ff_hot_wcs    ff       125     wcs   83.24   39.56        0.8990    40.60      1
-sf_hot        sf       125     typ   77.63   54.90        0.8962    46.96      1
+ss_cold       ss       -40     typ   75.94   66.40        0.8989    46.33      1
+ss_hot_bcs    ss       125     bcs   77.20   51.15        0.8881    50.72      1
+ss_hot_wcs    ss       125     wcs   75.43   76.49        0.9067    48.32      1
+ff_cold_wcs   ff       -40     wcs   78.79   51.31        0.9016    36.27      1
+ff_hot_bcs    ff       125     bcs   85.83   26.97        0.8791    42.12      1
+ff_hot_wcs    ff       125     wcs   82.67   42.16        0.8990    40.60      1
+sf_hot        sf       125     typ   77.33   56.96        0.8962    46.96      1
 ============  =======  ======  ====  ======  ===========  ========  =========  ====
 
 Every crossing meets the four binding rows (SFDR at least 66 dB, residual at
 most 150 uV, Vgs at least 0.85 VDD, Ron at most 500 ohm). The largest
-residual is 73.5 uV and the lowest SFDR 75.71 dB, both at ss 125 C with
+residual is 76.5 uV and the lowest SFDR 75.43 dB, both at ss 125 C with
 cap_wcs, where the larger Cs and Ch and the highest Ron give the largest
 tracking error. The smallest Vgs is 0.879 VDD at ff 125 C with cap_bcs,
 where the smaller Cb shares its charge with the gate node less well. fs at
 125 C is a corner of the sign-off run and is not repeated here. No crossing
 missed a row, so none is kept as a further corner or listed as a miss.
+
+On the same layout, the record before (five staircase levels, 32 held
+samples at 15/32 fs, the largest held error; commit 12b7665) gave 75.71 to
+86.57 dB and 24.97 to 73.54 uV with the same Vgs and Ron, so the new record
+reads the SFDR 0.20 to 0.74 dB lower and the residual 0.55 to 2.95 uV
+higher at every crossing.
 
 On the layout of commit ed8bc95, with the fine settings, the same crossings
 gave 75.63 to 85.40 dB, 29.8 to 73.6 uV, 0.877 to 0.907 VDD and 36.7 to

@@ -186,7 +186,11 @@ First review
        1.77 uV and cut one extracted run from 73.2 s to 22.9 s side by side.
        ``.ci/run`` now takes 48 min 27 s on two cores (commit 8990a42) and
        ``make mc`` 26.7 minutes for 500 samples on eight, so the budget of
-       ``make mc`` stays open (``mc500:time``).
+       ``make mc`` stays open (``mc500:time``). The short form's record
+       then went from five staircase levels and 32 held samples at
+       15/32 fs to three levels and 23 samples at 11/23 fs, with the
+       residual rebuilt over the input phase: 14.0 s against 19.5 s a run,
+       side by side (commit ae4201f, form study of the yield document).
      - timed ``.ci/run`` on two cores, recorded in the datasheet; timed
        ``make mc`` and the settings study, recorded in the yield document
    * - 7
@@ -394,7 +398,10 @@ Repairs after review
        the 32 phases of the short record reach within 2%, so the short
        record is kept. The review's 51.4 uV is not reproduced by the long
        form, and its cause is not known, because that bench is not the
-       project's.
+       project's. The record of 23 samples at 11/23 fs with the residual
+       rebuilt over the input phase (commit ae4201f) reads within -0.50%
+       and +1.67% of the long form at the six corners, 33.34 against
+       33.44 uV at ff 125 C.
      - ``make characterise``, outside CI; long form section of the
        datasheet
 
@@ -435,7 +442,8 @@ system design is in the modulator document.
        constant charges of BOT and of the Metal5 plate.
      - unit test of the charge equation at two input levels; modulator
        document
- about 190 runs of the extracted sampler at 60 s or
+   * - 17
+     - CI on two cores: about 190 runs of the extracted sampler at 60 s or
        more cannot end within 60 minutes, before DRC, LVS, extraction or the
        modulator's own runs. The review's clean clone of a2c7097 took
        74 min 2 s on eight cores.
@@ -448,7 +456,10 @@ system design is in the modulator document.
        edge bench left ``make test`` and the fault builds skip the hand
        analysis. ``.ci/run`` used 95.0 CPU-minutes against 266 before, and
        took 48 min 27 s on two cores. The settings fell short of the
-       review's 15 s a run.
+       review's 15 s a run. The short form's record of 23 samples after
+       three staircase levels (commit ae4201f, finding 22) then took a run
+       to 14.0 s against 19.5 s side by side, and ``.ci/run`` on two cores
+       to 44 min 49 s.
      - two-core ``.ci/run`` and the CPU table in the datasheet; ``make
        mc-study``
    * - 18
@@ -467,3 +478,47 @@ system design is in the modulator document.
        the supply_current row stays open until the loop bench exists.
      - supply_current row of the loop bench
 
+
+Review of the changed modulator plan
+------------------------------------
+
+The plan changed after the amplifier and the integrators were built, and a
+third review read it with the figures measured then. Its findings are kept
+here as the work that answers each one lands; findings 20, 21, 23 and 24
+come with the noise repair, the loop bench and the integrator benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 22
+     - CI on two cores: the sampler's spec check is 166 runs of about 26 s
+       and its faults about 30 runs more, and the modulator still has to
+       add the loop (25 CPU-minutes), its DAC polarity fault, the longer
+       integrator benches and the comparator, about 160 CPU-minutes or
+       80 minutes on two cores before the build, DRC, LVS and extraction.
+     - serious
+     - The sampler's short form holds 23 samples at 11/23 fs after a
+       staircase of three levels, and its residual is the peak of the held
+       error rebuilt over the input phase. The form study held it on the
+       166 runs of the sign-off run against the record before (32 samples
+       at 15/32 fs) and against the long form: it reads within -0.50% and
+       +1.67% of the long form at the six corners, and is outside the
+       study's 2% bound on 3 of its 166 runs, which the yield document
+       gives with the long form on them. One BLAS thread in each post
+       script, the studies of ``make test`` on the sign-off run's
+       netlists, and sampler faults that rebuild only the sampler. Side by
+       side on one machine, the sampler's sign-off run took 3713 against
+       5146 CPU-seconds (72%, against an aim of 60%), and ``.ci/run`` on
+       two cores 44 min 49 s and 86.5 CPU-minutes on commit ae4201f against
+       56 min 15 s and 110.1 CPU-minutes on commit 102e247. Each later
+       item of the modulator states what it adds to the two-core time.
+     - two-core ``.ci/run`` and the CPU table in the datasheet; the form
+       study of the yield document (``make form-study``);
+       ``tests/test_forms.py`` and the rebuilt residual's cases in
+       ``tests/test_measure.py``

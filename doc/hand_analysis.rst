@@ -21,7 +21,7 @@ input              value         reason
 =================  ============  =================================================
 VDD                1.08 V        the lowest supply, where every row is judged
 input range        0.2 to 1.0 V  0.8 Vpp at 0.6 V
-fin                5 MHz         near fs/2 (the short bench uses 15/32 fs)
+fin                5 MHz         near fs/2 (the short bench uses 11/23 fs)
 noise target       71.0 uV rms   kT/C at 125 C, 6 dB below the spur that the
                                  sfdr row allows (0.4 V at -66 dB, as rms)
 HD2 target         50 uV         a third of the residual row, because the
@@ -164,18 +164,22 @@ to 4.5 ns after CLK and the bound could not be met at any t_early (upper
 bound -0.52 ns, 69.1 mV at 1 ns). The reference's 20 ns would let BOT
 follow the input by about 0.28 V.
 
-Per corner, at typical capacitance and the bench's fin of 4.6875 MHz:
+Per corner, at typical capacitance and the bench's fin of 4.7826 MHz
+(``make analysis`` on commit ae4201f):
 
 =======  =========  =========  ============  ========  ========
 corner   Vgs (VDD)  Ron (ohm)  spread (ohm)  HD2 (uV)  HD2 (dB)
 =======  =========  =========  ============  ========  ========
-tt       0.9212     32.60      7.52          36.19     80.87
-ss_hot   0.9246     40.04      8.44          40.59     79.87
-ff_cold  0.9183     28.70      6.64          31.94     81.95
-ff_hot   0.9201     32.92      5.37          25.85     83.79
-fs_hot   0.9215     34.30      6.09          29.29     82.71
-tt_hot   0.9225     35.97      6.92          33.29     81.60
+tt       0.9212     32.60      7.52          36.93     80.69
+ss_hot   0.9246     40.04      8.44          41.41     79.70
+ff_cold  0.9183     28.70      6.64          32.59     81.78
+ff_hot   0.9201     32.92      5.37          26.38     83.62
+fs_hot   0.9215     34.30      6.09          29.89     82.53
+tt_hot   0.9225     35.97      6.92          33.96     81.42
 =======  =========  =========  ============  ========  ========
+
+At the 15/32 fs of the record before it the same analysis gave HD2 figures
+2% lower (36.19 uV at tt), which the comparison below uses.
 
 By hand, vgs, ron, residual and sfdr are met at every corner, the last two
 counting the tracking error alone, and the drawn ``bootswitch`` is 1026.5 um2
@@ -189,8 +193,9 @@ Second opinion
 tt and 1.08 V, once with the drawn sizes and once with the main switch cut
 to two fingers, where the tracking error is the largest error, and compares
 the analysis of the same sizes. The bench's HD2 is the alias bin of the
-second harmonic in the 32-sample record. The figures below are from two runs
-of the same benches outside the test, on the netlists of commit ed8bc95.
+second harmonic in the held record. The figures below are from two runs
+of the same benches outside the test, on the netlists of commit ed8bc95,
+with the record of 32 samples at 15/32 fs of that time.
 
 ==================  ==========  ==========  ===========  ===========
 figure              drawn,      drawn,      2 fingers,   2 fingers,

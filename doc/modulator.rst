@@ -62,13 +62,13 @@ forms compare as follows. The peaks are the largest first and second
 states over their first coefficients, which is what the integrating
 capacitors must hold.
 
-===============  ==========  ==========  ============  ============  ==============
-form             mean SNDR   peak of     peak of       cost of OTA   cost of two
-                 (dB)        x1 / a1     x2 / a1 a2    gain 100 (dB) time constants
-===============  ==========  ==========  ============  ============  ==============
-Boser-Wooley     84.96       3.03        5.33          0.73          -1.60
-feedforward      84.73       1.81        4.41          0.43          -1.39
-===============  ==========  ==========  ============  ============  ==============
+===============  ==========  ==========  ============  =============  ==============
+form             mean SNDR   peak of     peak of       cost of OTA    cost of two
+                 (dB)        x1 / a1     x2 / a1 a2    gain 100 (dB)  time constants
+===============  ==========  ==========  ============  =============  ==============
+Boser-Wooley     84.96       3.03        5.33          0.73           -1.60
+feedforward      84.73       1.81        4.41          0.43           -1.39
+===============  ==========  ==========  ============  =============  ==============
 
 Both forms give the same SQNR and nearly the same sensitivity to the OTA's
 gain and settling; a cost within about 1 dB either way is inside the spread

@@ -22,9 +22,11 @@ Runs
 
 Every sample is one ngspice process (``ngspice -b``) on a deck of its own,
 with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``). The deck
-is the sampler bench of the sign-off run, short form (five staircase levels,
-32 held samples, fin = 15/32 fs), with the sign-off bench's simulator
-settings (see below). Its header reads the mismatch sections of the kit's MOS and MIM
+is the sampler bench of the sign-off run, short form (three staircase
+levels, 23 held samples, fin = 11/23 fs, see `Short form of the record`_),
+with the sign-off bench's simulator settings (see below). The 500-sample
+runs below were made with the record before it (five staircase levels, 32
+held samples at fin = 15/32 fs, the residual the largest held error). Its header reads the mismatch sections of the kit's MOS and MIM
 libraries and sets the seed, as in this deck of seed 43, which then
 includes the two netlists of ``build/extracted`` by their full paths::
 
@@ -185,8 +187,161 @@ or more, seed 345 by 40.47 uV. That is why the candidates above are held on
 86 runs and why the 500-sample run below is compared, as a distribution,
 with the 500 fine samples of commit c8a2269.
 
+Short form of the record
+------------------------
+
+The record of the short form sets the time of a run as much as the
+simulator settings do. Up to commit 102e247 it held five staircase levels and
+32 samples at fin = 15/32 fs, 37.5 periods of 100 ns, and its residual was
+the largest of the 32 held errors. The sampler bench now holds three
+staircase levels (0.2, 0.6 and 1.0 V) and 23 samples at fin = 11/23 fs,
+26.5 periods, and its residual is the peak of the held error rebuilt over a
+continuous input phase.
+
+In a coherent record of N samples with the fundamental in bin M, sample n
+lies at the input phase 2 pi M n / N, and bin b of the DFT of the error
+against the fit holds the harmonic k of the input for which k M = b modulo
+N, with k taken between -N/2 and N/2. The inverse transform with those
+harmonics gives the error as a trigonometric polynomial of the input phase
+that passes through every held error. ``measure.residual`` takes its largest
+magnitude over 3600 phases of one input cycle and the N sample phases, so a
+peak between two samples is read whole. A harmonic above N/2 aliases onto a
+lower one and is read as that one. With 23 samples the harmonics up to the
+11th are distinct, and with the 32 samples of the record before, a second
+harmonic sat on 16 phases 22.5 degrees apart, so one peaking between two of
+them read cos(11.25 degrees), 98% of its size (``tests/test_measure.py``).
+
+The form study (``segprim.studies.forms``, ``make form-study``) runs each
+candidate record with the sign-off bench's simulator settings on the runs of
+the sign-off run, 40 seeds at tt, ff_hot, fs_hot and tt_hot and the six
+corners without mismatch, and runs the long form of ``make characterise``
+(nine levels, 128 samples at 61/128 fs) at the six corners. Its reference
+is the post log of each run of ``signoff run signoff/segprim.toml`` on a
+clean clone of commit 102e247 on six cores of this 8-core machine, that is,
+the figures that the committed form printed. Every candidate and the long
+form read the residual as the rebuilt peak. A candidate holds when, on every
+run, it reads the SFDR at most 0.3 dB higher and the residual at most 2%
+lower than the committed form, and the same against the long form on each
+run where the long form ran, with Vgs at most 0.0003 VDD higher and Ron at
+most 0.03 ohm lower (the largest moves of the settings study). The SFDR
+bound is held on the high side only. A lower SFDR is a stricter reading of
+the row, and the long form itself reads the SFDR 0.16 to 0.51 dB below the
+committed form at the six corners, 0.51 dB at ff_hot, where the leakage of
+the off bottom switch makes the distortion grow faster than fin.
+
+The candidates were first run at the six corners. The adopted one was then
+run on all 166 runs, and the long form on the eight mismatch runs on which
+it read lowest against the committed form. The time is the mean of three
+runs with the seven forms at once on seven cores (tt, ss_hot and ff_hot).
+
+==========  ======  ===========  ========  =========  =========  ==========  =========================
+candidate   runs    time (s)     SFDR      residual   lowest     lowest      verdict
+                                 (dB)      (uV)       against    against
+                                                      committed  long form
+==========  ======  ===========  ========  =========  =========  ==========  =========================
+committed   6       19.5         0         +0.909     +0.05%     -5.14%      reference; outside the
+32, 15/32,                                                                   long form at 4 corners
+5 levels
+n23         6       14.8         -0.588    +2.425     +1.56%     -0.48%      within
+23, 11/23,
+5 levels
+n23_three   166     14.0         -1.298    +5.035     -4.08%     -2.70%      adopted, outside on 3
+23, 11/23,                                                                   runs (below)
+3 levels
+n19         6       13.1         -0.339    +1.895     -0.69%     -2.69%      outside (tt and ff_hot
+19, 9/19,                                                                    against the long form)
+5 levels
+n19_three   6       12.0         -0.339    +1.894     -0.69%     -2.69%      outside, as n19
+19, 9/19,
+3 levels
+n16         6       11.4         +2.111    -5.148     -12.59%    -15.86%     outside at every corner
+16, 7/16,
+5 levels
+n15         6       11.0         +0.169    +1.581     -2.18%     -4.67%      outside at 5 corners
+15, 7/15,
+5 levels
+==========  ======  ===========  ========  =========  =========  ==========  =========================
+
+The SFDR and residual columns give the largest move of either sign from
+the committed form's printed figures. The committed row is the committed
+record read with the rebuilt peak, so its residual moves by what the peak
+between samples adds. Over the 166 runs the adopted form moved Vgs by at
+most 0.0000143 VDD and Ron by at most 0.0006 ohm, so the staircase of three
+levels reads the same largest Ron and smallest Vgs as that of five. On
+each of the 14 long-form runs of the study, Ron rises and Vgs falls from
+each of its nine levels to the next. The study ran on the bench and
+measurement of commit ae4201f, on eight cores::
+
+    make form-study FORMS=n23_three REFERENCE=FOLDER \
+        LONG_AT=ff_hot:40,tt:5,ff_hot:6,tt:30,tt_hot:39,tt:3,tt:7,tt:2
+
+where FOLDER is ``build/signoff/segprim/spec/sampler`` of the sign-off run
+of commit 102e247; the six-corner screening ran with ``FORMS`` set to the
+other candidates and ``CORNERS=none``.
+
+The distortion of the sampler grows with fin, so a record whose coherent
+bin lies further below fs/2 reads it lower. Coherent bins with M odd near
+fs/2 are M/(2M+1): 7/15, 9/19 and 11/23 are 0.4667, 0.4737 and 0.4783 fs,
+against 0.4688 fs for the committed record and 0.4766 fs for the long form.
+7/16 (0.4375 fs) reads the second harmonic about 7% lower, and 9/19 reads
+2.7% below the long form at tt. 11/23 lies between the long form and
+fs/2, and at the six corners it reads within -0.50% and +1.67% of the long
+form, where the committed form reads 2.0% to 6.5% below it.
+
+The adopted form misses the bounds on three of the 166 runs. Against the
+committed form it reads 2.07% lower at tt seed 5 (49.43 against 50.48 uV)
+and 4.08% lower at ff_hot seed 40 (33.46 against 34.88 uV), and the long
+form on those two runs reads 49.33 and 33.23 uV, below the adopted form.
+The committed form read those runs high from its own record: at tt seed 5
+one of its held errors lies 2.6 uV beyond its second and third harmonics,
+which is the simulator's error on that one sample, and at ff_hot seed 40 the
+harmonics of the leakage add with other phases at 15/32 fs. Against the
+long form it reads 2.70% lower at tt_hot seed 39 (51.35 against 52.77 uV),
+where the committed form reads 3.09% lower. Held to the same bound against
+the long form on the 14 runs where that ran, the committed form is outside
+on 9 of them (from -6.49% at ff_hot to +4.96% at ff_hot seed 40) and the
+adopted form on 1 (from -2.70% to +1.67%). No record of this length reads
+within 2% of both references on every run, because on these runs the two
+references differ from each other by more than that. The adopted form is
+kept as the one that reads closest to the long form, and the three misses
+stand here and in the datasheet.
+
 Results at tt
 -------------
+
+``make mc`` on commit ae4201f, with the short form of 23 held samples and
+the adopted settings, on the present layout (that of cf3dd6f, extracted
+with wire resistance), on eight workers on an 8-core machine with nothing
+else running, ran the 500 samples in 1584 s, 26.4 minutes, and took
+26 min 54 s with the extraction before it. No sample failed to simulate.
+
+==========  ===========  ==========  =====  =================  ========  ========  ========
+row         limit        passed      yield  95% interval       mean      sigma     worst
+==========  ===========  ==========  =====  =================  ========  ========  ========
+sfdr        >= 66 dB     500 of 500  1      0.9926 to 1        78.156    0.103     77.832
+ron         <= 500 ohm   500 of 500  1      0.9926 to 1        41.337    0.214     41.984
+vgs         >= 0.85 VDD  500 of 500  1      0.9926 to 1        0.89592   0.000977  0.89233
+residual    <= 150 uV    500 of 500  1      0.9926 to 1        50.575    0.699     52.796
+all four                 500 of 500  1      0.9926 to 1
+==========  ===========  ==========  =====  =================  ========  ========  ========
+
+A sample took 19.9 s on average with eight at once, from 14.8 s to 1350.7 s.
+The longest is seed 113, which alone ran for 22.5 of the 26.4 minutes. From
+the first time step of its transient the Newton iteration needs about 60
+iterations a time point: over the first 15 ns, in the hold phase before
+anything switches, it took 115,333 iterations for 1846 time points, where
+seed 112 took 580 for 38, and gear integration took as long as trap. The
+record before gives the same first period, and its first 25 ns ran as
+slowly. The other 499 samples took 17.2 s on average, so without seed 113
+the run would end in about 18 minutes against the budget of 20. Its
+figures (78.12 dB, 50.67 uV, 0.8971 VDD, 41.21 ohm) lie inside the spread
+of the other samples, so the slowness is the simulator's and not the
+circuit's. Its cause is not found, and the budget stays open
+(``mc500:time``). The sign-off run's seeds 1 to 40 take 14 to 25 s each at
+every corner.
+
+The runs below were made with the record before (32 held samples at
+15/32 fs, the largest held error) and on the layout of commit c8a2269.
 
 The table is the output of ``make mc`` on commit 2cb91e6 with the adopted
 settings, on the layout of commit c8a2269 (netlist hash bc1fe74d47ddbbb4 in

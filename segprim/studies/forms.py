@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -50,7 +51,8 @@ def excesses(found, reference):
 def misses(found, reference):
     for figure in ("sfdr_db", "residual_uv", "vgs_min_ratio", "ron_max_ohm"):
         value = reference.get(figure)
-        if not isinstance(value, (int, float)) or value != value or (figure == "residual_uv" and value <= 0):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or (figure == "residual_uv" and value <= 0):
             raise SampleError(f"reference figure {figure} is {value!r}, not a figure to hold a form against")
     return [figure for figure, excess in excesses(found, reference).items() if excess > 0]
 
