@@ -254,6 +254,15 @@ voltage test and the agreement of the yield runner with the sign-off run.
 The device voltage test and the matched-pair mismatch differ between the
 two runs by the load on the machine, since their runs did not change.
 
+On commit b9843a6, whose faults of the sampler rebuild only the sampler,
+``.ci/run`` on a clean clone with an empty HOME, alone on two cores of the
+same machine (``taskset -c 0,1``, the other six idle), ended with SIGNOFF
+OPEN and exit status 0 in 42 min 23 s and 81.4 CPU-minutes. Its sampler
+sign-off run took 3442 CPU-seconds (1390 s in the spec check and 362 s in
+the faults), and the fault builds inside it 51 CPU-seconds against 134 in
+the run of ae4201f. That run had no run of 102e247 beside it, so the share
+of 72% above, measured side by side, is the one to hold against the aim.
+
 Before this change, the settings study had taken the sign-off run from 252
 to 83 CPU-minutes (two-core run of 8990a42, 48 min 27 s), most of it through
 the sampler bench's simulator settings, and the edge bench had left ``make

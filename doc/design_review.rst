@@ -459,7 +459,8 @@ system design is in the modulator document.
        review's 15 s a run. The short form's record of 23 samples after
        three staircase levels (commit ae4201f, finding 22) then took a run
        to 14.0 s against 19.5 s side by side, and ``.ci/run`` on two cores
-       to 44 min 49 s.
+       to 44 min 49 s beside a run of 102e247 (56 min 15 s) and 42 min 23 s
+       alone (commit b9843a6).
      - two-core ``.ci/run`` and the CPU table in the datasheet; ``make
        mc-study``
    * - 18
@@ -515,9 +516,11 @@ come with the noise repair, the loop bench and the integrator benches.
        netlists, and sampler faults that rebuild only the sampler. Side by
        side on one machine, the sampler's sign-off run took 3713 against
        5146 CPU-seconds (72%, against an aim of 60%), and ``.ci/run`` on
-       two cores 44 min 49 s and 86.5 CPU-minutes on commit ae4201f against
-       56 min 15 s and 110.1 CPU-minutes on commit 102e247. Each later
-       item of the modulator states what it adds to the two-core time.
+       two cores 44 min 49 s and 86.4 CPU-minutes on commit ae4201f against
+       56 min 15 s and 110.1 CPU-minutes on commit 102e247. On commit
+       b9843a6, alone on two cores, ``.ci/run`` took 42 min 23 s and
+       81.4 CPU-minutes. Each later item of the modulator states what it
+       adds to the two-core time.
      - two-core ``.ci/run`` and the CPU table in the datasheet; the form
        study of the yield document (``make form-study``);
        ``tests/test_forms.py`` and the rebuilt residual's cases in

@@ -298,9 +298,9 @@ which is the simulator's error on that one sample, and at ff_hot seed 40 the
 harmonics of the leakage add with other phases at 15/32 fs. Against the
 long form it reads 2.70% lower at tt_hot seed 39 (51.35 against 52.77 uV),
 where the committed form reads 3.09% lower. Held to the same bound against
-the long form on the 14 runs where that ran, the committed form is outside
-on 9 of them (from -6.49% at ff_hot to +4.96% at ff_hot seed 40) and the
-adopted form on 1 (from -2.70% to +1.67%). No record of this length reads
+the long form on the 14 runs where that ran, the figures that the committed
+form printed are outside on 9 of them (from -6.49% at ff_hot to +4.96% at
+ff_hot seed 40) and the adopted form on 1 (from -2.70% to +1.67%). No record of this length reads
 within 2% of both references on every run, because on these runs the two
 references differ from each other by more than that. The adopted form is
 kept as the one that reads closest to the long form, and the three misses
@@ -337,8 +337,9 @@ the run would end in about 18 minutes against the budget of 20. Its
 figures (78.12 dB, 50.67 uV, 0.8971 VDD, 41.21 ohm) lie inside the spread
 of the other samples, so the slowness is the simulator's and not the
 circuit's. Its cause is not found, and the budget stays open
-(``mc500:time``). The sign-off run's seeds 1 to 40 take 14 to 25 s each at
-every corner.
+(``mc500:time``). In the form study, the sign-off run's 160 mismatch
+samples (seeds 1 to 40 at four corners) took 13.9 to 24.7 s each with eight
+at once.
 
 The runs below were made with the record before (32 held samples at
 15/32 fs, the largest held error) and on the layout of commit c8a2269.
