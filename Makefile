@@ -9,6 +9,9 @@ export PDK_ROOT ?= /opt/pdk
 SOURCES := $(wildcard segprim/*.py segprim/*/*.py templates/*.j2)
 # the netlists that the sign-off run extracts, the same files as signoff extract writes
 SIGNED := build/signoff/segprim/netlists
+# the matched-pair mismatch and the device voltage test, each given the folder of its netlists
+PAIR_MISMATCH = $(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --jobs $(JOBS) --cells
+STRESS = $(PYTHON) -m segprim.studies.stress build/stress --jobs $(JOBS) --extracted
 
 .PHONY: all views sampler-build cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies test unit signoff pending clean
 
@@ -75,7 +78,7 @@ rings: cases
 PAIRS := matched_pair_nmos_small matched_pair_nmos_large matched_pair_pmos_small matched_pair_pmos_large
 pair-mismatch: all
 	$(SIGNOFF) extract signoff/segprim.toml $(PAIRS)
-	$(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --cells build/extracted --jobs $(JOBS)
+	$(PAIR_MISMATCH) build/extracted
 
 # random legal sizes of every primitive through DRC and LVS; a score, not part of make test
 SEED ?= 1
@@ -85,7 +88,7 @@ random-primitives: $(PYTHON) benches
 
 # every sg13_lv device against the kit's voltage limits, on the schematic and the extracted netlists
 stress: extracted
-	$(PYTHON) -m segprim.studies.stress build/stress --extracted build/extracted --jobs $(JOBS)
+	$(STRESS) build/extracted
 
 # netlists of the drawn cells with wire resistance, as signoff simulates them
 extracted: all
@@ -152,8 +155,8 @@ form-study: extracted
 
 # the matched-pair mismatch and the device voltage test of make test, on the netlists of the sign-off run
 signed-studies: signoff
-	$(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --cells $(SIGNED) --jobs $(JOBS)
-	$(PYTHON) -m segprim.studies.stress build/stress --extracted $(SIGNED) --jobs $(JOBS)
+	$(PAIR_MISMATCH) $(SIGNED)
+	$(STRESS) $(SIGNED)
 
 # the edge bench is left out: make stress holds the same discharge-path devices to 1.5 V drain-source at every
 # time step, at the same corners and supplies and at input levels that include those of the edge bench

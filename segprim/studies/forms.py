@@ -60,14 +60,11 @@ def misses(found, reference):
 def study(folder, names, points, netlists, jobs, reference, limits=LIMITS, long_points=()):
     """Every named form at every (corner, seed) point, and the long form at each corner among the points and
     at the long points. Moves are taken from the reference figures of the committed form on the same runs."""
-    corners = {corner["name"]: corner for corner in CORNERS}
-    unknown = sorted({corner for corner, _ in points} - set(corners))
-    if unknown:
-        raise SampleError(f"no corner {', '.join(unknown)}")
+    order = [corner["name"] for corner in CORNERS]
     missing = [montecarlo.point_name(*point) for point in points if point not in reference]
     if missing:
         raise SampleError(f"no reference figures for {', '.join(missing)}")
-    nominal = sorted({corner for corner, seed in points if seed is None}, key=list(corners).index)
+    nominal = [corner for corner in order if (corner, None) in points]
     strays = [montecarlo.point_name(*point) for point in long_points if point not in points]
     if strays:
         raise SampleError(f"the long form is asked for at {', '.join(strays)}, which the study does not run")
