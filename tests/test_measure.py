@@ -102,6 +102,18 @@ def test_residual_peak_gives_its_sign_and_input_phase():
     assert phase == pytest.approx(25, abs=0.11)
 
 
+@pytest.mark.parametrize("larger, smaller", [(7, 20), (20, 7)])
+def test_residual_peak_follows_the_larger_of_two_errors(larger, smaller):
+    held = sine_record(AMPLITUDE)
+    held[larger] += 30e-6
+    held[smaller] -= 20e-6
+    size, phase = measure.residual_peak(held, 15)
+    # the rebuilt peak may lie a little off the sample, since the fit and the other error tilt it, but
+    # within half the 11.25 degrees between samples and no smaller than the error at the sample
+    assert size >= measure.sampled_residual(held, 15) > 20e-6
+    assert phase == pytest.approx((360 * 15 * larger / 32) % 360, abs=5.625)
+
+
 def test_rebuilt_error_passes_through_every_sample():
     held = sine_record(AMPLITUDE, spurs=[(2, 4e-5), (3, 1e-5), (7, 2e-6)], offset=0.02)
     held[11] += 3e-6
