@@ -13,7 +13,7 @@ SIGNED := build/signoff/segprim/netlists
 PAIR_MISMATCH = $(PYTHON) -m segprim.studies.pairmismatch build/pairmismatch --jobs $(JOBS) --cells
 STRESS = $(PYTHON) -m segprim.studies.stress build/stress --jobs $(JOBS) --extracted
 
-.PHONY: all views sampler-build cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies test unit signoff pending clean
+.PHONY: all views sampler-build cases benches analysis commit-views commit-sizes edges centroid rings pair-mismatch random-primitives extracted stress crossings leakage turnoff characterise mc mc-study mc-agree form-study system signoff-modulator signed-studies integrator-extra test unit signoff pending clean
 
 all: views cases benches analysis
 
@@ -124,7 +124,7 @@ signoff-modulator: all
 # levels, capacitors, block budgets and clock plan of the modulator from its behavioural model
 system: $(PYTHON)
 	mkdir -p build/modulator
-	$(PYTHON) -m segprim.modulator.system > build/modulator/system.txt
+	$(PYTHON) -m segprim.modulator.system --terms > build/modulator/system.txt
 	cat build/modulator/system.txt
 
 # 500 mismatch samples at 1.08 V on the extracted netlists, one ngspice process per seed; resumes where a run
@@ -152,6 +152,15 @@ CORNERS ?= tt,ff_hot,fs_hot,tt_hot
 form-study: extracted
 	$(PYTHON) -m segprim.studies.forms build/forms --forms $(FORMS) --reference $(REFERENCE) --corners $(CORNERS) \
 		--long-at "$(LONG_AT)" --jobs $(JOBS)
+
+# the integrator benches with the input held through the transfer and with an ideal far-plate reset, beside the
+# bench, at tt and ss 125 C on the netlists of the modulator's sign-off run; outside CI
+SIGNED_MODULATOR := build/signoff/modulator/netlists
+integrator-extra:
+	$(PYTHON) -m segprim.studies.intextra build/intextra/tt --cells $(SIGNED_MODULATOR) \
+		--misses signoff/integrator_misses --jobs $(JOBS)
+	$(PYTHON) -m segprim.studies.intextra build/intextra/ss_hot --cells $(SIGNED_MODULATOR) --corner ss_hot \
+		--misses signoff/integrator_misses --jobs $(JOBS)
 
 # the matched-pair mismatch and the device voltage test of make test, on the netlists of the sign-off run
 signed-studies: signoff

@@ -1,4 +1,4 @@
-{{ bench.name }} bench: the integrator in its two phases over a staircase of inputs and DAC steps
+{{ bench.name }} bench: the integrator in its two phases over a pseudo-random sequence of inputs and DAC bits
 {% if standalone %}
 * standalone corner
 .lib cornerMOSlv.lib mos_{{ corner.process }}
@@ -21,7 +21,7 @@ v{{ name|lower }} {{ name }}_SOURCE 0 {{ value|spice }}
 r{{ name|lower }} {{ name }}_SOURCE {{ name }} {{ bench.source_resistance|spice }}
 {% endfor %}
 
-* clocks of the clock plan, and the dac block's selects for the bits of the staircase
+* clocks of the clock plan, and the dac block's selects for the bits of the sequence
 {% for name, points in clocks %}
 v{{ name|lower }} {{ name }} 0 pwl(
 {% for time, value in points %}
@@ -30,7 +30,7 @@ v{{ name|lower }} {{ name }} 0 pwl(
 + )
 {% endfor %}
 
-* the input staircase, held through each track phase
+* the input levels
 vin VIN 0 pwl(
 {% for time, value in inputs %}
 + {{ time }} {{ value }}
@@ -47,16 +47,18 @@ xdut VDD VSS IBIAS VX VMID VCM VREFP VREFN TOP BOT SUM OUT T TB TE C CB CP DPB D
 xdut VDD VSS IBIAS VX VMID VREFP VREFN VIN SUM OUT T TB TE C CB CP DPB DN integrator2
 {% endif %}
 
-* a zero state at the start: SUM held at VX and OUT at VMID until the reset ends
+* a zero state at the start: SUM held at VX and OUT at VMID
 sresetsum SUM VX_SOURCE RESET VSS ideal
 sresetout OUT VMID_SOURCE RESET VSS ideal
 vreset RESET 0 pwl(0 {vdd} {{ bench.reset|spice }} {vdd} {{ (bench.reset + bench.edge)|spice }} 0)
 .model ideal sw vt={vdd/2} vh=0 ron=1 roff=1e12
 
 .control
+set num_threads=1
+save v(out) v(sum) v(vin) v(xdut.far)
 tran {{ bench.step|spice }} {{ bench.stop|spice }} 0 {{ bench.tmax|spice }}
-linearize v(out)
-wrdata {{ bench.name }}_out.txt v(out)
+set filetype=binary
+write {{ bench.name }}.raw v(out) v(sum) v(vin) v(xdut.far)
 .endc
 
 .end

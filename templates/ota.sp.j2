@@ -45,6 +45,7 @@ rsum SUM INP 1e12
 cplate OUT 0 {{ bench.cout|spice }}
 
 .control
+set num_threads=1
 op
 let offset_mv = (v(inn) - v(inp)) * 1000
 let current_ua = -i(vsupply) * 1e6

@@ -14,6 +14,7 @@ xdut VDD VSS IBIAS INP INN OUT ota
 vshift INN OUT {-shift}
 
 .control
+set num_threads=1
 op
 {% for name, model in devices %}
 {% for parameter in parameters %}

@@ -182,3 +182,71 @@ def test_prediction_with_the_measured_figures_takes_the_lower_gain():
     assert result["gain"] == pytest.approx(system.leak_gain(system.MEASURED["leak_pct"], found["beta"][0]))
     assert result["settling"] == pytest.approx(-math.log(system.MEASURED["settling_pct"] / 100))
     assert result["sndr_db"] > 74
+
+
+def hand_loop(amplitude, signal, points, memory=(0.0, 0.0), transition=(0.0, 0.0), feedthrough=(0.0, 0.0),
+              tail=(0.0, 0.0)):
+    """Bits of a Boser-Wooley loop with the integrator benches' named terms, written apart from the model."""
+    u = amplitude * np.sin(2 * np.pi * signal * np.arange(points) / points)
+    first = second = 0.0
+    bit, last_first, last_second = 1.0, 0.0, 0.0
+    bits = np.zeros(points)
+    for index in range(points):
+        previous = bit
+        bit = 1.0 if second > 0 else -1.0
+        bits[index] = bit
+        dac = [bit + memory[stage] * previous + transition[stage] * bit * previous for stage in (0, 1)]
+        step_first = 0.5 * (u[index] - dac[0])
+        step_second = 0.5 * (first - dac[1])
+        following = u[index + 1] if index + 1 < points else u[index]
+        new_first = first + step_first + feedthrough[0] * 0.5 * (following - u[index]) + tail[0] * last_first
+        second = second + step_second + feedthrough[1] * 0.5 * (new_first - first) + tail[1] * last_second
+        first, last_first, last_second = new_first, step_first, step_second
+    return bits
+
+
+@pytest.mark.parametrize("terms", [{"memory": (0.02, -0.05)}, {"transition": (-1e-3, 4e-3)},
+                                   {"feedthrough": (0.05, -0.2)}, {"tail": (0.03, -0.01)}])
+def test_named_terms_agree_with_a_loop_written_apart(terms):
+    points = 4096
+    found = model.run(Loop(**terms), 0.5, 11, points=points, osr=16).bits
+    assert np.array_equal(found, hand_loop(0.5, 11, points, **terms))
+    assert not np.array_equal(found, hand_loop(0.5, 11, points))
+
+
+def test_a_term_of_one_value_is_refused():
+    with pytest.raises(ModelError, match="two finite numbers"):
+        Loop(memory=(0.1,)).check()
+    with pytest.raises(ModelError, match="two finite numbers"):
+        Loop(transition=(0.0, math.nan)).check()
+
+
+def test_term_budgets_in_bench_units_by_hand():
+    found = system.design()
+    rows = system.term_rows(found)
+    caps = found["caps"]
+    # a feedthrough of 0.1 of the signal gain is 0.1 x Cs / Cf1 = 1.6% of the input's move at the output
+    assert rows[("integrator1", "feedthrough_pct")] == pytest.approx(10 * caps["cs"] / caps["cf1"], rel=1e-9)
+    assert rows[("integrator1", "feedthrough_pct")] == pytest.approx(1.6, abs=0.01)
+    assert rows[("integrator2", "feedthrough_pct")] == pytest.approx(5.0, abs=0.01)
+    assert rows[("integrator1", "transition_pct")] == pytest.approx(0.01)
+
+
+def test_the_first_transition_budget_costs_under_half_a_db_and_twice_it_more():
+    found = system.design()
+    sweeps = {"transition": ((1e-4, 2e-4), ())}
+    _, table = system.term_costs(found, sweeps)
+    assert max(table[("transition", 1, 1e-4)], table[("transition", 1, -1e-4)]) < 0.5
+    assert min(table[("transition", 1, 2e-4)], table[("transition", 1, -2e-4)]) > 0.5
+
+
+def test_measured_terms_reach_the_model_in_its_units():
+    found = system.design()
+    caps = found["caps"]
+    terms = system.model_terms(found, {"feedthrough_pct": (-0.0075, -0.3174), "memory_pct": (0.026, 0.005),
+                                       "tail_pct": (-0.029, 0.025), "transition_pct": (-0.013, -0.0006)})
+    # integrator2's feedthrough of -0.32% of the input's move over its signal gain Cs2 / Cf2 = 0.5
+    assert terms["feedthrough"][1] == pytest.approx(-0.003174 / (caps["cs2"] / caps["cf2"]))
+    assert terms["feedthrough"][1] == pytest.approx(-0.0063, abs=1e-4)
+    assert terms["memory"] == pytest.approx((0.00026, 0.00005))
+    assert terms["transition"][0] == pytest.approx(-0.00013)

@@ -99,6 +99,14 @@ class Loop:
     noise: float = 0.0
     second: float = 0.0
     third: float = 0.0
+    # each integrator's named linear terms of its bench: the input's move between two reads over the ideal
+    # signal gain, and the previous bit's part of the DAC's charge; and the bit-transition term (bit times
+    # previous bit), also a part of the DAC's charge
+    feedthrough: tuple = (0.0, 0.0)
+    memory: tuple = (0.0, 0.0)
+    transition: tuple = (0.0, 0.0)
+    # the part of the previous transfer's step that the amplifier finishes in this one
+    tail: tuple = (0.0, 0.0)
     seed: int = 1
 
     def check(self):
@@ -108,6 +116,10 @@ class Loop:
             value = getattr(self, name)
             if not math.isfinite(value):
                 raise ModelError(f"{name} = {value!r} is not finite")
+        for name in ("feedthrough", "memory", "transition", "tail", "gain_error", "beta"):
+            value = getattr(self, name)
+            if len(value) != 2 or not all(math.isfinite(part) for part in value):
+                raise ModelError(f"{name} = {value!r} is not two finite numbers, one an integrator")
         for name, low in (("gain", 1.0), ("settling", 0.0), ("slew", 0.0)):
             value = getattr(self, name)
             if value is not None and not (math.isfinite(value) and value > low):
@@ -170,20 +182,29 @@ def run(loop, amplitude, signal, points=POINTS, osr=OSR):
     bit = 1.0
     bits = np.empty(points)
     peaks = [0.0, 0.0]
+    following = np.append(drive[1:], drive[-1])
+    last1 = last2 = 0.0
     for index in range(points):
         u = drive[index]
         seen = x2 + loop.c1 * x1 + u if loop.form == "feedforward" else x2
         threshold = loop.offset - bit * loop.hysteresis / 2
+        previous = bit
         bit = 1.0 if seen > threshold else -1.0
         bits[index] = bit
-        feedback = loop.sign * bit
-        step1 = loop.a1 * (u - loop.b1 * feedback)
+        # the DAC's charge of each integrator with its memory of the previous bit and the transition term
+        feedback1 = loop.sign * (bit + loop.memory[0] * previous + loop.transition[0] * bit * previous)
+        feedback2 = loop.sign * (bit + loop.memory[1] * previous + loop.transition[1] * bit * previous)
+        step1 = loop.a1 * (u - loop.b1 * feedback1)
         if loop.form == "feedforward":
             step2 = loop.a2 * x1
         else:
-            step2 = loop.a2 * (x1 - loop.b2 * feedback)
-        x1 = pole1 * x1 + gain1 * settle(step1, loop)
-        x2 = pole2 * x2 + gain2 * settle(step2, loop)
+            step2 = loop.a2 * (x1 - loop.b2 * feedback2)
+        before = x1
+        x1 = (pole1 * x1 + gain1 * settle(step1, loop) + loop.feedthrough[0] * loop.a1 * (following[index] - u)
+              + loop.tail[0] * last1)
+        x2 = (pole2 * x2 + gain2 * settle(step2, loop) + loop.feedthrough[1] * loop.a2 * (x1 - before)
+              + loop.tail[1] * last2)
+        last1, last2 = step1, step2
         peaks = [max(peaks[0], abs(x1)), max(peaks[1], abs(x2))]
         if peaks[0] > RUNAWAY or peaks[1] > RUNAWAY:
             return Result(False, None, bits[:index + 1], tuple(peaks),

@@ -43,6 +43,14 @@ PERIOD = 100.0
 EDGE = 1.0
 
 
+# the level to which each integrator's DAC far plate resets in track
+FAR_RESET = {"integrator1": "vmid", "integrator2": "vmid"}
+
+
+def far_reset(levels, stage="integrator1"):
+    return levels[FAR_RESET[stage]]
+
+
 def mim_units(count):
     """Total capacitance of count units of the sampler's Cs unit, F."""
     unit = SIZES["cs"]
@@ -148,6 +156,56 @@ BUDGETS = {"gain": 1000.0, "settling": 5.0, "slew": 4.0, "gain_error": (0.05, 0.
            "hysteresis": 0.03, "second": 5e-5, "third": 5e-5}
 
 
+# the integrator benches' named terms in the model's units, each on one integrator at a time and with both signs;
+# their costs are taken on the loop with every budget above at its limit and the noise, as the mean over TONES
+# and TERM_SEEDS, since a single noise record moves the mean by about 0.5 dB from one small change to the next
+TERM_SWEEPS = {
+    "feedthrough": ((0.03, 0.1, 0.3), (0.03, 0.1, 0.3)),
+    "memory": ((0.03, 0.1, 0.3), (0.03, 0.1, 0.3)),
+    "tail": ((0.01, 0.03, 0.1), (0.01, 0.03, 0.1)),
+    "transition": ((5e-5, 1e-4, 2e-4), (3e-3, 5e-3, 1e-2)),
+}
+TERM_BUDGETS = {"feedthrough": (0.1, 0.1), "memory": (0.1, 0.1), "tail": (0.03, 0.03), "transition": (1e-4, 5e-3)}
+TERM_SEEDS = (1, 2, 3)
+
+
+def seeded_sndr(loop, amplitude, seeds=TERM_SEEDS):
+    found = [mean_sndr(replace(loop, seed=seed), amplitude) for seed in seeds]
+    return None if None in found else sum(found) / len(found)
+
+
+def term_costs(found, sweeps=None):
+    """Cost in dB of each named term of the integrator benches at each value and sign, on one integrator, against
+    the loop with every budget at its limit and the noise; keys (term, integrator, value)."""
+    sweeps = sweeps or TERM_SWEEPS
+    loop = replace(model.Loop(beta=found["beta"]), **BUDGETS, noise=noise_budget(found)["per_sample_total"])
+    reference = seeded_sndr(loop, found["amplitude_fs"])
+    table = {}
+    for term, values in sweeps.items():
+        for stage, row in enumerate(values):
+            for magnitude in row:
+                for value in (magnitude, -magnitude):
+                    setting = [0.0, 0.0]
+                    setting[stage] = value
+                    result = seeded_sndr(replace(loop, **{term: tuple(setting)}), found["amplitude_fs"])
+                    table[(term, stage + 1, value)] = math.inf if result is None else reference - result
+    return reference, table
+
+
+def term_rows(found):
+    """Each term's budget in the units that the integrator benches print: feedthrough as a percentage of the
+    input's move at the output (the model's term times the signal gain Cs / Cf), memory and transition as
+    percentages of the DAC's step for one bit, and the tail as a percentage of the previous step."""
+    caps = found["caps"]
+    gains = (caps["cs"] / caps["cf1"], caps["cs2"] / caps["cf2"])
+    rows = {}
+    for stage in (0, 1):
+        rows[(f"integrator{stage + 1}", "feedthrough_pct")] = TERM_BUDGETS["feedthrough"][stage] * gains[stage] * 100
+        for term in ("memory", "tail", "transition"):
+            rows[(f"integrator{stage + 1}", f"{term}_pct")] = TERM_BUDGETS[term][stage] * 100
+    return rows
+
+
 def forms(amplitude, beta):
     """Mean SNDR, peak states over their first coefficients and the cost of a low OTA gain and of short settling,
     for the Boser-Wooley and input-feedforward forms."""
@@ -194,11 +252,25 @@ def predicted(found, noise):
 # (sections Amplifier and Integrators); the blocks not built keep their budgets in measured_prediction
 MEASURED = {
     "ota_gain_db": 68.44,
-    "settling_pct": 0.334,
-    "gain_error": (-0.00350, 0.00780),
-    "leak_pct": 0.120,
+    "settling_pct": 0.1129,
+    "gain_error": (-0.002475, 0.002233),
+    "leak_pct": 0.02577,
     "ota_noise_uv": 28.24,
+    # the integrator benches' named terms in their own units (%), the largest of each over the six corners
+    "terms": {"feedthrough_pct": (-0.00768, -0.3162), "memory_pct": (0.05203, -0.004148),
+              "tail_pct": (-0.02877, 0.0328), "transition_pct": (0.005192, -0.002209)},
 }
+
+
+def model_terms(found, terms):
+    """The integrator benches' named terms in the model's units: the feedthrough over the signal gain Cs / Cf,
+    the others as fractions."""
+    caps = found["caps"]
+    gains = (caps["cs"] / caps["cf1"], caps["cs2"] / caps["cf2"])
+    return {"feedthrough": tuple(value / 100 / gain for value, gain in zip(terms["feedthrough_pct"], gains)),
+            "memory": tuple(value / 100 for value in terms["memory_pct"]),
+            "tail": tuple(value / 100 for value in terms["tail_pct"]),
+            "transition": tuple(value / 100 for value in terms["transition_pct"])}
 
 
 def leak_gain(leak_pct, beta):
@@ -213,19 +285,20 @@ def leak_gain(leak_pct, beta):
 def measured_prediction(found, measured=None):
     """Mean SNDR over TONES with the measured block figures in place of their budgets: the lower of the OTA's
     gain and the gain that the first integrator's measured leak stands for, the worse settling as time
-    constants, both gain errors and the OTA's noise; slew, comparator and input nonlinearity keep their budgets."""
+    constants, both gain errors, the integrator benches' named terms and the OTA's noise; slew, comparator and
+    input nonlinearity keep their budgets."""
     measured = measured or MEASURED
     gain = min(10 ** (measured["ota_gain_db"] / 20), leak_gain(measured["leak_pct"], found["beta"][0]))
     settling = -math.log(measured["settling_pct"] / 100)
     noise = noise_budget(found, ota_rms=measured["ota_noise_uv"] * 1e-6)
     loop = replace(model.Loop(beta=found["beta"]), **{**BUDGETS, "gain": gain, "settling": settling,
                                                       "gain_error": measured["gain_error"]},
-                   noise=noise["per_sample_total"])
+                   **model_terms(found, measured["terms"]), noise=noise["per_sample_total"])
     return {"gain": gain, "settling": settling, "noise_uv": noise["total"] * 1e6,
             "sndr_db": mean_sndr(loop, found["amplitude_fs"])}
 
 
-def report():
+def report(terms=False):
     found = design()
     caps, levels = found["caps"], found["levels"]
     lines = ["system design of the modulator at 1.08 V", "", "levels (V)"]
@@ -261,6 +334,13 @@ def report():
     lines.append(f"by hand: {quantisation * 1e6:.2f} uV of quantisation noise and {noise['total'] * 1e6:.2f} uV of "
                  f"noise give {model.with_noise(ideal, AMPLITUDE / math.sqrt(2), noise['total']):.2f} dB")
     lines += ["", "budgets"] + [f"  {line}" for line in physical(found)]
+    if terms:
+        reference, table = term_costs(found)
+        lines += ["", f"cost of each named term of the integrator benches (dB) against {reference:.2f} dB, the mean "
+                  f"over tones {TONES} and seeds {TERM_SEEDS} with every budget at its limit"]
+        lines += [f"  {term:<12}{stage:>2}  {value:<10g}{loss:8.2f}" for (term, stage, value), loss in table.items()]
+        lines += ["", "budgets of the named terms, in the benches' units (%)"]
+        lines += [f"  {cell}.{figure:<16} within +-{value:g}" for (cell, figure), value in term_rows(found).items()]
     lines += ["", f"clock plan, ns from the rise of CLK, period {PERIOD:g} ns, edges {EDGE:g} ns"]
     lines += [f"  {name:<15}{rise:>6.1f}{fall:>7.1f}  {about}" for name, rise, fall, about in CLOCKS]
     return "\n".join(lines)
@@ -298,9 +378,10 @@ def physical(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.system")
-    parser.parse_args(argv)
+    parser.add_argument("--terms", action="store_true", help="cost of the integrator benches' named terms (minutes)")
+    arguments = parser.parse_args(argv)
     try:
-        print(report())
+        print(report(terms=arguments.terms))
     except model.ModelError as error:
         print(f"system: {error}", file=sys.stderr)
         return 1
