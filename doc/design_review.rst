@@ -485,8 +485,8 @@ Review of the changed modulator plan
 
 The plan changed after the amplifier and the integrators were built, and a
 third review read it with the figures measured then. Its findings are kept
-here as the work that answers each one lands; findings 20, 21, 23 and 24
-come with the noise repair, the loop bench and the integrator benches.
+here as the work that answers each one lands; findings 20, 21 and 23 come
+with the noise repair, the loop bench and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -525,3 +525,30 @@ come with the noise repair, the loop bench and the integrator benches.
        study of the yield document (``make form-study``);
        ``tests/test_forms.py`` and the rebuilt residual's cases in
        ``tests/test_measure.py``
+   * - 24
+     - The integrator benches' second opinions (the input held through the
+       transfer, an ideal far-plate reset) read a coefficient near zero
+       whatever the fitter does, so a doubled or sign-swapped coefficient
+       passes.
+     - moderate
+     - The benches fit 64 pseudo-random transfers with named terms, and each
+       new term has a second opinion that the fit does not give. The
+       feedthrough is held, sign included, within 30% of the extracted
+       coupling from the input's nets to SUM over Cf, or within three
+       standard errors where the coupling is too small to judge:
+       integrator2 reads -0.316% against -0.319% from 3.48 fF between Cs2's
+       bottom plate and SUM. The memory is held in the same way to what the
+       far plate leaves at its reset level in the bench's prologue, at most
+       7 uV at any corner. The held input reads -0.340% at tt, since the
+       coupling acts in track wherever the input moves, and stands as a
+       listed miss; the ideal far-plate reset reads a memory within three
+       standard errors of zero at tt and ss 125 C. The state is read across
+       the feedback capacitor, because OUT also carries the amplifier's input
+       transient after the far plate returns, which read as the memory that
+       the review's refit found (modulator document, section Integrators).
+     - rows ``integrator1_feedthrough_opinion``,
+       ``integrator2_feedthrough_opinion``, ``integrator1_memory_opinion``
+       and ``integrator2_memory_opinion`` at six corners after extraction;
+       ``tests/test_integrator.py`` (each coefficient planted and read back,
+       doubled, sign-swapped, 0.65 and 1.35 times); ``make
+       integrator-extra`` with ``tests/test_intextra.py``

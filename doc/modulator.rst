@@ -183,6 +183,48 @@ nonlinearity of the input charge      HD2 under 6.5 uV, HD3 under 2.1 uV
 reference source and switch           at most 3.4 kohm, for 0.1% DAC settling
 ====================================  =======================================
 
+The integrator benches fit four more terms of each integrator (section
+Integrators): the input's feedthrough, which the loop sees as the first
+integrator's output moving during the second one's transfer; the previous
+bit's part of the DAC's charge (memory); the part of the previous step that
+the amplifier finishes in the next transfer (tail); and the bit times the
+previous bit (transition), which is not linear in the bitstream. The model
+carries each on one integrator at a time. Its costs are taken on the loop
+with every budget above at its limit and the noise, against 76.58 dB, as the
+mean over the four tones and three noise seeds, because one noise record
+moves the mean by about 0.5 dB from one small change to the next. Each
+budget is a swept value at which both signs cost under 0.5 dB and the next
+harsher value costs more, except integrator1's feedthrough, which costs
+nothing that the sweep resolves up to 0.3 and takes the same 0.1 as
+integrator2's (``python3 -m segprim.modulator.system --terms``, which
+``make system`` runs, 3.5 CPU-minutes):
+
+===========  ===========  ===========  ==============  ===========
+term         integrator   budget       cost at budget  next value,
+                                       (dB, + and -)   cost (dB)
+===========  ===========  ===========  ==============  ===========
+feedthrough  1            0.1          -0.04, -0.16    0.3, -0.06
+feedthrough  2            0.1          -0.27, 0.12     0.3, 1.11
+memory       1            0.1          0.15, -0.28     0.3, 3.71
+memory       2            0.1          0.24, 0.06      0.3, 2.20
+tail         1            0.03         0.08, -0.22     0.1, 0.56
+tail         2            0.03         0.16, -0.16     0.1, 0.84
+transition   1            1e-4         0.23, 0.19      2e-4, 1.04
+transition   2            5e-3         -0.00, 0.18     1e-2, 0.65
+===========  ===========  ===========  ==============  ===========
+
+The feedthrough is taken over the signal gain (Cs / Cf), and memory,
+tail and transition as fractions of the DAC's own charge for one bit or of
+the previous step. The memory and the feedthrough are linear and move the
+noise transfer function only a little, so their budgets are wide. The first
+integrator's transition term adds a charge that follows the density of bit
+changes, which depends on the input level, so it acts as distortion at the
+input and costs 1 dB at 2e-4. In the units that the
+benches print, the budgets are a feedthrough within 1.6% of the input's move
+at integrator1's output and 5% at integrator2's, memory within 10%, tail
+within 3%, and transition within 0.01% for integrator1 and 0.5% for
+integrator2. Each is a row of ``signoff/modulator.toml``.
+
 The sampler's residual of 31 to 60 uV (datasheet) is read with the input
 near fs/2, where the tracking error is largest. That error grows with the
 input frequency, so at an input inside the band it is more than a hundred
@@ -422,100 +464,258 @@ The integrator benches
 
 ``build/benches/integrator1.sp`` and ``integrator2.sp``
 (``segprim.modulator.intbench``) run each integrator, extracted with
-capacitances only, through the clock plan of the system design: a reset
-holds SUM at VX and OUT at VMID for 40 ns, one period after it is not
-judged, then a staircase of inputs (0.2 to 1.0 V in 0.1 V steps into
-integrator1 through the drawn cs_array with the sampler's two switches as
-ideal fixtures; 0.3 to 0.8 V in 0.05 V steps into integrator2's IN), each
-with the DAC bit that keeps the ideal state nearest 0.55 V, then the largest
-step (input at its top with the bit low), its opposite, and the largest step
-again with a transfer 400 ns long. The levels come through 200 ohm each.
-``segprim.modulator.intpost`` reads the state in each track phase and fits
-each transfer's change to g times the ideal change plus an offset for each
-bit and minus (1 - p) times the state's distance from 0.55 V, the
-behavioural model's x[n+1] = p x[n] + g u[n]: gain_error_pct is g less one,
-leak_pct 1 - p, and nonlinearity_uv the largest departure from the fit
-referred to the input through Cf / Cs. settling_pct is how far the output
-still moves in the long transfer after the instant at which a normal one
-ends, over the whole step. On the rc-extracted integrator1 at tt, with a
-staircase of 17 levels, one thread each: gear at reltol 1e-5 read 0.0678%
-in 153 s, trapezoidal integration at the same reltol 0.0671% in 114 s;
-extraction with capacitances only, trapezoidal, read 0.0774% in 55 s. The
-run with gear at 1e-6 was stopped before it ended.
+capacitances only, through the clock plan of the system design. A reset
+holds SUM at VX and OUT at VMID for 40 ns. A prologue of four periods
+follows with the input at its reference level and the bits alternating from
+VREFP, then 64 transfers of a fixed-seed pseudo-random sequence (seed 24),
+and last the largest step (input at its top with the bit low), its opposite,
+and the largest step again with a transfer 300 ns long. Each level of the
+sequence is drawn uniformly over the input range and held for one to three
+periods. The bit is the one that keeps the planned state nearest 0.55 V,
+as a comparator in the loop would give it, except that one transfer in
+three takes the other bit where the state then stays within 0.24 V, so the
+record holds runs of equal bits beside alternations and neither bit
+follows from the state alone. The inputs are:
 
-Figures after extraction (capacitances only; ``signoff run`` on the tree
-of commit 854030d, and the same figures to every digit in the two-core
-``.ci/run`` of commit 52b20f9):
+===========  ===============  ==============================================
+integrator   range            move
+===========  ===============  ==============================================
+integrator1  0.2 to 1.0 V     VIN at 75 ns, while the sampler holds, into the
+                              drawn cs_array with the sampler's two switches
+                              as ideal fixtures
+integrator2  0.25 to 0.85 V   IN from the start of the transfer on an
+                              exponential of 7.9 ns, as integrator1's output
+                              settles in the loop
+===========  ===============  ==============================================
 
-=====================  ======  ======  =======  ======  ======  ======  =======
-figure                 tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
-=====================  ======  ======  =======  ======  ======  ======  =======
-1: gain error (%)      -0.311  -0.310  -0.281   -0.343  -0.241  -0.350  +-5
-1: leak 1 - p (%)      -0.028  0.093   -0.009   0.053   0.120   0.065
-1: settling (%)        0.076   0.282   0.058    0.302   0.321   0.334   <= 0.67
-1: nonlinearity (uV)   415     1346    244      1059    656     1240    <= 6.5
-2: gain error (%)      0.743   0.780   0.759    0.719   0.751   0.745   +-5
-2: leak 1 - p (%)      -0.008  0.018   -0.010   0.014   0.009   0.010
-2: settling (%)        0.138   0.046   0.144    0.070   0.062   0.071   <= 0.67
-2: nonlinearity (uV)   1266    1247    1279     1243    1247    1246    <= 6.5
-=====================  ======  ======  =======  ======  ======  ======  =======
+integrator2's DAC moves its state 4.8 to 5.6 mV more on bit 0 than the
+ideal change at the six corners (below), which would walk the state out of
+the amplifier's range within the record, so its plan of bits takes 5.3 mV
+for bit 0. The levels come through 200 ohm each, and each run is one
+ngspice thread that writes OUT, SUM, the input and the DAC's far plate to
+a binary raw file.
 
-The behavioural model's settling term is e^-N with N the transfer time over
-the loop's time constant, 2 pi f_loop x 45 ns. With the ota bench's
-crossover of 25.28 MHz at tt it predicts 0.079% for integrator1, which reads
-0.076%; at ss_hot 19.83 MHz predicts 0.37% against 0.282%. For integrator2
-ota2's crossover of 27.95 MHz at tt predicts 0.037% against 0.138%, about
-four times more: its steps are 0.22 V at the output, a third larger than
-integrator1's over a quarter of the load, and it slews for part of the
-transfer, which the linear term leaves out. Both meet the row.
+``segprim.modulator.intpost`` reads the raw file with spicelib, refusing a
+missing file, a missing vector, a value that is not finite and a time axis
+that does not rise. The state is the voltage across the feedback
+capacitor, OUT less SUM (plus VX), read in each track phase 45 ns after the
+period starts, since its charge is what the next transfer adds to. Each of
+the 70 judged transfers (all but the first and the long one) is fitted by
+least squares:
 
-The nonlinearity rows are missed by 37 to 207 times. Three runs on the
-schematic at tt, with the bench unchanged, tell where the departures come
-from (scripts of the session that made them, not kept in the repository):
+======================  ===================================================
+figure                  term, in volts at the output
+======================  ===================================================
+gain_error_pct          the ideal change (the design's capacitors at the
+                        bench's levels), its coefficient less one
+offset_high_mv,         an offset for each bit, the DAC levels' own
+offset_low_mv           constants
+leak_pct                1 - p, on the state's distance from 0.55 V
+feedthrough_pct         the input's move between the two reads around the
+                        transfer, as a part of the move
+memory_pct              the previous bit, as a part of the DAC's change for
+                        one bit
+tail_pct                the previous transfer's ideal change, the part that
+                        the amplifier finishes in this transfer
+transition_pct          the bit times the previous bit, as a part of the
+                        DAC's change for one bit
+step_state_pct_v,       the ideal change times the state before it, and
+step_square_pct_v       squared, per volt: the amplifier's settling
+======================  ===================================================
 
-* with every MOS switch of integrator1 replaced by an ideal switch (50 ohm)
-  and the amplifier by a linear one of gain 1e5, the bench reads 0.003 uV
-  and a gain error of -0.0014%, so the measurement itself adds nothing that
-  matters;
-* with the linear amplifier and the MOS switches it read 658 uV against
-  737 uV with the ota, so the amplifier did not set the departures; keeping
-  one group of MOS switches at a time, the transmission gate that takes
-  Cdac1's far plate to VMID gave 269 uV alone, the near-plate switches
-  13.8 uV and the gate that takes TOP to VCM 0.005 uV;
-* at 0.55 V on a 1.08 V supply both halves of that gate are near their
-  thresholds, and at 5 um it did not bring the far plate back to VMID within
-  the track phase, so each transfer's charge remembered the bit before it.
-  With that gate four times wider, and every other switch still MOS, the
-  bench read 18.7 uV.
+The first seven terms are linear in the input and the bitstream, the
+transition term is not, and the two last are the amplifier's settling,
+which loses a part of each step that grows with the step and the output
+level. Each coefficient and its standard error are printed. The amplifier's
+two terms are fitted with the others because, left out, their loss is taken
+up by the transition term, whose regressor follows the size of the step. On
+the extracted integrator1 at ss 125 C the transition term reads 0.0037 +-
+0.0117% without them and 0.0029 +- 0.0062% with them (the sign-off run
+below), and in an earlier form of this bench (a prologue of six periods and
+a 0.5 ns step) it read -0.0132 +- 0.0095% without them and 0.0002 +-
+0.0054% with them.
+nonlinearity_uv is the largest departure from the fit of the named terms
+without the amplifier's two, referred to the input through Cf / Cs, so it
+keeps what the amplifier adds, and nonlinearity_amplifier_uv is what those
+two leave. On the same runs ``nonlinearity_committed_uv`` gives the
+departure from the committed fit of the staircase bench (gain, leak and the
+bit offsets alone), so the table shows what the change of fit moved.
+settling_pct is how far the state still moves in the long transfer after
+the instant at which a normal transfer ends, over the whole step, and
+strobe_error_mv the largest distance of OUT from the state in the
+comparator's strobe window, 2 to 4 ns into each period.
 
-The gates to VMID are now 40 um wide in integrator1 and 20 um in
-integrator2, whose input gate (IN to A, which tracks levels about 0.55 V) is
-widened with them. On the schematic integrator1 then reads 145 uV at tt and
-272 uV at ss_hot, integrator2 56 uV at ss_hot; after extraction the figures
-above are larger, most for integrator2 (about 1250 uV at every corner
-against 56 uV on the schematic). Their source after extraction is not
-found. The two rows stand on
-signoff/pending with their figures. integrator2's departures reach the
-modulator's input divided by the first integrator's gain in the band, so
-its row is harsher than the loop needs, but it is the budget as written.
+Each new term has a second opinion that does not come from the fit:
+
+* the feedthrough is held, sign included, within 30% of -C / Cf, or within
+  three of the fit's standard errors where C is too small to judge, with C
+  the extracted capacitance from the nets that carry the input in track to
+  SUM, read from the run folder's netlist: TOP for integrator1 (0.19 fF,
+  -0.0028%), IN and Cs2's bottom plate A for integrator2 (3.48 fF,
+  -0.319%);
+* the memory is held in the same way to what the DAC's far plate leaves at
+  its reset level in the prologue, read as CLKP starts to fall and the near
+  plate is let go: a far plate left delta_p above its level after VREFP and
+  delta_n after VREFN gives -100 (delta_p - delta_n) / (VREFP - VREFN)
+  percent.
+
+The rows ``*_feedthrough_opinion`` and ``*_memory_opinion`` carry them. The
+tests plant each coefficient on a made-up record and read it back, and the
+checks fail with the coefficient doubled, with its sign swapped, and at
+1.35 and 0.65 times the second opinion, and pass at 0.75 and 1.25 times.
+The tail and the amplifier's terms have no second opinion.
+
+The state is read across Cf because OUT alone moves with SUM through the
+track phase. As each track phase starts, the far plate returns from the
+reference to VMID and drags the floating near plate with it, and the near
+plate's charge, about 0.67 pC, then flows into VX through its reset switch.
+SUM and OUT follow VX and the near plate (82 fF from the near plate to SUM)
+for about 20 ns, and the amplifier's inner nodes settle after that. In a
+short run of the prologue on the extracted integrator1 at tt, OUT and SUM
+still moved together by about 70 uV between the read and CLKP's fall while
+OUT less SUM moved by 4 uV. Read from OUT alone, as the staircase bench
+read it, the records of the sign-off run below give integrator1 a memory
+of 0.064 +- 0.006% at tt and 0.220 +- 0.023% at ss 125 C, near the 0.11%
+and 0.36% of a DAC step that the design review's refit of the staircase
+found (finding 24), against -0.002 +- 0.005% and 0.041 +- 0.015% across
+Cf. The same transient sets most of strobe_error_mv, 24 to 42 mV on
+integrator1 and 15 to 18 mV on integrator2, against the comparator's
+hysteresis budget of 5.9 mV. It
+reaches the comparator in the loop, where the strobe falls in this
+window, and the clock plan's strobe (finding 23 of the design review) has
+to keep its decision out of the first 20 ns of the track phase or the DAC
+has to return its far plate without a step on VX.
+
+Figures after extraction (capacitances only; ``signoff run`` on the tree of
+commit 2c86a57; the standard errors are those of the fit):
+
+=====================  ========  ========  =======  ========  ========  ========  ===========
+integrator1            tt        ss_hot    ff_cold  ff_hot    fs_hot    tt_hot    row
+=====================  ========  ========  =======  ========  ========  ========  ===========
+gain error (%)         -0.232    -0.161    -0.210   -0.248    -0.192    -0.208    +-5
+offset, bit 1 (mV)     -0.153    0.277     -0.310   0.303     0.211     0.196
+offset, bit 0 (mV)     0.463     0.767     0.274    0.913     0.770     0.752
+leak 1 - p (%)         0.0098    0.0153    0.0088   0.0258    0.0174    0.0189
+feedthrough (%)        -0.0025   -0.0062   -0.0018  -0.0077   -0.0067   -0.0068   +-1.6
+memory (%)             -0.0024   0.0413    -0.0007  0.0520    0.0374    0.0477    +-10
+its standard error     0.0049    0.0153    0.0037   0.0219    0.0168    0.0187
+tail (%)               0.0070    -0.0191   0.0019   -0.0288   -0.0216   -0.0245   +-3
+transition (%)         -0.0010   0.0029    -0.0001  0.0052    0.0038    0.0044    +-0.01
+its standard error     0.0020    0.0062    0.0015   0.0089    0.0069    0.0076    <= 0.0033
+step squared (%/V)     -0.091    -0.920    -0.071   -0.445    -0.754    -0.705
+far plate, VREFP (uV)  0.90      5.43      -0.23    6.67      6.01      6.03
+far plate, VREFN (uV)  -1.41     -2.40     0.93     -2.94     -3.70     -3.40
+memory from far (%)    -0.0003   -0.0011   0.0002   -0.0014   -0.0014   -0.0013
+settling (%)           0.049     0.094     0.019    0.028     0.077     0.077     <= 0.67
+swing (V)              0.222     0.223     0.227    0.226     0.223     0.222     <= 0.3
+nonlinearity (uV)      267       1300      247      1306      1306      1339      <= 6.5
+amplifier left (uV)    255       809       271      1061      898       954
+committed fit (uV)     302       1777      220      1664      1696      1766
+strobe error (mV)      33.1      42.0      24.4     35.8      36.9      39.0
+=====================  ========  ========  =======  ========  ========  ========  ===========
+
+=====================  ========  ========  =======  ========  ========  ========  ===========
+integrator2            tt        ss_hot    ff_cold  ff_hot    fs_hot    tt_hot    row
+=====================  ========  ========  =======  ========  ========  ========  ===========
+gain error (%)         0.185     0.223     0.194    0.177     0.197     0.195     +-5
+offset, bit 1 (mV)     -0.223    0.308     -0.500   0.104     0.100     0.163
+offset, bit 0 (mV)     5.091     5.616     4.821    5.424     5.419     5.477
+leak 1 - p (%)         0.0161    0.0212    0.0145   0.0301    0.0211    0.0232
+feedthrough (%)        -0.3157   -0.3162   -0.3157  -0.3154   -0.3158   -0.3156   +-5
+memory (%)             -0.0033   -0.0031   -0.0021  -0.0041   -0.0039   -0.0038   +-10
+tail (%)               0.0315    0.0255    0.0328   0.0281    0.0261    0.0269    +-3
+transition (%)         -0.0016   -0.0009   -0.0022  -0.0007   -0.0006   -0.0009   +-0.5
+its standard error     0.0015    0.0016    0.0015   0.0017    0.0017    0.0016    <= 0.16
+settling (%)           0.105     0.044     0.113    0.058     0.053     0.058     <= 0.67
+swing (V)              0.266     0.274     0.263    0.270     0.270     0.271     <= 0.3
+nonlinearity (uV)      61.0      86.6      61.1     75.5      80.5      75.6      <= 6.5
+amplifier left (uV)    57.8      63.1      59.5     65.7      68.3      65.9
+committed fit (uV)     2226      2339      2204     2281      2298      2294
+strobe error (mV)      18.0      17.7      17.8     15.5      15.7      16.7
+=====================  ========  ========  =======  ========  ========  ========  ===========
+
+Every row of the named terms and both second opinions hold at the six
+corners; the second opinions agree to within 0.6% for integrator2's
+feedthrough (-0.316 against -0.319%) and within three standard errors
+elsewhere. The far plate returns to within 7 uV of VMID at every corner,
+so the DAC of either integrator keeps no memory of the last bit that the
+benches resolve: integrator1's memory at the four corners at 125 C, 0.037
+to 0.052%, is 2.2 to 2.7 standard errors from zero and about 0.5% of the
+row's allowance. No change was made to the DAC, because three runs show
+that the memory and transition terms of the staircase's refit came from
+how the state was read and fitted and not from the far plate (integrator1
+on the netlists of this sign-off run unless named):
+
+* an ideal switch in place of the gate to VMID (``make integrator-extra``):
+  memory -0.0024 +- 0.0047% at tt and 0.036 +- 0.015% at ss 125 C, the
+  same as the bench;
+* VX from an ideal source with no resistance, in an earlier form of this
+  bench (a prologue of six periods, a 0.5 ns step, the state read from OUT)
+  on the same cells: memory 0.0244 +- 0.0052% at tt against 0.0286 +-
+  0.0059% with 200 ohm, so the step on VX alone does not set it;
+* the state read across Cf in place of OUT: memory -0.002 +- 0.005% at
+  tt against 0.064 +- 0.006% from OUT, on the same records.
+
+The transition row holds, but its fit does not resolve the budget at 125 C:
+the departures that the amplifier leaves, 809 to 1061 uV at the input,
+give the transition term a standard error of 0.0062 to 0.0089%, more than
+a third of the 0.01% budget, and the row ``integrator1_transition_resolution``
+stands on signoff/pending with that figure. The feedthrough of integrator2,
+-0.316%, is the coupling from A to SUM: A follows IN through the track
+phase, so the change of IN between two reads reaches SUM wherever IN moves,
+and a run with IN moved after the read and before the sample
+(``make integrator-extra``) reads -0.340% at tt and -0.326% at ss 125 C.
+That run must read near zero and stands as a listed miss in
+``signoff/integrator_misses`` with this reason. integrator2's bit-0 offset
+of about 5 mV is the same at every corner and acts in the loop as an offset
+at the second integrator's input, which the first integrator's gain divides.
+
+The nonlinearity rows are missed by 9 to 206 times. integrator1's figure is
+set by the amplifier's settling: at the four corners at 125 C, where the
+amplifier is slowest, a loss of -0.45 to -0.92% of the step per volt of
+step takes 0.24 mV at the output from the largest step of 0.16 V, and the
+two amplifier terms take the figure from about 1300 to 809 to 1061 uV. On
+the schematic at tt, in the earlier form of this bench with the state read
+from OUT, a linear amplifier of gain 1e4 in place of the ota took the
+figure from 272 to 30 uV. integrator2's figure of 61 to 87 uV stands against 2204 to 2339
+uV for the committed fit, the difference being its feedthrough, and what
+sets the rest is not found. Both rows stay on signoff/pending.
+
+The staircase bench that this one replaced, on the tree of commit 854030d,
+read nonlinearities of 244 to 1346 uV for integrator1 and 1243 to 1279 uV
+for integrator2, the latter being mostly the feedthrough that its fit did
+not hold. A run of the new bench takes 60 to 75 s on one thread, against
+about 22 s for the staircase, so the modulator's sign-off run spends about
+10 CPU-minutes more on the integrators; the CPU table of the two-core
+``.ci/run`` in the sampler's datasheet (Bootstrapped sampler, section Run
+time of CI) gives what CI spends. The staircase bench's
+trapezoidal integration and reltol of 1e-5 are kept, and its largest step
+of 0.5 ns is now 1 ns: the bench ran 12% faster, and the extracted
+integrator1 at ss 125 C moved by 4% in nonlinearity and by a third of its
+standard error in memory (one run each, eight at once on one machine).
+reltol 2e-5 and 4e-5 saved under 10% and were not taken.
 
 Predicted SNDR with the measured blocks
 ---------------------------------------
 
 ``segprim.modulator.system.measured_prediction`` runs the behavioural model
-with the worst figure of each built block after extraction (the run of the
-tables above) in place of its budget: an OTA gain of 399.5, the lower of the
+with the worst figure of each built block after extraction (the tables
+above) in place of its budget: an OTA gain of 1866, the lower of the
 amplifiers' 68.44 dB (2643) and the gain whose leak equals integrator1's
-largest measured leak of 0.120% at a feedback factor of 0.675; 5.70 time
+largest measured leak of 0.0258% at a feedback factor of 0.675; 6.79 time
 constants of settling, from the worse settling of the two integrators
-(0.334%); gain errors of -0.350% and +0.780%; and 28.24 uV of OTA noise,
-which makes 31.85 uV in all with the kT/C noise. Slew, the comparator's
-offset and hysteresis and the input charge's nonlinearity keep their budgets,
-because their blocks are not built or not measured in the band, and the
-integrators' missed staircase nonlinearity has no term in the model. The
-mean SNDR over the four tones is 78.53 dB, against 76.66 dB with every
-budget at its limit; the difference is mostly the noise (31.85 against
-37.97 uV).
+(0.113%); gain errors of -0.248% and +0.223%; the named terms of each
+integrator at the corner where each is largest, feedthroughs of -0.0077%
+and -0.316%, memories of 0.052% and -0.0041%, tails of -0.029% and 0.033%
+and transitions of 0.0052% and -0.0022%; and 28.24 uV of OTA noise, which
+makes 31.85 uV in all with the kT/C noise as the section Noise refers it.
+Slew, the comparator's offset and hysteresis and the input charge's
+nonlinearity keep their budgets, because their blocks are not built or not
+measured in the band, and the integrators' missed nonlinearity has no term
+in the model. The mean SNDR over the four tones is 78.55 dB, and 78.37 dB
+with the named terms left at zero, a difference inside the spread of the
+model over tones; with every budget at its limit it is 76.66 dB. The
+difference is mostly the noise (31.85 against 37.97 uV).
 
 Sign-off
 --------
@@ -523,14 +723,17 @@ Sign-off
 ``signoff/modulator.toml`` includes the copy of the locked limits and lists
 the cells ``ota``, ``ota2``, ``integrator1``, ``integrator2`` and
 ``cs_array`` (the sampler's, which integrator1's bench loads), the benches
-``ota``, ``ota_dc``, ``ota2``, ``integrator1`` and ``integrator2``, and their own rows from the
-block budgets above. ``make test`` runs it after the sampler's
-configuration, and it ends with SIGNOFF OPEN: the locked rows sndr and
-supply_current wait for the loop bench and the blocks that it runs, area
-for the modulator top cell, comparator_offset and comparator_resolution for
-the comparator, and the integrators' rows integrator1_nonlinearity and
-integrator2_nonlinearity are missed and stand in ``signoff/pending`` with
-their figures. signoff takes a pending row only for
+``ota``, ``ota_dc``, ``ota2``, ``integrator1`` and ``integrator2``, and
+their own rows from the block budgets above, with a row for each named term
+of the integrator benches, each second opinion, the transition term's
+standard error and the benches' swing. ``make test`` runs it after the
+sampler's configuration, and it ends with SIGNOFF OPEN: the locked rows
+sndr and supply_current wait for the loop bench and the blocks that it
+runs, area for the modulator top cell, comparator_offset and
+comparator_resolution for the comparator, and the integrators' rows
+integrator1_nonlinearity, integrator2_nonlinearity and
+integrator1_transition_resolution are missed and stand in
+``signoff/pending`` with their figures. signoff takes a pending row only for
 a check of the configuration with an item that fails, and a named cell or
 bench whose file does not exist is an error rather than an open item, so the
 blocks not built yet are named in the reasons of the rows that wait for

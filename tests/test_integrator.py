@@ -351,7 +351,8 @@ def test_feedthrough_is_held_to_the_extracted_coupling(tmp_path, factor, agrees)
     assert intpost.second_opinion(found, bench, path, time, plate)["feedthrough_agrees"] == agrees
 
 
-@pytest.mark.parametrize("factor, agrees", [(1.0, 1.0), (1.25, 1.0), (2.0, 0.0), (-1.0, 0.0), (0.6, 0.0)])
+@pytest.mark.parametrize("factor, agrees", [(1.0, 1.0), (1.25, 1.0), (0.75, 1.0), (2.0, 0.0), (-1.0, 0.0),
+                                            (1.35, 0.0), (0.65, 0.0)])
 def test_memory_is_held_to_the_far_plate(tmp_path, factor, agrees):
     bench = intbench.settings("integrator1")
     path = write_cells(tmp_path)

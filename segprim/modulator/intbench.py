@@ -1,7 +1,7 @@
 """The integrator benches: each integrator in its two phases, on the clock plan of the system design, over a
 fixed-seed pseudo-random sequence of input levels and DAC bits, then its largest step twice, the second with a
-transfer phase 300 ns long. `python3 -m segprim.modulator.intbench FOLDER` writes integrator1.sp,
-and integrator2.sp for signoff; the post script is segprim.modulator.intpost.
+transfer phase 300 ns long. `python3 -m segprim.modulator.intbench FOLDER` writes integrator1.sp and
+integrator2.sp for signoff; the post script is segprim.modulator.intpost.
 
 integrator1 takes the drawn cs_array on TOP and BOT, with the sampler's two switches as bench fixtures (VIN to
 TOP while CLK is high, BOT to VSS while CLKP is high); integrator2 takes its input IN from a source.
@@ -28,7 +28,6 @@ JUDGED = 64
 # periods at the start with the input at its reference and the bits alternating from VREFP, in which the DAC's
 # far plate is read where it is let go
 PROLOGUE = 4
-# the reset in those periods, ns from the start of the period, before the read
 
 
 def settings(name, **changes):
@@ -57,7 +56,8 @@ def settings(name, **changes):
         "cdac": caps[("NEAR", "FAR")],
         "cf": caps[("SUM", "OUT")],
         "mid": levels["vmid"],
-        "dac_mid": system.far_reset(levels, name),
+        # the far plate's level in track
+        "dac_mid": levels["vmid"],
         # the ideal state stays within twice this of mid
         "window": 0.12,
         # input moves: "loop" where the loop moves it, "held" in the track phase after the read

@@ -2,31 +2,30 @@
 
 The state is the voltage across the feedback capacitor, OUT less SUM (plus VX, so that it reads as the output
 at a settled summing node), read in each track phase after the transfer before it: its charge is what the next
-transfer adds to. OUT alone also carries the amplifier's input transient in track, which the far plate's
-return to its reset level starts and which at ss 125 C still moves SUM by 0.4 mV at the read; its largest
-distance from the read state in the comparator's strobe window is printed as strobe_error_mv. Each judged
-transfer's change of state is fitted by least squares to named terms, in volts at the output:
+transfer adds to, while OUT alone also carries the amplifier's input transient that the far plate's return to
+its reset level starts in track. Each judged transfer's change of state is fitted by least squares to named
+terms, in volts at the output:
 
     change = g ideal + c_high [bit 1] + c_low [bit 0] - (1 - p) (state - mid) + f (next input - input)
-             + m d[n-1] + h ideal[n-1] + t d[n] d[n-1]
+             + m d[n-1] + h ideal[n-1] + t d[n] d[n-1] + a ideal (state - mid) + b ideal^2
 
 where ideal is the charge of the design's capacitors at the bench's levels over the feedback capacitor and d is
 the bit as +1 or -1. The first seven terms are linear in the input and the bitstream: the gain, the two DAC
 levels' own offsets, the leak of the behavioural model's x[n+1] = p x[n] + g u[n], the input's feedthrough
 while it moves between two reads, the DAC's memory of the previous bit, and the tail of the previous transfer
-that the amplifier finishes in this one (on the whole previous step, input and DAC alike). The bit-transition
-term t is not linear in the bitstream. m and t are given as percentages of the DAC's own step for one bit, f
-and h as percentages of the input's move and of the previous step.
+that the amplifier finishes in this one. The bit-transition term t is not linear in the bitstream. m and t are
+given as percentages of the DAC's own step for one bit, f and h as percentages of the input's move and of the
+previous step.
 
-The coefficients come from a fit that also holds two terms of the amplifier, the step times the state before
-it and the step squared, since its settling loses a part of each step that grows with the step and with the
-output level, most at 125 C; left out, that loss is taken up by the transition term, whose regressor follows
-the size of the step. nonlinearity_uv is the largest departure from the fit of the named terms without the
-amplifier's two, so that it keeps what the amplifier adds; nonlinearity_amplifier_uv is what the amplifier's
-two terms leave. nonlinearity_uv is the largest departure from the whole fit, referred to the
-input through Cf / Cs; the same departure from the committed fit of gain, leak and bit offsets alone is
-printed beside it. settling_pct is, in the last transfer of the largest step, which lasts 400 ns, how far the
-output still moves after the instant at which a normal transfer ends, over the whole step.
+a and b are the amplifier's settling, which loses a part of each step that grows with the step and with the
+output level, most at 125 C. Left out, that loss is taken up by the transition term, whose regressor follows
+the size of the step, so every coefficient comes from the fit with them. nonlinearity_uv is the largest
+departure from the fit without them, referred to the input through Cf / Cs, so that it keeps what the
+amplifier adds; nonlinearity_amplifier_uv is what they leave, and nonlinearity_committed_uv the departure from
+the committed fit of gain, leak and bit offsets alone. settling_pct is, in the last transfer of the largest
+step, which lasts 300 ns, how far the state still moves after the instant at which a normal transfer ends,
+over the whole step; strobe_error_mv is the largest distance of OUT from the state in the comparator's strobe
+window.
 
 The feedthrough's second opinion is the extracted coupling from the nets that carry the input in track to SUM,
 over Cf, read from the run folder's cells.spice. The memory's is the far plate of the DAC capacitor in the

@@ -43,14 +43,6 @@ PERIOD = 100.0
 EDGE = 1.0
 
 
-# the level to which each integrator's DAC far plate resets in track
-FAR_RESET = {"integrator1": "vmid", "integrator2": "vmid"}
-
-
-def far_reset(levels, stage="integrator1"):
-    return levels[FAR_RESET[stage]]
-
-
 def mim_units(count):
     """Total capacitance of count units of the sampler's Cs unit, F."""
     unit = SIZES["cs"]
