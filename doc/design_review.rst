@@ -539,7 +539,7 @@ with the noise repair, the loop bench and the comparator.
        integrator2 reads -0.316% against -0.319% from 3.48 fF between Cs2's
        bottom plate and SUM. The memory is held in the same way to what the
        far plate leaves at its reset level in the bench's prologue, at most
-       7 uV at any corner. The held input reads -0.340% at tt, since the
+       7 uV at any corner. The held input reads -0.333% at tt, since the
        coupling acts in track wherever the input moves, and stands as a
        listed miss; the ideal far-plate reset reads a memory within three
        standard errors of zero at tt and ss 125 C. The state is read across

@@ -465,11 +465,11 @@ The integrator benches
 ``build/benches/integrator1.sp`` and ``integrator2.sp``
 (``segprim.modulator.intbench``) run each integrator, extracted with
 capacitances only, through the clock plan of the system design. A reset
-holds SUM at VX and OUT at VMID for 40 ns. A prologue of four periods
-follows with the input at its reference level and the bits alternating from
-VREFP, then 64 transfers of a fixed-seed pseudo-random sequence (seed 24),
-and last the largest step (input at its top with the bit low), its opposite,
-and the largest step again with a transfer 300 ns long. Each level of the
+holds SUM at VX and OUT at VMID for 40 ns, and one period at the input's
+reference level follows, whose transfer is not judged. Then come 64
+transfers of a fixed-seed pseudo-random sequence (seed 24), steps down
+until the largest step fits, and the largest step (input at its top with
+the bit low) with a transfer 300 ns long. Each level of the
 sequence is drawn uniformly over the input range and held for one to three
 periods. The bit is the one that keeps the planned state nearest 0.55 V,
 as a comparator in the loop would give it, except that one transfer in
@@ -482,7 +482,8 @@ integrator   range            move
 ===========  ===============  ==============================================
 integrator1  0.2 to 1.0 V     VIN at 75 ns, while the sampler holds, into the
                               drawn cs_array with the sampler's two switches
-                              as ideal fixtures
+                              as fixtures (conductances of 10 mS that follow
+                              their clocks)
 integrator2  0.25 to 0.85 V   IN from the start of the transfer on an
                               exponential of 7.9 ns, as integrator1's output
                               settles in the loop
@@ -493,14 +494,16 @@ ideal change at the six corners (below), which would walk the state out of
 the amplifier's range within the record, so its plan of bits takes 5.3 mV
 for bit 0. The levels come through 200 ohm each, and each run is one
 ngspice thread that writes OUT, SUM, the input and the DAC's far plate to
-a binary raw file.
+a binary raw file. Both benches integrate by the trapezoidal rule at
+reltol 1e-5 and trtol 30, integrator1 with a largest step of 1 ns and
+integrator2 of 2 ns (section Run time, below).
 
 ``segprim.modulator.intpost`` reads the raw file with spicelib, refusing a
 missing file, a missing vector, a value that is not finite and a time axis
 that does not rise. The state is the voltage across the feedback
 capacitor, OUT less SUM (plus VX), read in each track phase 45 ns after the
 period starts, since its charge is what the next transfer adds to. Each of
-the 70 judged transfers (all but the first and the long one) is fitted by
+the 66 judged transfers (all but the first and the long one) is fitted by
 least squares:
 
 ======================  ===================================================
@@ -521,23 +524,25 @@ transition_pct          the bit times the previous bit, as a part of the
                         DAC's change for one bit
 step_state_pct_v,       the ideal change times the state before it, and
 step_square_pct_v       squared, per volt: the amplifier's settling
+input_square_pct_v,     the input's distance from its reference squared and
+input_cube_pct_v2       cubed, referred to the input through Cf / Cs
 ======================  ===================================================
 
 The first seven terms are linear in the input and the bitstream, the
-transition term is not, and the two last are the amplifier's settling,
-which loses a part of each step that grows with the step and the output
-level. Each coefficient and its standard error are printed. The amplifier's
-two terms are fitted with the others because, left out, their loss is taken
-up by the transition term, whose regressor follows the size of the step. On
-the extracted integrator1 at ss 125 C the transition term reads 0.0037 +-
-0.0117% without them and 0.0029 +- 0.0062% with them (the sign-off run
-below), and in an earlier form of this bench (a prologue of six periods and
-a 0.5 ns step) it read -0.0132 +- 0.0095% without them and 0.0002 +-
-0.0054% with them.
+transition term is not, the next two are the amplifier's settling, which
+loses a part of each step that grows with the step and the output level,
+and the last two the input's second and third order. Each coefficient and
+its standard error are printed. The four last terms are fitted with the
+others because, left out, they are taken up by the transition term, whose
+regressor follows the size of the step and the input's level. On the
+extracted integrator1 at ff 125 C (the sign-off run below) the transition
+term reads 0.0049 +- 0.0084% with none of them, 0.0111 +- 0.0081% with the
+amplifier's two, and -0.0022 +- 0.0062% with all four. The split between
+the step squared and the input squared is the fit's, since both hold the
+input's part of the step, and neither has a second opinion yet.
 nonlinearity_uv is the largest departure from the fit of the named terms
-without the amplifier's two, referred to the input through Cf / Cs, so it
-keeps what the amplifier adds, and nonlinearity_amplifier_uv is what those
-two leave. On the same runs ``nonlinearity_committed_uv`` gives the
+without those four, referred to the input through Cf / Cs, so it keeps
+what they add, and nonlinearity_rest_uv is what they leave. On the same runs ``nonlinearity_committed_uv`` gives the
 departure from the committed fit of the staircase bench (gain, leak and the
 bit offsets alone), so the table shows what the change of fit moved.
 settling_pct is how far the state still moves in the long transfer after
@@ -554,10 +559,13 @@ Each new term has a second opinion that does not come from the fit:
   -0.0028%), IN and Cs2's bottom plate A for integrator2 (3.48 fF,
   -0.319%);
 * the memory is held in the same way to what the DAC's far plate leaves at
-  its reset level in the prologue, read as CLKP starts to fall and the near
-  plate is let go: a far plate left delta_p above its level after VREFP and
-  delta_n after VREFN gives -100 (delta_p - delta_n) / (VREFP - VREFN)
-  percent.
+  its reset level, read after every transfer as CLKP starts to fall and the
+  near plate is let go: a far plate left delta_p above its level after
+  VREFP and delta_n after VREFN, on average, gives -100 (delta_p - delta_n)
+  / (VREFP - VREFN) percent. The far plate is read in the bench's own run
+  and not in a second simulation of the reset alone, so that one post
+  script holds both figures at each corner, and it is read after every
+  transfer of the sequence, whatever the input.
 
 The rows ``*_feedthrough_opinion`` and ``*_memory_opinion`` carry them. The
 tests plant each coefficient on a made-up record and read it back, and the
@@ -571,13 +579,14 @@ reference to VMID and drags the floating near plate with it, and the near
 plate's charge, about 0.67 pC, then flows into VX through its reset switch.
 SUM and OUT follow VX and the near plate (82 fF from the near plate to SUM)
 for about 20 ns, and the amplifier's inner nodes settle after that. In a
-short run of the prologue on the extracted integrator1 at tt, OUT and SUM
+short run of an earlier form of this bench on the extracted integrator1 at
+tt, OUT and SUM
 still moved together by about 70 uV between the read and CLKP's fall while
 OUT less SUM moved by 4 uV. Read from OUT alone, as the staircase bench
 read it, the records of the sign-off run below give integrator1 a memory
-of 0.064 +- 0.006% at tt and 0.220 +- 0.023% at ss 125 C, near the 0.11%
+of 0.096 +- 0.006% at tt and 0.290 +- 0.020% at ss 125 C, near the 0.11%
 and 0.36% of a DAC step that the design review's refit of the staircase
-found (finding 24), against -0.002 +- 0.005% and 0.041 +- 0.015% across
+found (finding 24), against 0.006 +- 0.004% and 0.017 +- 0.012% across
 Cf. The same transient sets most of strobe_error_mv, 24 to 42 mV on
 integrator1 and 15 to 18 mV on integrator2, against the comparator's
 hysteresis budget of 5.9 mV. It
@@ -587,51 +596,59 @@ to keep its decision out of the first 20 ns of the track phase or the DAC
 has to return its far plate without a step on VX.
 
 Figures after extraction (capacitances only; ``signoff run`` on the tree of
-commit 2c86a57; the standard errors are those of the fit):
+the commit that adds these tables, and the same figures in its two-core
+``.ci/run``; the standard errors are those of the fit):
 
 =====================  ========  ========  =======  ========  ========  ========  ===========
 integrator1            tt        ss_hot    ff_cold  ff_hot    fs_hot    tt_hot    row
 =====================  ========  ========  =======  ========  ========  ========  ===========
-gain error (%)         -0.232    -0.161    -0.210   -0.248    -0.192    -0.208    +-5
-offset, bit 1 (mV)     -0.153    0.277     -0.310   0.303     0.211     0.196
-offset, bit 0 (mV)     0.463     0.767     0.274    0.913     0.770     0.752
-leak 1 - p (%)         0.0098    0.0153    0.0088   0.0258    0.0174    0.0189
-feedthrough (%)        -0.0025   -0.0062   -0.0018  -0.0077   -0.0067   -0.0068   +-1.6
-memory (%)             -0.0024   0.0413    -0.0007  0.0520    0.0374    0.0477    +-10
-its standard error     0.0049    0.0153    0.0037   0.0219    0.0168    0.0187
-tail (%)               0.0070    -0.0191   0.0019   -0.0288   -0.0216   -0.0245   +-3
-transition (%)         -0.0010   0.0029    -0.0001  0.0052    0.0038    0.0044    +-0.01
-its standard error     0.0020    0.0062    0.0015   0.0089    0.0069    0.0076    <= 0.0033
-step squared (%/V)     -0.091    -0.920    -0.071   -0.445    -0.754    -0.705
-far plate, VREFP (uV)  0.90      5.43      -0.23    6.67      6.01      6.03
-far plate, VREFN (uV)  -1.41     -2.40     0.93     -2.94     -3.70     -3.40
-memory from far (%)    -0.0003   -0.0011   0.0002   -0.0014   -0.0014   -0.0013
-settling (%)           0.049     0.094     0.019    0.028     0.077     0.077     <= 0.67
-swing (V)              0.222     0.223     0.227    0.226     0.223     0.222     <= 0.3
-nonlinearity (uV)      267       1300      247      1306      1306      1339      <= 6.5
-amplifier left (uV)    255       809       271      1061      898       954
-committed fit (uV)     302       1777      220      1664      1696      1766
-strobe error (mV)      33.1      42.0      24.4     35.8      36.9      39.0
+gain error (%)         -0.197    -0.238    -0.182   -0.409    -0.300    -0.329    +-5
+offset, bit 1 (mV)     -0.126    0.232     -0.292   0.185     0.137     0.112
+offset, bit 0 (mV)     0.421     0.858     0.243    1.096     0.892     0.887
+leak 1 - p (%)         0.0095    0.0135    0.0077   0.0224    0.0150    0.0172
+feedthrough (%)        -0.0029   -0.0036   -0.0022  -0.0084   -0.0061   -0.0050   +-1.6
+memory (%)             0.0058    0.0167    0.0040   0.0147    0.0101    0.0177    +-10
+its standard error     0.0043    0.0115    0.0045   0.0162    0.0128    0.0135
+tail (%)               0.0006    0.0086    -0.0034  0.0135    0.0088    0.0097    +-3
+transition (%)         0.0015    -0.0018   -0.0002  -0.0022   -0.0022   -0.0017   +-0.01
+its standard error     0.0017    0.0044    0.0018   0.0062    0.0049    0.0052    <= 0.0033
+step squared (%/V)     -0.130    -0.829    -0.103   -0.278    -0.631    -0.567
+input squared (%/V)    0.065     -0.345    0.028    -0.418    -0.349    -0.401
+its standard error     0.019     0.051     0.020    0.072     0.057     0.061
+far plate, VREFP (uV)  -0.22     4.04      -1.05    6.43      6.21      4.66
+far plate, VREFN (uV)  -0.14     -1.12     0.96     -2.49     -3.77     -1.56
+memory from far (%)    0.0000    -0.0007   0.0003   -0.0013   -0.0014   -0.0009
+settling (%)           0.052     0.090     0.018    0.015     0.068     0.069     <= 0.67
+swing (V)              0.226     0.232     0.228    0.242     0.231     0.231     <= 0.3
+nonlinearity (uV)      240       1701      246      1498      1640      1625      <= 6.5
+terms left (uV)        195       645       290      808       731       724
+committed fit (uV)     286       1846      254      1781      1791      1836
+strobe error (mV)      33.2      42.1      24.4     35.8      36.9      39.0
 =====================  ========  ========  =======  ========  ========  ========  ===========
 
 =====================  ========  ========  =======  ========  ========  ========  ===========
 integrator2            tt        ss_hot    ff_cold  ff_hot    fs_hot    tt_hot    row
 =====================  ========  ========  =======  ========  ========  ========  ===========
-gain error (%)         0.185     0.223     0.194    0.177     0.197     0.195     +-5
-offset, bit 1 (mV)     -0.223    0.308     -0.500   0.104     0.100     0.163
-offset, bit 0 (mV)     5.091     5.616     4.821    5.424     5.419     5.477
-leak 1 - p (%)         0.0161    0.0212    0.0145   0.0301    0.0211    0.0232
-feedthrough (%)        -0.3157   -0.3162   -0.3157  -0.3154   -0.3158   -0.3156   +-5
-memory (%)             -0.0033   -0.0031   -0.0021  -0.0041   -0.0039   -0.0038   +-10
-tail (%)               0.0315    0.0255    0.0328   0.0281    0.0261    0.0269    +-3
-transition (%)         -0.0016   -0.0009   -0.0022  -0.0007   -0.0006   -0.0009   +-0.5
-its standard error     0.0015    0.0016    0.0015   0.0017    0.0017    0.0016    <= 0.16
-settling (%)           0.105     0.044     0.113    0.058     0.053     0.058     <= 0.67
-swing (V)              0.266     0.274     0.263    0.270     0.270     0.271     <= 0.3
-nonlinearity (uV)      61.0      86.6      61.1     75.5      80.5      75.6      <= 6.5
-amplifier left (uV)    57.8      63.1      59.5     65.7      68.3      65.9
-committed fit (uV)     2226      2339      2204     2281      2298      2294
-strobe error (mV)      18.0      17.7      17.8     15.5      15.7      16.7
+gain error (%)         0.174     0.216     0.185    0.162     0.181     0.185     +-5
+offset, bit 1 (mV)     -0.252    0.288     -0.533   0.072     0.071     0.138
+offset, bit 0 (mV)     5.086     5.613     4.808    5.419     5.418     5.473
+leak 1 - p (%)         0.0137    0.0152    0.0128   0.0229    0.0166    0.0173
+feedthrough (%)        -0.3164   -0.3164   -0.3175  -0.3177   -0.3170   -0.3165   +-5
+memory (%)             -0.0013   0.0013    -0.0014  0.0053    0.0026    0.0013    +-10
+tail (%)               0.0295    0.0201    0.0316   0.0188    0.0207    0.0218    +-3
+transition (%)         -0.0003   0.0005    0.0006   0.0042    0.0023    0.0018    +-0.5
+its standard error     0.0012    0.0012    0.0012   0.0020    0.0016    0.0012    <= 0.16
+step squared (%/V)     0.016     -0.037    0.013    0.023     -0.002    -0.004
+input squared (%/V)    0.037     0.009     0.047    0.031     0.014     0.018
+far plate, VREFP (uV)  0.04      1.45      0.04     1.27      1.08      1.09
+far plate, VREFN (uV)  0.06      1.42      0.15     1.04      1.12      1.21
+memory from far (%)    0.0000    -0.0000   0.0000   -0.0000   0.0000    0.0000
+settling (%)           0.104     0.041     0.113    0.056     0.051     0.056     <= 0.67
+swing (V)              0.250     0.225     0.262    0.235     0.235     0.232     <= 0.3
+nonlinearity (uV)      54        61        56       80        70        45        <= 6.5
+terms left (uV)        35        40        37       62        54        40
+committed fit (uV)     2242      2352      2258     2274      2321      2298
+strobe error (mV)      17.8      17.6      17.4     15.4      15.3      16.7
 =====================  ========  ========  =======  ========  ========  ========  ===========
 
 Every row of the named terms and both second opinions hold at the six
@@ -639,80 +656,101 @@ corners; the second opinions agree to within 0.6% for integrator2's
 feedthrough (-0.316 against -0.319%) and within three standard errors
 elsewhere. The far plate returns to within 7 uV of VMID at every corner,
 so the DAC of either integrator keeps no memory of the last bit that the
-benches resolve: integrator1's memory at the four corners at 125 C, 0.037
-to 0.052%, is 2.2 to 2.7 standard errors from zero and about 0.5% of the
-row's allowance. No change was made to the DAC, because three runs show
+benches resolve: integrator1's memory, at most 0.018%, is within 1.5
+standard errors of zero at every corner and under 0.2% of the row's
+allowance. No change was made to the DAC, because three runs show
 that the memory and transition terms of the staircase's refit came from
 how the state was read and fitted and not from the far plate (integrator1
 on the netlists of this sign-off run unless named):
 
 * an ideal switch in place of the gate to VMID (``make integrator-extra``):
-  memory -0.0024 +- 0.0047% at tt and 0.036 +- 0.015% at ss 125 C, the
-  same as the bench;
+  memory 0.0071 +- 0.0041% at tt and 0.014 +- 0.011% at ss 125 C, against 0.0058 +- 0.0043% and 0.017 +- 0.012% in the
+  bench;
 * VX from an ideal source with no resistance, in an earlier form of this
   bench (a prologue of six periods, a 0.5 ns step, the state read from OUT)
   on the same cells: memory 0.0244 +- 0.0052% at tt against 0.0286 +-
   0.0059% with 200 ohm, so the step on VX alone does not set it;
-* the state read across Cf in place of OUT: memory -0.002 +- 0.005% at
-  tt against 0.064 +- 0.006% from OUT, on the same records.
+* the state read across Cf in place of OUT: memory 0.006 +- 0.004% at tt
+  against 0.096 +- 0.006% from OUT, on the same records.
 
-The transition row holds, but its fit does not resolve the budget at 125 C:
-the departures that the amplifier leaves, 809 to 1061 uV at the input,
-give the transition term a standard error of 0.0062 to 0.0089%, more than
-a third of the 0.01% budget, and the row ``integrator1_transition_resolution``
-stands on signoff/pending with that figure. The feedthrough of integrator2,
+The transition row holds, -0.0022 to 0.0015% against 0.01%, but its fit
+does not resolve the budget at 125 C: the departures that the fit's terms
+leave, 645 to 808 uV at the input, give the transition term a standard
+error of 0.0044 to 0.0062%, more than a third of the budget, and the row
+``integrator1_transition_resolution`` stands on signoff/pending with that
+figure. The feedthrough of integrator2,
 -0.316%, is the coupling from A to SUM: A follows IN through the track
 phase, so the change of IN between two reads reaches SUM wherever IN moves,
 and a run with IN moved after the read and before the sample
-(``make integrator-extra``) reads -0.340% at tt and -0.326% at ss 125 C.
+(``make integrator-extra``) reads -0.333% at tt and -0.331% at ss 125 C.
 That run must read near zero and stands as a listed miss in
 ``signoff/integrator_misses`` with this reason. integrator2's bit-0 offset
 of about 5 mV is the same at every corner and acts in the loop as an offset
 at the second integrator's input, which the first integrator's gain divides.
 
-The nonlinearity rows are missed by 9 to 206 times. integrator1's figure is
-set by the amplifier's settling: at the four corners at 125 C, where the
-amplifier is slowest, a loss of -0.45 to -0.92% of the step per volt of
-step takes 0.24 mV at the output from the largest step of 0.16 V, and the
-two amplifier terms take the figure from about 1300 to 809 to 1061 uV. On
-the schematic at tt, in the earlier form of this bench with the state read
-from OUT, a linear amplifier of gain 1e4 in place of the ota took the
-figure from 272 to 30 uV. integrator2's figure of 61 to 87 uV stands against 2204 to 2339
-uV for the committed fit, the difference being its feedthrough, and what
-sets the rest is not found. Both rows stay on signoff/pending.
+The nonlinearity rows are missed by 7 to 262 times. integrator1's figure is
+set mostly by the amplifier's settling: at the four corners at 125 C,
+where the amplifier is slowest, a loss of -0.28 to -0.83% of the step per
+volt of step takes up to 0.2 mV at the output from the largest step of
+0.16 V, and the fit's four nonlinear terms take the figure from 1498 to
+1701 uV to 645 to 808 uV. The input's square reads -0.35 to -0.42% per
+volt at 125 C, which would be an HD2 of about 0.3 mV at the 0.4 V input if
+it were the input's own; the loop bench, which reads the distortion of the
+loop itself, is the place to tell. On the schematic at tt, in the earlier
+form of this bench with the state read from OUT, a linear amplifier of
+gain 1e4 in place of the ota took the figure from 272 to 30 uV.
+integrator2's figure of 45 to 80 uV stands against 2242 to 2352 uV for the
+committed fit, the difference being its feedthrough, and what sets the
+rest is not found. Both rows stay on signoff/pending.
 
 The staircase bench that this one replaced, on the tree of commit 854030d,
 read nonlinearities of 244 to 1346 uV for integrator1 and 1243 to 1279 uV
 for integrator2, the latter being mostly the feedthrough that its fit did
-not hold. A run of the new bench takes 60 to 75 s on one thread, against
-about 22 s for the staircase, so the modulator's sign-off run spends about
-10 CPU-minutes more on the integrators; the CPU table of the two-core
-``.ci/run`` in the sampler's datasheet (Bootstrapped sampler, section Run
-time of CI) gives what CI spends. The staircase bench's
-trapezoidal integration and reltol of 1e-5 are kept, and its largest step
-of 0.5 ns is now 1 ns: the bench ran 12% faster, and the extracted
-integrator1 at ss 125 C moved by 4% in nonlinearity and by a third of its
-standard error in memory (one run each, eight at once on one machine).
-reltol 2e-5 and 4e-5 saved under 10% and were not taken.
+not hold.
+
+Run time
+~~~~~~~~
+
+A run of the pseudo-random bench simulates about 70 periods against about
+20 for the staircase, and the extracted amplifier, whose wires carry their
+resistance, sets the cost of each (about 0.9 ms of one thread for each of
+78,000 Newton iterations on integrator1 at tt, nine tenths of it in device
+evaluation). The settings were chosen on the extracted integrators at tt
+and ss 125 C, one thread each, against the staircase bench's trapezoidal
+integration at reltol 1e-5 and a 0.5 ns largest step:
+
+* a 1 ns largest step ran 12% faster and moved integrator1's nonlinearity
+  at ss 125 C by 4% and its memory by a third of its standard error; 2 ns
+  ran integrator2 a fifth to a third faster and moved each of its
+  coefficients by under a third of its standard error, and ran integrator1
+  no faster while moving its nonlinearity at tt by 17%, so integrator1
+  keeps 1 ns;
+* trtol 30 against ngspice's 7 ran integrator1 a fifth faster at tt and a
+  third at ss 125 C, and integrator2 a fifth, moving no coefficient by
+  more than half its standard error and the nonlinearity by under 5%;
+* the sampler's switches as conductances in place of ideal switches ran
+  integrator1 8% faster with the same figures within 2%;
+* reltol 2e-5 and 4e-5 saved under 10% and gear integration ran 30%
+  slower, and neither was taken.
 
 Predicted SNDR with the measured blocks
 ---------------------------------------
 
 ``segprim.modulator.system.measured_prediction`` runs the behavioural model
 with the worst figure of each built block after extraction (the tables
-above) in place of its budget: an OTA gain of 1866, the lower of the
+above) in place of its budget: an OTA gain of 2146, the lower of the
 amplifiers' 68.44 dB (2643) and the gain whose leak equals integrator1's
-largest measured leak of 0.0258% at a feedback factor of 0.675; 6.79 time
+largest measured leak of 0.0224% at a feedback factor of 0.675; 6.79 time
 constants of settling, from the worse settling of the two integrators
-(0.113%); gain errors of -0.248% and +0.223%; the named terms of each
-integrator at the corner where each is largest, feedthroughs of -0.0077%
-and -0.316%, memories of 0.052% and -0.0041%, tails of -0.029% and 0.033%
-and transitions of 0.0052% and -0.0022%; and 28.24 uV of OTA noise, which
+(0.113%); gain errors of -0.409% and +0.216%; the named terms of each
+integrator at the corner where each is largest, feedthroughs of -0.0084%
+and -0.318%, memories of 0.018% and 0.0053%, tails of 0.0135% and 0.032%
+and transitions of -0.0022% and 0.0042%; and 28.24 uV of OTA noise, which
 makes 31.85 uV in all with the kT/C noise as the section Noise refers it.
 Slew, the comparator's offset and hysteresis and the input charge's
 nonlinearity keep their budgets, because their blocks are not built or not
 measured in the band, and the integrators' missed nonlinearity has no term
-in the model. The mean SNDR over the four tones is 78.55 dB, and 78.37 dB
+in the model. The mean SNDR over the four tones is 78.57 dB, and 78.29 dB
 with the named terms left at zero, a difference inside the spread of the
 model over tones; with every budget at its limit it is 76.66 dB. The
 difference is mostly the noise (31.85 against 37.97 uV).

@@ -56,7 +56,7 @@ def test_slots_put_lower_only_nets_low_and_keep_the_ota_pins(designs):
 # bench
 
 @pytest.mark.parametrize("name", ["integrator1", "integrator2"])
-def test_sequence_keeps_the_ideal_state_in_its_window_and_ends_on_equal_largest_steps(name):
+def test_sequence_keeps_the_planned_state_in_range_and_ends_on_the_largest_step(name):
     bench = intbench.settings(name)
     cycles = intbench.sequence(bench)
     state = bench["mid"]
@@ -65,7 +65,7 @@ def test_sequence_keeps_the_ideal_state_in_its_window_and_ends_on_equal_largest_
         # the other bit is taken only inside the window; the nearest may pass it, but not the amplifier's range
         assert abs(state - bench["mid"]) <= system.OUTPUT_RANGE - 0.02
     low, high = bench["range"]
-    assert cycles[-3:] == [(high, 0), (low, 1), (high, 0)]
+    assert cycles[-1] == (high, 0)
     assert all(low <= level <= high for level, _ in cycles)
 
 
@@ -73,9 +73,9 @@ def test_sequence_keeps_the_ideal_state_in_its_window_and_ends_on_equal_largest_
 def test_sequence_holds_64_random_transfers_with_runs_and_alternations(name):
     bench = intbench.settings(name)
     cycles = intbench.sequence(bench)
-    random = cycles[intbench.PROLOGUE:intbench.PROLOGUE + intbench.JUDGED]
+    random = cycles[1:1 + intbench.JUDGED]
     judged = set(intbench.judged(bench))
-    assert sum(index in judged for index in range(intbench.PROLOGUE, intbench.PROLOGUE + len(random))) == 64
+    assert sum(index in judged for index in range(1, 1 + len(random))) == 64
     bits = "".join(str(bit) for _, bit in random)
     assert "111" in bits and "000" in bits and "10101" in bits
     levels = [level for level, _ in random]
@@ -86,15 +86,14 @@ def test_sequence_holds_64_random_transfers_with_runs_and_alternations(name):
     assert intbench.sequence({**bench, "seed": bench["seed"] + 1}) != cycles
 
 
-def test_prologue_alternates_at_the_reference_level():
+def test_the_far_plate_is_read_after_every_transfer_but_the_long_one():
     bench = intbench.settings("integrator1")
-    prologue = intbench.sequence(bench)[:intbench.PROLOGUE]
-    assert [bit for _, bit in prologue] == [1, 0, 1, 0]
-    assert {level for level, _ in prologue} == {bench["reference"]}
+    cycles = intbench.sequence(bench)
     reads = intbench.far_reads(bench)
-    assert [bit for _, bit in reads] == [1, 0, 1, 0]
-    # read as CLKP starts to fall, 49 ns into each period after the first
-    assert [instant for instant, _ in reads] == [149.0, 249.0, 349.0, 449.0]
+    assert len(reads) == len(cycles) - 1
+    # read as CLKP starts to fall, 49 ns into each period after the first, with the bit of the transfer before
+    assert reads[:2] == [(149.0, cycles[0][1]), (249.0, cycles[1][1])]
+    assert {bit for _, bit in reads} == {0, 1}
 
 
 def test_inputs_move_where_the_loop_moves_them():
@@ -174,7 +173,7 @@ def test_deck_writes_a_raw_file_with_the_far_plate():
 # post script
 
 def record(bench, gain=1.0, leak=0.0, feedthrough=0.0, memory=0.0, tail=0.0, transition=0.0, settle=0.0,
-           bump=0.0, far=(0.0, 0.0), amplifier=(0.0, 0.0)):
+           bump=0.0, far=(0.0, 0.0), amplifier=(0.0, 0.0), square=0.0):
     """A made-up run: each transfer moves the state by gain x ideal - leak x (state - mid) plus the named terms
     in volts at the output (memory and transition as fractions of the DAC's step for one bit, feedthrough of the
     input's move, tail of the previous ideal step), and bump on transfer 20; the last transfer reaches its final
@@ -195,6 +194,7 @@ def record(bench, gain=1.0, leak=0.0, feedthrough=0.0, memory=0.0, tail=0.0, tra
         step = (gain * ideal - leak * (state - bench["mid"]) + feedthrough * moves[index]
                 + memory * unit * previous + tail * last + transition * unit * sign * previous
                 + amplifier[0] * ideal * (state - bench["mid"]) + amplifier[1] * ideal ** 2
+                + square * (level - bench["reference"]) ** 2
                 + (bump if index == 20 else 0.0))
         new = state + step
         if index == len(cycles) - 1:
@@ -268,16 +268,27 @@ def test_the_amplifier_terms_are_not_taken_up_by_the_transition():
     assert found["step_square_pct_v"] == pytest.approx(-0.9, abs=1e-4)
     assert found["step_state_pct_v"] == pytest.approx(0.1, abs=1e-4)
     assert found["transition_pct"] == pytest.approx(0, abs=1e-6)
-    assert found["nonlinearity_amplifier_uv"] == pytest.approx(0, abs=1e-3)
+    assert found["nonlinearity_rest_uv"] == pytest.approx(0, abs=1e-3)
     # the step squared stays in the nonlinearity: 0.009 x (0.16 V)^2 is 230 uV at the output at most, a large
     # part of which no linear term takes
     assert 200 < found["nonlinearity_uv"] < 0.009 * 0.17 ** 2 * bench["cf"] / bench["cs"] * 1e6
+
+
+def test_the_input_square_is_read_at_the_input_and_not_as_a_transition():
+    bench = intbench.settings("integrator1")
+    # -0.00067 V at the output per V^2 of input, as integrator1 reads at ff 125 C, is -0.42% per volt at the input
+    found, _, _ = read_back(bench, square=-0.00067)
+    assert found["input_square_pct_v"] == pytest.approx(-0.00067 * bench["cf"] / bench["cs"] * 100, rel=1e-6)
+    assert found["input_square_pct_v"] == pytest.approx(-0.42, abs=0.01)
+    assert found["transition_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["input_cube_pct_v2"] == pytest.approx(0, abs=1e-6)
 
 
 def test_standard_error_names_by_unit():
     assert intpost.error_name("gain_error_pct") == "gain_error_se_pct"
     assert intpost.error_name("offset_low_mv") == "offset_low_se_mv"
     assert intpost.error_name("step_square_pct_v") == "step_square_se_pct_v"
+    assert intpost.error_name("input_cube_pct_v2") == "input_cube_se_pct_v2"
     with pytest.raises(ValueError, match="no unit"):
         intpost.error_name("swing_v")
 

@@ -1,6 +1,6 @@
 """The integrator benches: each integrator in its two phases, on the clock plan of the system design, over a
-fixed-seed pseudo-random sequence of input levels and DAC bits, then its largest step twice, the second with a
-transfer phase 300 ns long. `python3 -m segprim.modulator.intbench FOLDER` writes integrator1.sp and
+fixed-seed pseudo-random sequence of input levels and DAC bits, then its largest step with a transfer phase
+300 ns long. `python3 -m segprim.modulator.intbench FOLDER` writes integrator1.sp and
 integrator2.sp for signoff; the post script is segprim.modulator.intpost.
 
 integrator1 takes the drawn cs_array on TOP and BOT, with the sampler's two switches as bench fixtures (VIN to
@@ -25,9 +25,6 @@ PHASES = {"C": PLAN["CLK"], "CP": PLAN["CLKP"], "TE": PLAN["transfer_early"], "T
 READ = 45.0
 SEED = 24
 JUDGED = 64
-# periods at the start with the input at its reference and the bits alternating from VREFP, in which the DAC's
-# far plate is read where it is let go
-PROLOGUE = 4
 
 
 def settings(name, **changes):
@@ -43,6 +40,9 @@ def settings(name, **changes):
         # extracted integrator1 at tt, and ran 1.3 times faster (modulator document, section Integrators)
         "reltol": 1e-5,
         "method": "trap",
+        # trtol 30 against ngspice's 7 ran integrator1 a fifth to a third faster and integrator2 a fifth, and moved
+        # no coefficient by more than half its standard error at tt and ss 125 C after extraction
+        "trtol": 30,
         # a 1 ns largest step runs the bench 12% faster than 0.5 ns and moved the extracted integrator1's
         # nonlinearity at ss 125 C by 4% and its memory by a third of its standard error
         "step": 1e-9,
@@ -76,9 +76,11 @@ def settings(name, **changes):
         # its DAC moves the state 4.8 to 5.6 mV more on bit 0 than the ideal change at the six corners after
         # extraction, which would walk the state out of the amplifier's range in 70 periods if the plan of bits
         # did not take it (the sign-off run of the commit that adds this line)
+        # a largest step of 2 ns read every coefficient within a third of its standard error of 1 ns at tt and ss
+        # 125 C after extraction and ran a fifth to a third faster; integrator1's did not
         bench.update({"cs": caps[("B", "A")], "reference": levels["vmid"], "range": (0.25, 0.85),
                       "window": 0.12, "follow": system.transfer_time() / 5.7, "at": PHASES["T"][0] + EDGE,
-                      "offsets": (0.0, 5.3e-3)})
+                      "offsets": (0.0, 5.3e-3), "step": 2e-9, "tmax": 2e-9})
     bench.update(changes)
     if bench["move"] == "held":
         # the level moves 2 ns after an early read and has 14 ns to settle on Cs before CLKP falls
@@ -105,9 +107,9 @@ def planned(bench, level, bit):
 
 
 def sequence(bench):
-    """(input level, bit) of every period: the prologue, whose first transfer follows the reset and is not
-    judged, the pseudo-random part of JUDGED transfers, steps down until the largest upward step fits under mid plus twice the window, then
-    that step, the opposite step back and that step again, the last one with a long transfer.
+    """(input level, bit) of every period: a first period at the input's reference level, whose transfer
+    follows the reset and is not judged, the pseudo-random part of JUDGED transfers, steps down until the largest
+    upward step fits under mid plus twice the window, and that step with a long transfer.
 
     The input holds each level for one to three periods, drawn uniformly over the range, and the bit is the one
     that keeps the planned state nearest mid, as a loop's comparator gives it, except that one transfer in three
@@ -117,10 +119,10 @@ def sequence(bench):
     low, high = bench["range"]
     limit = 2 * bench["window"]
     first = bench["reference"]
-    cycles = [(first, (index + 1) % 2) for index in range(PROLOGUE)]
-    state = bench["mid"] + sum(planned(bench, level, bit) for level, bit in cycles)
+    cycles = [(first, 1)]
+    state = bench["mid"] + planned(bench, first, 1)
     level, hold = first, 0
-    while len(cycles) < PROLOGUE + bench["judged"]:
+    while len(cycles) < 1 + bench["judged"]:
         if hold == 0:
             level, hold = round(float(rng.uniform(low, high)), 3), int(rng.integers(1, 4))
         hold -= 1
@@ -134,12 +136,9 @@ def sequence(bench):
     while state + largest > bench["mid"] + limit:
         cycles.append((low, 1))
         state += planned(bench, low, 1)
-        if len(cycles) > PROLOGUE + bench["judged"] + 20:
-            raise ValueError("the sequence cannot bring the state down for the final steps")
-    if abs(step(bench, high, 0) + step(bench, low, 1)) > 1e-9:
-        raise ValueError("the largest upward and downward steps are not opposite, so the state does not return")
-    cycles += [(high, 0), (low, 1), (high, 0)]
-    return cycles
+        if len(cycles) > bench["judged"] + 20:
+            raise ValueError("the sequence cannot bring the state down for the final step")
+    return cycles + [(high, 0)]
 
 
 def judged(bench):
@@ -237,10 +236,10 @@ def render(name, standalone=False, cells=(), corner=None, **changes):
 
 
 def far_reads(bench):
-    """Instants (ns) at which the far plate is read in the prologue, as CLKP starts to fall and the near plate
-    is let go, and the bit of the transfer before each."""
+    """Instants (ns) at which the far plate is read, as CLKP starts to fall and the near plate is let go, and
+    the bit of the transfer before each: every period after the first but the last."""
     cycles = sequence(bench)
-    return [(index * PERIOD + PHASES["CP"][1], cycles[index - 1][1]) for index in range(1, PROLOGUE + 1)]
+    return [(index * PERIOD + PHASES["CP"][1], cycles[index - 1][1]) for index in range(1, len(cycles))]
 
 
 def write(folder, name, **options):

@@ -7,7 +7,7 @@ its reset level starts in track. Each judged transfer's change of state is fitte
 terms, in volts at the output:
 
     change = g ideal + c_high [bit 1] + c_low [bit 0] - (1 - p) (state - mid) + f (next input - input)
-             + m d[n-1] + h ideal[n-1] + t d[n] d[n-1] + a ideal (state - mid) + b ideal^2
+             + m d[n-1] + h ideal[n-1] + t d[n] d[n-1] + a ideal (state - mid) + b ideal^2 + q u^2 + r u^3
 
 where ideal is the charge of the design's capacitors at the bench's levels over the feedback capacitor and d is
 the bit as +1 or -1. The first seven terms are linear in the input and the bitstream: the gain, the two DAC
@@ -18,18 +18,19 @@ given as percentages of the DAC's own step for one bit, f and h as percentages o
 previous step.
 
 a and b are the amplifier's settling, which loses a part of each step that grows with the step and with the
-output level, most at 125 C. Left out, that loss is taken up by the transition term, whose regressor follows
-the size of the step, so every coefficient comes from the fit with them. nonlinearity_uv is the largest
-departure from the fit without them, referred to the input through Cf / Cs, so that it keeps what the
-amplifier adds; nonlinearity_amplifier_uv is what they leave, and nonlinearity_committed_uv the departure from
-the committed fit of gain, leak and bit offsets alone. settling_pct is, in the last transfer of the largest
+output level, most at 125 C, and q and r the input's second and third order, u being the input's distance from
+its reference; q and r are given referred to the input through Cf / Cs. Left out, these terms are taken up by
+the transition term, whose regressor follows the size of the step and the input's level, so every coefficient
+comes from the fit with them. nonlinearity_uv is the largest departure from the fit without them, referred to
+the input through Cf / Cs, so that it keeps what they add; nonlinearity_rest_uv is what they leave, and
+nonlinearity_committed_uv the departure from the committed fit of gain, leak and bit offsets alone. settling_pct is, in the last transfer of the largest
 step, which lasts 300 ns, how far the state still moves after the instant at which a normal transfer ends,
 over the whole step; strobe_error_mv is the largest distance of OUT from the state in the comparator's strobe
 window.
 
 The feedthrough's second opinion is the extracted coupling from the nets that carry the input in track to SUM,
-over Cf, read from the run folder's cells.spice. The memory's is the far plate of the DAC capacitor in the
-prologue (the input at its reference, the bits alternating), read as the near plate is let go: a far plate
+over Cf, read from the run folder's cells.spice. The memory's is the far plate of the DAC capacitor after each
+transfer, read as the near plate is let go: a far plate
 left at the reset level plus delta moves Cdac delta / Cf more onto the output, so the previous bit adds
 Cdac (delta_p - delta_n) / (2 Cf) d[n-1], which over the DAC's own step for one bit, -Cdac (VREFP - VREFN) /
 (2 Cf), is -100 (delta_p - delta_n) / (VREFP - VREFN) percent.
@@ -48,7 +49,8 @@ from segprim.modulator import intbench, system
 
 LINEAR = ("gain", "high", "low", "leak", "feedthrough", "memory", "tail")
 TERMS = LINEAR + ("transition",)
-AMPLIFIER = ("step_state", "step_square")
+# the amplifier's settling and the input's second and third order
+NONLINEAR = ("step_state", "step_square", "input_square", "input_cube")
 COMMITTED = ("gain", "high", "low", "leak")
 # the nets that hold the input's level in track, whose coupling to SUM the transfer carries on
 INPUT_NETS = {"integrator1": ("TOP",), "integrator2": ("IN", "A")}
@@ -78,6 +80,7 @@ def columns(bench, states):
     if len(states) != len(cycles) + 1:
         raise MeasureError(f"{len(states) - 1} transfers read for {len(cycles)} periods")
     bits = np.array([bit for _, bit in cycles], dtype=float)
+    levels = np.array([level for level, _ in cycles])
     signs = 2 * bits - 1
     previous = np.concatenate([[1.0], signs[:-1]])
     reads = np.array(intbench.times(bench)[0])
@@ -94,6 +97,8 @@ def columns(bench, states):
         "transition": signs * previous,
         "step_state": ideal * (states[:-1] - bench["mid"]),
         "step_square": ideal ** 2,
+        "input_square": (levels - bench["reference"]) ** 2,
+        "input_cube": (levels - bench["reference"]) ** 3,
     }
     return found, intbench.judged(bench)
 
@@ -120,6 +125,8 @@ def scaled(bench, term, value):
     """A coefficient in the unit that it is printed in."""
     if term in ("gain", "step_state", "step_square"):
         return value * 100
+    if term in ("input_square", "input_cube"):
+        return value * bench["cf"] / bench["cs"] * 100
     if term == "leak":
         return -value * 100
     if term in ("high", "low"):
@@ -131,7 +138,8 @@ def scaled(bench, term, value):
 
 NAMES = {"gain": "gain_error_pct", "leak": "leak_pct", "high": "offset_high_mv", "low": "offset_low_mv",
          "feedthrough": "feedthrough_pct", "memory": "memory_pct", "tail": "tail_pct",
-         "transition": "transition_pct", "step_state": "step_state_pct_v", "step_square": "step_square_pct_v"}
+         "transition": "transition_pct", "step_state": "step_state_pct_v", "step_square": "step_square_pct_v",
+         "input_square": "input_square_pct_v", "input_cube": "input_cube_pct_v2"}
 
 
 def strobe_error(time, out, states, bench):
@@ -146,7 +154,7 @@ def strobe_error(time, out, states, bench):
 
 def error_name(name):
     """The name of a coefficient's standard error: gain_error_pct gives gain_error_se_pct."""
-    for unit in ("_pct_v", "_pct", "_mv"):
+    for unit in ("_pct_v2", "_pct_v", "_pct", "_mv"):
         if name.endswith(unit):
             return name[: -len(unit)] + "_se" + unit
     raise ValueError(f"{name} has no unit that the figures know")
@@ -164,7 +172,7 @@ def figures(time, out, bench, summing=None, without=()):
     changes = np.diff(states)
     found, judged = columns(bench, states)
     kept = [term for term in TERMS if term not in without]
-    coefficients, errors, rest = fit(found, judged, changes, kept + list(AMPLIFIER))
+    coefficients, errors, rest = fit(found, judged, changes, kept + list(NONLINEAR))
     _, _, residual = fit(found, judged, changes, kept)
     _, _, linear = fit(found, judged, changes, [term for term in LINEAR if term not in without])
     _, _, committed = fit(found, judged, changes, COMMITTED)
@@ -174,7 +182,7 @@ def figures(time, out, bench, summing=None, without=()):
         raise MeasureError(f"the long transfer moved the output by {moved:g} V, too little to judge settling")
     refer = bench["cf"] / bench["cs"] * 1e6
     result = {}
-    for term in kept + list(AMPLIFIER):
+    for term in kept + list(NONLINEAR):
         value = coefficients[term] - (1.0 if term == "gain" else 0.0)
         result[NAMES[term]] = scaled(bench, term, value)
         result[error_name(NAMES[term])] = abs(scaled(bench, term, errors[term]))
@@ -183,7 +191,7 @@ def figures(time, out, bench, summing=None, without=()):
         "nonlinearity_uv": float(np.max(np.abs(residual))) * refer,
         "nonlinearity_linear_uv": float(np.max(np.abs(linear))) * refer,
         "nonlinearity_committed_uv": float(np.max(np.abs(committed))) * refer,
-        "nonlinearity_amplifier_uv": float(np.max(np.abs(rest))) * refer,
+        "nonlinearity_rest_uv": float(np.max(np.abs(rest))) * refer,
         "swing_v": float(np.max(np.abs(states - bench["mid"]))),
         "strobe_error_mv": strobe_error(time, out, states, bench) * 1e3,
         "transfers": float(len(judged)),
@@ -241,18 +249,17 @@ def agrees(fitted, spread, expected):
 
 
 def far_plate(time, far, bench):
-    """The far plate's distance from its reset level where it is let go in the prologue, after a transfer to
-    VREFP and after one to VREFN (V), the first of each left out since it follows the reset, and the memory in
-    percent that they give."""
+    """The far plate's mean distance from its reset level where it is let go, after a transfer to VREFP and
+    after one to VREFN (V), and the memory in percent that they give."""
     reads = intbench.far_reads(bench)
     instants = np.array([instant for instant, _ in reads]) * 1e-9
     if time[0] > instants[0] or time[-1] < instants[-1]:
-        raise MeasureError("the record does not cover the prologue's reads of the far plate")
+        raise MeasureError("the record does not cover the reads of the far plate")
     left = np.interp(instants, time, far) - bench["dac_mid"]
-    after_p = [delta for delta, (_, bit) in zip(left, reads) if bit == 1][1:]
-    after_n = [delta for delta, (_, bit) in zip(left, reads) if bit == 0][1:]
+    after_p = [delta for delta, (_, bit) in zip(left, reads) if bit == 1]
+    after_n = [delta for delta, (_, bit) in zip(left, reads) if bit == 0]
     if not after_p or not after_n:
-        raise MeasureError("the prologue does not let the far plate go twice after each reference")
+        raise MeasureError("the sequence does not let the far plate go after each reference")
     delta_p, delta_n = float(np.mean(after_p)), float(np.mean(after_n))
     span = bench["levels"]["VREFP"] - bench["levels"]["VREFN"]
     return delta_p, delta_n, -100 * (delta_p - delta_n) / span

@@ -244,13 +244,13 @@ def predicted(found, noise):
 # (sections Amplifier and Integrators); the blocks not built keep their budgets in measured_prediction
 MEASURED = {
     "ota_gain_db": 68.44,
-    "settling_pct": 0.1129,
-    "gain_error": (-0.002475, 0.002233),
-    "leak_pct": 0.02577,
+    "settling_pct": 0.113,
+    "gain_error": (-0.00409, 0.00216),
+    "leak_pct": 0.0224,
     "ota_noise_uv": 28.24,
     # the integrator benches' named terms in their own units (%), the largest of each over the six corners
-    "terms": {"feedthrough_pct": (-0.00768, -0.3162), "memory_pct": (0.05203, -0.004148),
-              "tail_pct": (-0.02877, 0.0328), "transition_pct": (0.005192, -0.002209)},
+    "terms": {"feedthrough_pct": (-0.0084, -0.3177), "memory_pct": (0.0177, 0.0053),
+              "tail_pct": (0.0135, 0.0316), "transition_pct": (-0.0022, 0.0042)},
 }
 
 
