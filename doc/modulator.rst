@@ -469,9 +469,8 @@ holds SUM at VX and OUT at VMID for 40 ns, and one period at the input's
 reference level follows, whose transfer is not judged. Then come 64
 transfers of a fixed-seed pseudo-random sequence (seed 24), steps down
 until the largest step fits, and the largest step (input at its top with
-the bit low) with a transfer 300 ns long. Each level of the
-sequence is drawn uniformly over the input range and held for one to three
-periods. The bit is the one that keeps the planned state nearest 0.55 V,
+the bit low) with a transfer 300 ns long. Each level of the sequence is
+drawn uniformly over the input range and held for one to three periods. The bit is the one that keeps the planned state nearest 0.55 V,
 as a comparator in the loop would give it, except that one transfer in
 three takes the other bit where the state then stays within 0.24 V, so the
 record holds runs of equal bits beside alternations and neither bit
@@ -571,7 +570,8 @@ The rows ``*_feedthrough_opinion`` and ``*_memory_opinion`` carry them. The
 tests plant each coefficient on a made-up record and read it back, and the
 checks fail with the coefficient doubled, with its sign swapped, and at
 1.35 and 0.65 times the second opinion, and pass at 0.75 and 1.25 times.
-The tail and the amplifier's terms have no second opinion.
+The tail, the amplifier's terms and the input's square and cube have no
+second opinion.
 
 The state is read across Cf because OUT alone moves with SUM through the
 track phase. As each track phase starts, the far plate returns from the
@@ -580,20 +580,19 @@ plate's charge, about 0.67 pC, then flows into VX through its reset switch.
 SUM and OUT follow VX and the near plate (82 fF from the near plate to SUM)
 for about 20 ns, and the amplifier's inner nodes settle after that. In a
 short run of an earlier form of this bench on the extracted integrator1 at
-tt, OUT and SUM
-still moved together by about 70 uV between the read and CLKP's fall while
-OUT less SUM moved by 4 uV. Read from OUT alone, as the staircase bench
-read it, the records of the sign-off run below give integrator1 a memory
-of 0.096 +- 0.006% at tt and 0.290 +- 0.020% at ss 125 C, near the 0.11%
-and 0.36% of a DAC step that the design review's refit of the staircase
-found (finding 24), against 0.006 +- 0.004% and 0.017 +- 0.012% across
-Cf. The same transient sets most of strobe_error_mv, 24 to 42 mV on
-integrator1 and 15 to 18 mV on integrator2, against the comparator's
-hysteresis budget of 5.9 mV. It
-reaches the comparator in the loop, where the strobe falls in this
-window, and the clock plan's strobe (finding 23 of the design review) has
-to keep its decision out of the first 20 ns of the track phase or the DAC
-has to return its far plate without a step on VX.
+tt, OUT and SUM still moved together by about 70 uV between the read and
+CLKP's fall while OUT less SUM moved by 4 uV. Read from OUT alone, as the
+staircase bench read it, the records of the sign-off run below give
+integrator1 a memory of 0.096 +- 0.006% at tt and 0.290 +- 0.020% at
+ss 125 C, near the 0.11% and 0.36% of a DAC step that the design review's
+refit of the staircase found (finding 24), against 0.006 +- 0.004% and
+0.017 +- 0.012% across Cf. The same transient sets most of
+strobe_error_mv, 24 to 42 mV on integrator1 and 15 to 18 mV on
+integrator2, against the comparator's hysteresis budget of 5.9 mV. It
+reaches the comparator in the loop, where the strobe falls in this window,
+so the clock plan's strobe (design review, finding 23) has to keep its
+decision out of the first 20 ns of the track phase, or the DAC has to
+return its far plate without a step on VX.
 
 Figures after extraction (capacitances only; ``signoff run`` on the tree of
 the commit that adds these tables, and the same figures in its two-core

@@ -64,6 +64,8 @@ def test_a_listed_miss_is_printed_and_one_that_is_met_fails():
 
 def test_misses_file_refuses_garbled_lines(tmp_path):
     path = tmp_path / "misses"
+    with pytest.raises(MeasureError, match="missing"):
+        intextra.read_misses(path)
     path.write_text("# comment\nheld integrator2 the coupling from A to SUM\n")
     assert intextra.read_misses(path) == {("held", "integrator2"): "the coupling from A to SUM"}
     for line in ("held integrator2", "bench integrator1 not a checked variant", "held integrator3 no such run"):

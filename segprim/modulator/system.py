@@ -184,12 +184,17 @@ def term_costs(found, sweeps=None):
     return reference, table
 
 
+def signal_gains(found):
+    """Each integrator's change of output per volt of input, Cs / Cf."""
+    caps = found["caps"]
+    return caps["cs"] / caps["cf1"], caps["cs2"] / caps["cf2"]
+
+
 def term_rows(found):
     """Each term's budget in the units that the integrator benches print: feedthrough as a percentage of the
     input's move at the output (the model's term times the signal gain Cs / Cf), memory and transition as
     percentages of the DAC's step for one bit, and the tail as a percentage of the previous step."""
-    caps = found["caps"]
-    gains = (caps["cs"] / caps["cf1"], caps["cs2"] / caps["cf2"])
+    gains = signal_gains(found)
     rows = {}
     for stage in (0, 1):
         rows[(f"integrator{stage + 1}", "feedthrough_pct")] = TERM_BUDGETS["feedthrough"][stage] * gains[stage] * 100
@@ -257,8 +262,7 @@ MEASURED = {
 def model_terms(found, terms):
     """The integrator benches' named terms in the model's units: the feedthrough over the signal gain Cs / Cf,
     the others as fractions."""
-    caps = found["caps"]
-    gains = (caps["cs"] / caps["cf1"], caps["cs2"] / caps["cf2"])
+    gains = signal_gains(found)
     return {"feedthrough": tuple(value / 100 / gain for value, gain in zip(terms["feedthrough_pct"], gains)),
             "memory": tuple(value / 100 for value in terms["memory_pct"]),
             "tail": tuple(value / 100 for value in terms["tail_pct"]),

@@ -85,6 +85,8 @@ def read_misses(path):
     misses = {}
     if path is None:
         return misses
+    if not Path(path).is_file():
+        raise MeasureError(f"missing {path}, the listed misses")
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if not line.strip() or line.startswith("#"):
             continue
