@@ -263,6 +263,43 @@ the faults), and the fault builds inside it 51 CPU-seconds against 134 in
 the run of ae4201f. That run had no run of 102e247 beside it, so the share
 of 72% above, measured side by side, is the one to hold against the aim.
 
+The integrator benches of the modulator's configuration went from a
+staircase of about 20 periods to a pseudo-random record of about 70
+(modulator document, section Integrators). ``.ci/run`` on clean clones of
+commit 1fe20ff, the last before, and of commits 63e25ba and 1cff493, with
+an empty HOME, ran at the same time on two cores each of the same 8-core
+machine (``taskset -c 0,1``, ``2,3`` and ``4,5``), and each ended with
+SIGNOFF OPEN and exit status 0:
+
+======================================  ==========  ==========  ==========  ==========
+part                                    1fe20ff     1cff493     1fe20ff     1cff493
+                                        (CPU s)     (CPU s)     (wall s)    (wall s)
+======================================  ==========  ==========  ==========  ==========
+virtual environment                     29          33          30          35
+make (views, cases, benches, analysis)  97          104         59          62
+unit tests                              91          116         64          96
+centroid and ring checks                7           7           7           7
+matched-pair mismatch                   216         221         109         111
+device voltage test                     687         700         348         359
+signoff run of the sampler              4404        4300        2238        2177
+of it, the fault builds                 58          56          59          56
+agreement of make mc with signoff       23          21          23          21
+signoff run of the modulator            500         748         258         390
+all                                     6053        6249        3135        3259
+======================================  ==========  ==========  ==========  ==========
+
+The modulator's sign-off run spends 248 CPU-seconds more (4.1
+CPU-minutes, against the 8 that the repair allowed), and the unit tests
+25 more, most of it the test of the first integrator's transition budget
+in the behavioural model. The sampler's parts differ between the runs by
+the load on the machine. 63e25ba, whose code differs from 1cff493 only in
+a helper and a refusal, spent 6291 CPU-seconds, 748 of them in the
+modulator's sign-off run. The run of 1cff493
+took 54 min 17 s against 52 min 13 s for 1fe20ff, with three runs on the
+machine at once; the figures of the modulator's sign-off run are the same to
+every digit as those of ``signoff run`` on the same tree alone on eight
+cores.
+
 Before this change, the settings study had taken the sign-off run from 252
 to 83 CPU-minutes (two-core run of 8990a42, 48 min 27 s), most of it through
 the sampler bench's simulator settings, and the edge bench had left ``make

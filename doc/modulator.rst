@@ -732,6 +732,10 @@ integration at reltol 1e-5 and a 0.5 ns largest step:
 * reltol 2e-5 and 4e-5 saved under 10% and gear integration ran 30%
   slower, and neither was taken.
 
+In the two-core ``.ci/run`` the modulator's sign-off run spends 248
+CPU-seconds more than with the staircase bench, and the whole run 196 more
+(Bootstrapped sampler, section Run time of CI).
+
 Predicted SNDR with the measured blocks
 ---------------------------------------
 

@@ -75,7 +75,7 @@ def read(path):
 
 
 def columns(bench, states):
-    """The fit's columns over every transfer, by term, and the judged slice."""
+    """The fit's columns over every transfer, by term, and the indices of the judged transfers."""
     cycles = intbench.sequence(bench)
     if len(states) != len(cycles) + 1:
         raise MeasureError(f"{len(states) - 1} transfers read for {len(cycles)} periods")
