@@ -79,11 +79,11 @@ def settings(name, **changes):
         # a largest step of 2 ns read every coefficient within a third of its standard error of 1 ns at tt and ss
         # 125 C after extraction and ran a fifth to a third faster; integrator1's did not
         bench.update({"cs": caps[("B", "A")], "reference": levels["vmid"], "range": (0.25, 0.85),
-                      "window": 0.12, "follow": system.transfer_time() / 5.7, "at": PHASES["T"][0] + EDGE,
+                      "follow": system.transfer_time() / 5.7, "at": PHASES["T"][0] + EDGE,
                       "offsets": (0.0, 5.3e-3), "step": 2e-9, "tmax": 2e-9})
     bench.update(changes)
     if bench["move"] == "held":
-        # the level moves 2 ns after an early read and has 14 ns to settle on Cs before CLKP falls
+        # the level moves 2 ns after an early read and has 16 ns to settle on Cs before CLKP falls
         bench.update({"read": 30.0, "at": PERIOD + 32.0, "follow": 0.0})
     elif bench["move"] != "loop":
         raise ValueError(f"input move {bench['move']!r} is neither loop nor held")

@@ -123,7 +123,7 @@ def dac_step(bench):
 
 def scaled(bench, term, value):
     """A coefficient in the unit that it is printed in."""
-    if term in ("gain", "step_state", "step_square"):
+    if term in ("gain", "feedthrough", "tail", "step_state", "step_square"):
         return value * 100
     if term in ("input_square", "input_cube"):
         return value * bench["cf"] / bench["cs"] * 100
@@ -131,8 +131,6 @@ def scaled(bench, term, value):
         return -value * 100
     if term in ("high", "low"):
         return value * 1e3
-    if term in ("feedthrough", "tail"):
-        return value * 100
     return value / dac_step(bench) * 100
 
 
@@ -199,7 +197,7 @@ def figures(time, out, bench, summing=None, without=()):
     return result
 
 
-def value(text, where):
+def quantity(text, where):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
     if not match:
         raise MeasureError(f"{where}: cannot parse the capacitance {text!r}")
@@ -236,7 +234,7 @@ def coupling(path, cell, sources, target="SUM"):
                 raise MeasureError(f"{path.name}:{number}: a capacitor line with {len(fields)} fields")
             ends = {net(fields[1]), net(fields[2])}
             if target in ends and ends & sources and len(ends) == 2:
-                total += value(fields[3], f"{path.name}:{number}")
+                total += quantity(fields[3], f"{path.name}:{number}")
     if not seen:
         raise MeasureError(f"{path.name} holds no subcircuit {cell}")
     return total
@@ -279,12 +277,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segprim.modulator.intpost")
     parser.add_argument("name", choices=["integrator1", "integrator2"])
     parser.add_argument("folder", nargs="?", type=Path, help="run folder, else $SIGNOFF_DIR")
-    parser.add_argument("--move", choices=["loop", "held"], default="loop")
     arguments = parser.parse_args(argv)
     folder = sim.run_folder(arguments.folder, "intpost")
     if folder is None:
         return 2
-    bench = intbench.settings(arguments.name, move=arguments.move)
+    bench = intbench.settings(arguments.name)
     try:
         record = read(folder / f"{arguments.name}.raw")
         found = figures(record["time"], record["out"], bench, record["sum"])

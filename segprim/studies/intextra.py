@@ -32,10 +32,6 @@ SPREAD = 3.0
 SWITCH = ".model farswitch sw vt=0.54 vh=0 ron=1 roff=1e12"
 
 
-def net(name):
-    return re.sub(r"__\d+$", "", name).upper()
-
-
 def idealised(text, cell):
     """The netlist text with the MOS devices that reset cell's far plate to VMID (gates C and CB) replaced by
     an ideal switch on C."""
@@ -54,8 +50,8 @@ def idealised(text, cell):
                       "sfarreset far VMID C VSS farswitch"]
             inside = False
         elif inside and keyword.startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
-            ends = {net(words[1]), net(words[3])}
-            if net(words[2]) in ("C", "CB") and ends == {"FAR", "VMID"}:
+            ends = {intpost.net(words[1]), intpost.net(words[3])}
+            if intpost.net(words[2]) in ("C", "CB") and ends == {"FAR", "VMID"}:
                 removed.append(words)
                 continue
         lines.append(line)
