@@ -43,6 +43,7 @@ benches: $(PYTHON)
 	$(PYTHON) -m segprim.sampler.bench build/benches
 	$(PYTHON) -m segprim.modulator.otabench build/benches
 	$(PYTHON) -m segprim.modulator.intbench build/benches
+	$(PYTHON) -m segprim.modulator.noisebench build/benches
 
 # sizes from the hand analysis; signoff compares them with segprim/sampler/sizing.py
 build/analysis/sizing.py: $(PYTHON) $(SOURCES) signoff/segprim.toml signoff/segprim.limits.toml

@@ -485,8 +485,8 @@ Review of the changed modulator plan
 
 The plan changed after the amplifier and the integrators were built, and a
 third review read it with the figures measured then. Its findings are kept
-here as the work that answers each one lands; findings 20, 21 and 23 come
-with the noise repair, the loop bench and the comparator.
+here as the work that answers each one lands; findings 21 and 23 come with
+the loop bench and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +497,41 @@ with the noise repair, the loop bench and the comparator.
      - severity
      - fix or reason for none
      - test or run that covers it
+   * - 20
+     - tt: the ota bench's 22.2 uV of in-band noise, taken at the
+       amplifier's own input, was added to the loop's noise as if it were
+       at VIN. BOT resets to VSS and Cdac1's near plate to VX, so each
+       transfer leaves (Cs + Cdac1 + Cp) vn on Cf1 and the noise reaches VIN
+       multiplied by about 2.82; with the held white noise folded into the
+       band, the amplifier alone gives about 72 uV at tt and 89 uV at
+       ss_hot, and the SNDR about 71.5 and 69.8 dB against 74 dB.
+     - serious
+     - The system design refers the amplifier's in-band noise and its held
+       broadband noise, added in power at its input, to VIN through the
+       noise gain (Cs + Cdac1 + Cp) / Cs. The noise1 bench measures both
+       parts on the extracted ota and the gain from the extracted cs_array
+       and integrator1. Measured so, the first design was worse than the
+       review's hand figure: its held broadband noise was 40.7 uV at tt
+       against 13.5 uV by hand, because the NMOS cascodes' bias node BN2
+       carried noise to SUM and the noise on SUM stays near the thermal
+       floor up to about 70 MHz, and its noise at VIN was 134.4 uV at tt and
+       156.9 uV at ss_hot. The repair widened the reference span to 0.96 V
+       (Cdac1 from 14 to 10 half units, noise gain 2.82 to 2.32 by design,
+       2.39 extracted), put MOS capacitors on the bias nodes, and enlarged
+       the input pair, the load mirror and the PMOS cascodes with Cc at
+       1.0 pF; the noise at VIN is 55.70 to 76.06 uV over the six corners
+       and the prediction with the measured blocks 71.33 dB. The noise rows
+       are missed and stand on signoff/pending with three recorded attempts;
+       the way left is more first-stage and cascode current with a larger
+       Cc, and chopping (modulator document, section Noise).
+     - ``tests/test_noise.py`` (a planted 10 uV at the amplifier reads
+       28.2 uV at VIN with the review's capacitors, and a swapped gain
+       fails); rows ``ota_noise``, ``ota_sampled_noise``, ``noise_at_vin``
+       and ``noise_opinion`` at six corners after extraction, the last
+       holding the extracted gain to the gain that three copies of the
+       switched integrator1 give a step on the amplifier's input against
+       one on VIN; sign-off run on the tree of the commit that adds this
+       row
    * - 22
      - CI on two cores: the sampler's spec check is 166 runs of about 26 s
        and its faults about 30 runs more, and the modulator still has to

@@ -39,8 +39,8 @@ def test_schematic_holds_the_ota_and_every_dummy(designs):
     assert lines[1].startswith(".subckt integrator1 VDD VSS IBIAS VX VMID VCM")
     assert "xota VDD VSS IBIAS VX SUM OUT ota" in lines
     caps = [line for line in lines if line.startswith("XC")]
-    # 8 x 8 active units in a ring of dummies: 10 x 10
-    assert len(caps) == 100
+    # 6 x 10 active units (Cf1 50, Cdac1 10) in a ring of dummies: 8 x 12
+    assert len(caps) == 96
     assert sum(" VDD VDD cap_cmim" in line for line in caps) == 36
     assert all(" m=" not in line for line in lines)
 
@@ -121,8 +121,8 @@ def test_inputs_move_where_the_loop_moves_them():
 def test_largest_step_by_hand():
     bench = intbench.settings("integrator1")
     caps = system.design()["caps"]
-    # Cs x 0.4 V + Cdac1 x 0.35 V over Cf1
-    hand = (caps["cs"] * 0.4 + caps["cdac1"] * 0.35) / caps["cf1"]
+    # Cs x 0.4 V + Cdac1 x 0.48 V over Cf1
+    hand = (caps["cs"] * 0.4 + caps["cdac1"] * 0.48) / caps["cf1"]
     assert intbench.step(bench, 1.0, 0) == pytest.approx(hand, rel=0.003)
     assert intbench.step(bench, 0.2, 1) == pytest.approx(-hand, rel=0.003)
 
@@ -241,10 +241,10 @@ def test_each_named_term_is_read_back(name):
 def test_memory_by_hand_in_volts():
     bench = intbench.settings("integrator1")
     caps = system.design()["caps"]
-    # 0.11% of Cdac1 x 0.35 V / Cf1 is 108 uV at the output
-    assert abs(intpost.dac_step(bench)) * 0.0011 == pytest.approx(caps["cdac1"] * 0.35 / caps["cf1"] * 0.0011,
+    # 0.11% of Cdac1 x 0.48 V / Cf1 is 106 uV at the output
+    assert abs(intpost.dac_step(bench)) * 0.0011 == pytest.approx(caps["cdac1"] * 0.48 / caps["cf1"] * 0.0011,
                                                                    rel=0.003)
-    assert abs(intpost.dac_step(bench)) * 0.0011 == pytest.approx(108e-6, rel=0.05)
+    assert abs(intpost.dac_step(bench)) * 0.0011 == pytest.approx(106e-6, rel=0.05)
 
 
 def test_the_committed_fit_counts_linear_memory_as_nonlinearity():
@@ -368,13 +368,13 @@ def test_memory_is_held_to_the_far_plate(tmp_path, factor, agrees):
     bench = intbench.settings("integrator1")
     path = write_cells(tmp_path)
     span = bench["levels"]["VREFP"] - bench["levels"]["VREFN"]
-    # the far plate left 0.35 mV above its level after VREFP and 0.35 mV below after VREFN: -0.1%
-    far = (0.35e-3, -0.35e-3)
+    # the far plate left 0.48 mV above its level after VREFP and 0.48 mV below after VREFN: -0.1% of 0.96 V
+    far = (0.48e-3, -0.48e-3)
     expected = -100 * (far[0] - far[1]) / span / 100
     found, time, plate = read_back(bench, memory=factor * expected, far=far)
     opinion = intpost.second_opinion(found, bench, path, time, plate)
     assert opinion["memory_far_pct"] == pytest.approx(-0.1, rel=1e-6)
-    assert opinion["far_after_p_uv"] == pytest.approx(350, rel=1e-6)
+    assert opinion["far_after_p_uv"] == pytest.approx(480, rel=1e-6)
     assert opinion["memory_agrees"] == agrees
 
 

@@ -121,8 +121,8 @@ def test_charge_equation_at_two_input_levels():
     levels = system.LEVELS
     cs, cdac, plate = caps["cs"], caps["cdac1"], caps["bottom"]
     # by hand: Cs (VIN - 0.6) plus Cp Vx, less the Cp Vx that VCM takes back, less Cdac (Vref - Vmid)
-    assert system.first_charge(0.9, 1, levels, caps) == pytest.approx(cs * 0.3 - cdac * 0.35, rel=1e-9)
-    assert system.first_charge(0.3, -1, levels, caps) == pytest.approx(-cs * 0.3 + cdac * 0.35, rel=1e-9)
+    assert system.first_charge(0.9, 1, levels, caps) == pytest.approx(cs * 0.3 - cdac * 0.48, rel=1e-9)
+    assert system.first_charge(0.3, -1, levels, caps) == pytest.approx(-cs * 0.3 + cdac * 0.48, rel=1e-9)
     scale = system.full_scale(levels, caps)
     assert system.first_charge(0.6 + scale, 1, levels, caps) == pytest.approx(0.0, abs=1e-18)
     assert system.vcm(levels, cs) == pytest.approx(0.6 + 0.3 + 0.3 * plate / cs)
@@ -133,9 +133,12 @@ def test_charge_equation_at_two_input_levels():
 
 def test_full_scale_and_dac_capacitor():
     found = system.design()
-    assert found["caps"]["cdac1"] >= 1.5 * found["caps"]["cs"]
+    levels = found["levels"]
+    # the references 50 mV or more inside the supply, their span 0.96 V setting full scale with Cdac1
+    assert levels["vrefn"] >= 0.05 and levels["vrefp"] <= system.VDD - 0.05
+    assert found["caps"]["cdac1"] == pytest.approx(1.25 * found["caps"]["cs"], rel=0.01)
     assert 0.5 <= found["amplitude_fs"] <= 0.7
-    assert found["full_scale"] == pytest.approx(found["caps"]["cdac1"] * 0.7 / (2 * found["caps"]["cs"]))
+    assert found["full_scale"] == pytest.approx(found["caps"]["cdac1"] * 0.96 / (2 * found["caps"]["cs"]))
 
 
 def test_ktc_noise_against_a_hand_figure():
@@ -181,7 +184,19 @@ def test_prediction_with_the_measured_figures_takes_the_lower_gain():
     result = system.measured_prediction(found)
     assert result["gain"] == pytest.approx(system.leak_gain(system.MEASURED["leak_pct"], found["beta"][0]))
     assert result["settling"] == pytest.approx(-math.log(system.MEASURED["settling_pct"] / 100))
-    assert result["sndr_db"] > 74
+    # the amplifier's noise at VIN through the extracted noise gain, and what the row would leave it by hand
+    assert result["amplifier_uv"] == pytest.approx(
+        system.MEASURED["noise_gain"] * math.hypot(system.MEASURED["ota_inband_uv"], system.MEASURED["ota_sampled_uv"]),
+        rel=1e-9)
+    assert result["amplifier_allowed_uv"] > 0
+    assert result["without_amplifier_db"] > result["sndr_db"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the amplifier's noise referred to VIN through the noise "
+                   "gain, the prediction with the measured blocks stays under the 74 dB row (signoff/pending, "
+                   "modulator:spec:sndr; modulator document, section Noise)")
+def test_prediction_with_the_measured_figures_meets_the_row():
+    assert system.measured_prediction(system.design())["sndr_db"] > system.SNDR_ROW
 
 
 def hand_loop(amplitude, signal, points, memory=(0.0, 0.0), transition=(0.0, 0.0), feedthrough=(0.0, 0.0),

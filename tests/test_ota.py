@@ -22,12 +22,12 @@ def test_schematic_lists_every_device_once_with_its_ports():
     names = [line.split()[0] for line in text.splitlines()[2:-1]]
     assert len(names) == len(set(names))
     devices = [name for name in names if not name.startswith("XC")]
-    assert len(devices) == len(ota.devices()) == 20
+    assert len(devices) == len(ota.devices()) == 23
     assert sum(name.startswith("XC") for name in names) == ota.VARIANTS["ota"][0]
     assert all(" m=" not in line for line in text.splitlines())
 
 
-@pytest.mark.parametrize("name, hand", [("ota", 0.80e-12), ("ota2", 0.50e-12)])
+@pytest.mark.parametrize("name, hand", [("ota", 1.00e-12), ("ota2", 0.60e-12)])
 def test_compensation_capacitance_by_hand(name, hand):
     units, side = ota.VARIANTS[name]
     unit = 1.5 * side * side + 2 * 0.04 * (2 * side)
@@ -54,9 +54,17 @@ def test_lines_of_two_nets_just_inside_the_gap_clash_in_both_orders():
     assert clash(1.0 + channel.LINE_GAP - 0.01, 1.0)
 
 
-def test_lines_just_outside_the_gap_or_of_one_net_do_not_clash():
+def test_lines_just_outside_the_gap_or_of_one_net_at_one_place_do_not_clash():
     assert not clash(1.0, 1.0 + channel.LINE_GAP)
-    assert not clash(1.0, 1.2, "A", "A")
+    assert not clash(1.0, 1.0, "A", "A")
+
+
+def test_landings_of_one_net_keep_their_space_in_both_orders():
+    # pads of 0.29 um on one track: Via3 cuts 0.2 um apart at 0.2 um (V3.b is 0.22), a notch of 0.13 um at
+    # 0.42 um, clear at 0.51 um
+    assert clash(1.0, 1.2, "A", "A") and clash(1.2, 1.0, "A", "A")
+    assert clash(1.0, 1.42, "A", "A") and clash(1.42, 1.0, "A", "A")
+    assert not clash(1.0, 1.51, "A", "A") and not clash(1.51, 1.0, "A", "A")
 
 
 def test_a_net_without_a_track_is_refused():

@@ -69,10 +69,10 @@ XC57 NEAR FAR cap_cmim w=10.5u l=8.55u
 XC58 NEAR FAR cap_cmim w=10.5u l=8.55u
 XC59 NEAR FAR cap_cmim w=10.5u l=8.55u
 XC60 NEAR FAR cap_cmim w=10.5u l=8.55u
-XC61 NEAR FAR cap_cmim w=10.5u l=8.55u
-XC62 NEAR FAR cap_cmim w=10.5u l=8.55u
-XC63 NEAR FAR cap_cmim w=10.5u l=8.55u
-XC64 NEAR FAR cap_cmim w=10.5u l=8.55u
+XC61 VDD VDD cap_cmim w=10.5u l=8.55u
+XC62 VDD VDD cap_cmim w=10.5u l=8.55u
+XC63 VDD VDD cap_cmim w=10.5u l=8.55u
+XC64 VDD VDD cap_cmim w=10.5u l=8.55u
 XC65 VDD VDD cap_cmim w=10.5u l=8.55u
 XC66 VDD VDD cap_cmim w=10.5u l=8.55u
 XC67 VDD VDD cap_cmim w=10.5u l=8.55u
@@ -105,9 +105,5 @@ XC93 VDD VDD cap_cmim w=10.5u l=8.55u
 XC94 VDD VDD cap_cmim w=10.5u l=8.55u
 XC95 VDD VDD cap_cmim w=10.5u l=8.55u
 XC96 VDD VDD cap_cmim w=10.5u l=8.55u
-XC97 VDD VDD cap_cmim w=10.5u l=8.55u
-XC98 VDD VDD cap_cmim w=10.5u l=8.55u
-XC99 VDD VDD cap_cmim w=10.5u l=8.55u
-XC100 VDD VDD cap_cmim w=10.5u l=8.55u
 xota VDD VSS IBIAS VX SUM OUT ota
 .ends integrator1

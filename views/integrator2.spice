@@ -42,17 +42,17 @@ XC27 VDD VDD cap_cmim w=10.5u l=8.55u
 XC28 VDD VDD cap_cmim w=10.5u l=8.55u
 XC29 VDD VDD cap_cmim w=10.5u l=8.55u
 XC30 VDD VDD cap_cmim w=10.5u l=8.55u
-XC31 NEAR FAR cap_cmim w=10.5u l=9.58u
-XC32 NEAR FAR cap_cmim w=10.5u l=9.58u
-XC33 VDD VDD cap_cmim w=10.5u l=9.58u
-XC34 VDD VDD cap_cmim w=10.5u l=9.58u
-XC35 VDD VDD cap_cmim w=10.5u l=9.58u
-XC36 VDD VDD cap_cmim w=10.5u l=9.58u
-XC37 VDD VDD cap_cmim w=10.5u l=9.58u
-XC38 VDD VDD cap_cmim w=10.5u l=9.58u
-XC39 VDD VDD cap_cmim w=10.5u l=9.58u
-XC40 VDD VDD cap_cmim w=10.5u l=9.58u
-XC41 VDD VDD cap_cmim w=10.5u l=9.58u
-XC42 VDD VDD cap_cmim w=10.5u l=9.58u
+XC31 NEAR FAR cap_cmim w=10.5u l=6.83u
+XC32 NEAR FAR cap_cmim w=10.5u l=6.83u
+XC33 VDD VDD cap_cmim w=10.5u l=6.83u
+XC34 VDD VDD cap_cmim w=10.5u l=6.83u
+XC35 VDD VDD cap_cmim w=10.5u l=6.83u
+XC36 VDD VDD cap_cmim w=10.5u l=6.83u
+XC37 VDD VDD cap_cmim w=10.5u l=6.83u
+XC38 VDD VDD cap_cmim w=10.5u l=6.83u
+XC39 VDD VDD cap_cmim w=10.5u l=6.83u
+XC40 VDD VDD cap_cmim w=10.5u l=6.83u
+XC41 VDD VDD cap_cmim w=10.5u l=6.83u
+XC42 VDD VDD cap_cmim w=10.5u l=6.83u
 xota VDD VSS IBIAS VX SUM OUT ota2
 .ends integrator2

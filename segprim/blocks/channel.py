@@ -18,6 +18,8 @@ TRACK = 0.3
 PITCH = 0.6
 # distance between two Metal4 lines at which their Via3 landings keep Mn.b
 LINE_GAP = 0.6
+# the Metal4 pad of a line's landing on its track
+LANDING = 0.29
 RISE = 0.35
 GAP = 1.2
 MARGIN = 1.0
@@ -211,9 +213,14 @@ def conflicts(taps, slots, track_y):
         lines.append((tap, min(tap.y, y), max(tap.y, y)))
     for index, (one, low, high) in enumerate(lines):
         for other, low2, high2 in lines[index + 1:]:
-            if abs(one.x - other.x) < LINE_GAP - 1e-9 and low <= high2 + PAD and low2 <= high + PAD:
-                if one.net != other.net:
+            apart = abs(one.x - other.x)
+            if one.net != other.net:
+                if apart < LINE_GAP - 1e-9 and low <= high2 + PAD and low2 <= high + PAD:
                     found.append((one, other))
+            # two lines of one net land on its track in one place or with Metal4 pads that keep Mn.b, which keeps
+            # their Via3 cuts apart too
+            elif 1e-9 < apart < LANDING + kit.rule("Mn.b") - 1e-9:
+                found.append((one, other))
     return found
 
 
@@ -269,7 +276,7 @@ def route(script, taps, slots, channel_low, reach=None):
         y = track_y(slots[tap.net])
         script.paint("Metal4", tap.x - 0.1, min(tap.y, y) - 0.145, tap.x + 0.1, max(tap.y, y) + 0.145)
         via(script, "Via3", tap.x, y)
-        via(script, "Metal4", tap.x, y, 0.29)
+        via(script, "Metal4", tap.x, y, LANDING)
     return rects
 
 

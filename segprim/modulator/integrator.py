@@ -8,10 +8,10 @@ VREFP or VREFN in the transfer, as the dac block's selects DPB (low for VREFP) a
 lies from SUM to OUT. integrator2 samples IN (the first integrator's output) on Cs2 in track, its summing-side
 plate B at VX (CLKP), and in the transfer takes A to VMID and B to SUM; its DAC is the first one's.
 
-integrator1 holds the ``ota`` cell and integrator2 the ``ota2`` cell, the same circuit with half the compensation
+integrator1 holds the ``ota`` cell and integrator2 the ``ota2`` cell, the same circuit with less compensation
 for its lower feedback factor. The summing-side plate of every capacitor is the TopMetal1 plate, whose parasitic to substrate is small; the
-Metal5 plate lies on OUT, FAR or A. The arrays use half of the sampler's Cs unit, so that Cf1 : Cdac1 = 50 : 14
-and Cf2 : Cs2 = 8 : 4 share one centroid and a ring of dummies; Cdac2 (305.0 fF, which is no whole number of
+Metal5 plate lies on OUT, FAR or A. The arrays use half of the sampler's Cs unit, so that Cf1 : Cdac1 = 50 : 10
+and Cf2 : Cs2 = 8 : 4 share one centroid and a ring of dummies; Cdac2 (217.8 fF, which is no whole number of
 half units) is two units of its own with its own ring. Dummies sit on VDD.
 
 Layout, left to right: the capacitor arrays stacked above the channel, their buses brought down by Metal4 to the
@@ -77,7 +77,7 @@ def designs():
          ("switch_p", PMOS, 1.25, 4, 0.13, [("FAR", "DPB", "VREFP")]),
          ("middle_p", PMOS, 10.0, 4, 0.13, [("FAR", "CB", "VMID")])],
         [{"unit_width": half_w, "unit_length": half_l, "dummy_ring": True, "dummy_net": "VDD",
-          "groups": [{"units": 50, "top": "SUM", "bottom": "OUT"}, {"units": 14, "top": "NEAR", "bottom": "FAR"}]}],
+          "groups": [{"units": 50, "top": "SUM", "bottom": "OUT"}, {"units": 10, "top": "NEAR", "bottom": "FAR"}]}],
         {"INP": "VX", "INN": "SUM", "OUT": "OUT", "IBIAS": "IBIAS"},
     )
     second = Design(

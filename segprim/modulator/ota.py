@@ -34,23 +34,25 @@ LOWER = [
     ("sink", NMOS, 10.0, 4, 4.0, {"DA": "F1", "DB": "F2", "GA": "IBIAS", "GB": "IBIAS", "S": "VSS"}),
     ("cascode_n", NMOS, 4.0, 2, 0.5, [("X", "BN2", "F1"), ("O1", "BN2", "F2")]),
     ("out_n", NMOS, 9.6, 10, 4.0, [("OUT", "IBIAS", "VSS")]),
+    # gate capacitance that holds the NMOS cascodes' gate still above the loop's crossover
+    ("decap_n", NMOS, 10.0, 2, 4.0, [("VSS", "BN2", "VSS")]),
 ]
 UPPER = [
     ("bias_p", PMOS, 4.0, 1, 1.0, [("BP1", "BP1", "VDD"), ("BN2", "BP1", "VDD")]),
     ("bias_p2", PMOS, 2.0, 1, 1.0, [("BP2", "BP2", "VDD")]),
     ("tail", PMOS, 4.0, 4, 1.0, [("TAIL", "BP1", "VDD")]),
-    ("input", PMOS, 5.0, 8, 1.0, {"DA": "F1", "DB": "F2", "GA": "INN", "GB": "INP", "S": "TAIL"}),
-    ("cascode_p", PMOS, 4.0, 4, 0.5, [("X", "BP2", "Y1"), ("O1", "BP2", "Y2")]),
-    ("load", PMOS, 4.0, 2, 1.0, {"DA": "Y1", "DB": "Y2", "GA": "X", "GB": "X", "S": "VDD"}),
+    ("input", PMOS, 5.0, 12, 1.0, {"DA": "F1", "DB": "F2", "GA": "INN", "GB": "INP", "S": "TAIL"}),
+    ("cascode_p", PMOS, 4.0, 6, 0.5, [("X", "BP2", "Y1"), ("O1", "BP2", "Y2")]),
+    ("load", PMOS, 6.0, 2, 1.5, {"DA": "Y1", "DB": "Y2", "GA": "X", "GB": "X", "S": "VDD"}),
     ("out_p", PMOS, 8.0, 8, 0.5, [("OUT", "O1", "VDD")]),
+    ("decap_p", PMOS, 8.0, 2, 4.0, [("VDD", "BP1", "VDD"), ("VDD", "BP2", "VDD")]),
 ]
 # blocks of one device or of devices that need not match go without dummies
-PLAIN = ("bias_n", "bias_n2", "out_n", "bias_p", "bias_p2", "tail", "out_p")
+PLAIN = ("bias_n", "bias_n2", "out_n", "decap_n", "bias_p", "bias_p2", "tail", "out_p", "decap_p")
 # compensation: cap_cmim units from OUT (Metal5 plate) to F2 (TopMetal1 plate). The cells drawn from this
-# circuit, with the units of compensation of each and their side (um): integrator2's
-# feedback factor is 0.509 against integrator1's 0.675 and its load about a quarter, so its amplifier has 0.50 pF
-# in place of 0.80 pF
-VARIANTS = {"ota": (4, 11.5), "ota2": (2, 12.86)}
+# circuit, with the units of compensation of each and their side (um): integrator2's feedback factor is 0.511
+# against integrator1's 0.708 and its load about a quarter, so its amplifier has 0.60 pF in place of 1.0 pF
+VARIANTS = {"ota": (5, 11.5), "ota2": (3, 11.5)}
 NETS = ["VSS", "IBIAS", "BN2", "BP1", "BP2", "F1", "F2", "X", "O1", "OUT", "TAIL", "Y1", "Y2", "INN", "INP", "VDD"]
 # tracks in the channel: the ota's nets and room for those of an integrator that carries the channel on
 SLOTS = 26
@@ -58,6 +60,11 @@ SLOTS = 26
 
 def blocks(rows):
     return channel.row_blocks(rows, RING, PLAIN)
+
+
+def clear_gap(blocks, taps):
+    """x of the gap between neighbouring rings of a row that lies farthest from every tap."""
+    return max(channel.gaps(blocks), key=lambda x: min(abs(x - tap.x) for tap in taps))
 
 
 def cc_params(variant=VARIANTS["ota"]):
@@ -124,6 +131,10 @@ def draw(script, variant=VARIANTS["ota"]):
     well = channel.well(script, upper)
     lower_rail = channel.rail(script, lower)
     upper_rail = channel.rail(script, upper)
+    # the decoupling devices' drains reach the rails through the VSS and VDD tracks, each in the gap of its row
+    # farthest from the row's other Metal4 lines
+    taps += [channel.rail_tap("VSS", lower_rail, clear_gap(lower, taps)),
+             channel.rail_tap("VDD", upper_rail, clear_gap(upper, taps))]
 
     # the compensation capacitor right of both rows, its buses brought to the tracks by Metal4 at its left; a
     # cell that holds the ota carries the channel on to the left

@@ -16,8 +16,9 @@ TEMPERATURE = 125
 OUTPUT_RANGE = 0.3
 # Metal5 bottom plate of Cs to substrate, on BOT (architecture, the sampler)
 BOTTOM_PLATE = 80e-15
-# input capacitance of the OTA taken for the feedback factor
-OTA_INPUT = 200e-15
+# input capacitance of the OTA taken for the feedback factor: 272 to 278 fF at INN of the schematic at tt from
+# 0.1 to 1 MHz (modulator document, section Amplifier)
+OTA_INPUT = 280e-15
 # tone at a fifth of the band edge, bin 51 of 65536 at OSR 128
 TONE = 0.2
 # a single-bit loop's SQNR moves by a dB or two with the tone, so costs are taken on the mean over four tones
@@ -26,8 +27,8 @@ TONES = (0.1, 0.2, 0.5, 0.8)
 # levels at 1.08 V; VCM follows Vx so that TOP's transfer cancels the charge that BOT sampled against VSS
 LEVELS = {
     "vx": 0.3,
-    "vrefp": 0.9,
-    "vrefn": 0.2,
+    "vrefp": 1.03,
+    "vrefn": 0.07,
     "vmid": 0.55,
 }
 
@@ -54,7 +55,8 @@ def capacitors():
     return {
         "cs": cs,
         "ch": kit.mim_total(SIZES["ch"]),
-        "cdac1": mim_units(7),
+        # ten half units: the span of 0.96 V keeps full scale where 14 half units put it with 0.7 V
+        "cdac1": mim_units(5),
         "cf1": mim_units(25),
         "cs2": mim_units(2),
         "cdac2": None,
@@ -170,7 +172,7 @@ def term_costs(found, sweeps=None):
     """Cost in dB of each named term of the integrator benches at each value and sign, on one integrator, against
     the loop with every budget at its limit and the noise; keys (term, integrator, value)."""
     sweeps = sweeps or TERM_SWEEPS
-    loop = replace(model.Loop(beta=found["beta"]), **BUDGETS, noise=noise_budget(found)["per_sample_total"])
+    loop = replace(model.Loop(beta=found["beta"]), **BUDGETS, noise=planned_noise(found)["per_sample_total"])
     reference = seeded_sndr(loop, found["amplitude_fs"])
     table = {}
     for term, values in sweeps.items():
@@ -229,14 +231,78 @@ def sweeps(loop, amplitude):
     return ideal, table
 
 
-def noise_budget(found, ota_rms=35e-6):
+# the plan's in-band noise at VIN, kT/C and the first amplifier together (architecture, the modulator's budget)
+PLAN_NOISE = 40e-6
+# the specification's SNDR row, dB
+SNDR_ROW = 74.0
+# the amplifier's noise at its own input by hand (section Amplifier): the first stage's thermal floor that the ota
+# bench reads from 3 to 4 MHz, and the loop's crossover at tt, both before this change of the amplifier
+HAND_DENSITY = 24.2e-9
+HAND_CROSSOVER = 25.3e6
+
+
+def noise_gain(caps):
+    """Gain from the first amplifier's input to VIN. BOT resets to VSS and Cdac1's near plate to VX in track, so
+    each transfer leaves (Cs + Cdac1 + Cp) times the amplifier's input noise on Cf1, where the signal leaves Cs
+    times VIN."""
+    for name in ("cs", "cdac1", "bottom"):
+        if not caps.get(name, 0) > 0:
+            raise model.ModelError(f"capacitor {name} of {caps.get(name)!r} F is not positive")
+    return (caps["cs"] + caps["cdac1"] + caps["bottom"]) / caps["cs"]
+
+
+def amplifier_at_input(inband, sampled, caps, gain=None):
+    """The first amplifier's noise referred to VIN (V rms): its in-band noise and the part of its sampled
+    broadband noise that folds into the band, both at its own input, in power and through the noise gain of caps,
+    or through gain where one is given (from the extracted capacitors)."""
+    if not (inband >= 0 and sampled >= 0):
+        raise model.ModelError(f"amplifier noise {inband!r} and {sampled!r} V must be zero or more")
+    if gain is None:
+        gain = noise_gain(caps)
+    elif not gain >= 1:
+        raise model.ModelError(f"a noise gain of {gain!r} is below 1")
+    return gain * math.hypot(inband, sampled)
+
+
+def sampled_by_hand(density, crossover, osr=model.OSR):
+    """In-band part of white noise of density (V/sqrt(Hz)) on the summing node, held at the end of each transfer
+    (V rms): a single pole at the loop's crossover passes pi/2 times the crossover, the held samples spread it
+    over 0 to fs/2, and 1/OSR of that lies in the band."""
+    if not (density > 0 and crossover > 0):
+        raise model.ModelError("the density and the crossover must be positive")
+    return density * math.sqrt(math.pi / 2 * crossover / osr)
+
+
+def ota_budget(found, plan=PLAN_NOISE):
+    """The first amplifier's share of the plan at VIN, what is left after kT/C, and the same at its own input
+    (through the noise gain), split evenly in power between its in-band and its sampled noise (V rms)."""
+    ktc = noise_budget(found, 0.0, 0.0)["ktc"]
+    if not plan > ktc:
+        raise model.ModelError(f"kT/C noise of {ktc * 1e6:.2f} uV leaves nothing of the plan's {plan * 1e6:.1f} uV")
+    at_vin = math.sqrt(plan ** 2 - ktc ** 2)
+    at_input = at_vin / noise_gain(found["caps"])
+    return {"at_vin": at_vin, "at_input": at_input, "each": at_input / math.sqrt(2)}
+
+
+def noise_budget(found, ota_inband, ota_sampled, gain=None):
+    """kT/C of Cs and Cdac1 referred to VIN at 125 C, and the first amplifier's noise through the noise gain (of
+    the design's capacitors, or gain); the total in V rms in the band and in full scales per sample for the
+    model."""
     caps = found["caps"]
     ktc, per_sample, parts = model.ktc_noise(
         {"Cs": (caps["cs"], 1.0), "Cdac1": (caps["cdac1"], (caps["cdac1"] / caps["cs"]) ** 2)},
         TEMPERATURE, found["full_scale"])
-    total = math.sqrt(ktc ** 2 + ota_rms ** 2)
-    return {"ktc": ktc, "parts": parts, "ota": ota_rms, "total": total, "per_sample": per_sample,
-            "per_sample_total": total * math.sqrt(model.OSR) / found["full_scale"]}
+    amplifier = amplifier_at_input(ota_inband, ota_sampled, caps, gain)
+    total = math.sqrt(ktc ** 2 + amplifier ** 2)
+    return {"ktc": ktc, "parts": parts, "inband": ota_inband, "sampled": ota_sampled,
+            "gain": noise_gain(caps) if gain is None else gain, "amplifier": amplifier, "total": total,
+            "per_sample": per_sample, "per_sample_total": total * math.sqrt(model.OSR) / found["full_scale"]}
+
+
+def planned_noise(found):
+    """The noise budget with the amplifier at its share of the plan."""
+    share = ota_budget(found)["each"]
+    return noise_budget(found, share, share)
 
 
 def predicted(found, noise):
@@ -248,14 +314,18 @@ def predicted(found, noise):
 # the worst figure of each built block after extraction, from the sign-off run that the modulator document names
 # (sections Amplifier and Integrators); the blocks not built keep their budgets in measured_prediction
 MEASURED = {
-    "ota_gain_db": 68.44,
-    "settling_pct": 0.113,
-    "gain_error": (-0.00409, 0.00216),
-    "leak_pct": 0.0224,
-    "ota_noise_uv": 28.24,
+    "ota_gain_db": 71.32,
+    "settling_pct": 0.0708,
+    "gain_error": (-0.00248, 0.00262),
+    "leak_pct": 0.0157,
+    # the noise1 bench at its worst corner for the noise at VIN (ss 125 C): the amplifier's in-band and folded
+    # noise at its input, and the noise gain from the extracted capacitors
+    "ota_inband_uv": 20.77,
+    "ota_sampled_uv": 24.09,
+    "noise_gain": 2.391,
     # the integrator benches' named terms in their own units (%), the largest of each over the six corners
-    "terms": {"feedthrough_pct": (-0.0084, -0.3177), "memory_pct": (0.0177, 0.0053),
-              "tail_pct": (0.0135, 0.0316), "transition_pct": (-0.0022, 0.0042)},
+    "terms": {"feedthrough_pct": (-0.0074, -0.3182), "memory_pct": (-0.0063, -0.0052),
+              "tail_pct": (0.0149, 0.0462), "transition_pct": (-0.0016, 0.0039)},
 }
 
 
@@ -286,12 +356,20 @@ def measured_prediction(found, measured=None):
     measured = measured or MEASURED
     gain = min(10 ** (measured["ota_gain_db"] / 20), leak_gain(measured["leak_pct"], found["beta"][0]))
     settling = -math.log(measured["settling_pct"] / 100)
-    noise = noise_budget(found, ota_rms=measured["ota_noise_uv"] * 1e-6)
+    noise = noise_budget(found, measured["ota_inband_uv"] * 1e-6, measured["ota_sampled_uv"] * 1e-6,
+                         measured["noise_gain"])
     loop = replace(model.Loop(beta=found["beta"]), **{**BUDGETS, "gain": gain, "settling": settling,
                                                       "gain_error": measured["gain_error"]},
-                   **model_terms(found, measured["terms"]), noise=noise["per_sample_total"])
+                   **model_terms(found, measured["terms"]))
+    found_noise = seeded_sndr(replace(loop, noise=noise["per_sample_total"]), found["amplitude_fs"])
+    # the same loop with kT/C alone, and the amplifier's noise at VIN that would leave it at the row by hand
+    quiet = noise_budget(found, 0.0, 0.0)
+    without = seeded_sndr(replace(loop, noise=quiet["per_sample_total"]), found["amplitude_fs"])
+    signal = AMPLITUDE / math.sqrt(2)
+    allowed = (signal / 10 ** (SNDR_ROW / 20)) ** 2 - (signal / 10 ** (without / 20)) ** 2
     return {"gain": gain, "settling": settling, "noise_uv": noise["total"] * 1e6,
-            "sndr_db": mean_sndr(loop, found["amplitude_fs"])}
+            "amplifier_uv": noise["amplifier"] * 1e6, "sndr_db": found_noise, "without_amplifier_db": without,
+            "amplifier_allowed_uv": math.sqrt(allowed) * 1e6 if allowed > 0 else 0.0}
 
 
 def report(terms=False):
@@ -318,10 +396,18 @@ def report(terms=False):
               f"integrator peaks {peak1:.3f} V and {peak2:.3f} V against the output range of {OUTPUT_RANGE} V",
               "", "cost of each non-ideality (dB)"]
     lines += [f"  {name:<11}{str(value):<14}{loss:8.2f}" for (name, value), loss in table.items()]
-    noise = noise_budget(found)
+    noise = planned_noise(found)
+    share = ota_budget(found)
+    hand = sampled_by_hand(HAND_DENSITY, HAND_CROSSOVER)
     parts = ", ".join(f"{name} {value * 1e6:.2f}" for name, value in noise["parts"].items())
-    lines += ["", f"kT/C in band {noise['ktc'] * 1e6:.2f} uV ({parts}),"
-              f" OTA {noise['ota'] * 1e6:.1f} uV, total {noise['total'] * 1e6:.2f} uV rms"]
+    lines += ["", f"noise gain from the first amplifier's input to VIN (Cs + Cdac1 + Cp) / Cs = {noise['gain']:.4f}",
+              f"kT/C in band {noise['ktc'] * 1e6:.2f} uV ({parts})",
+              f"the amplifier's share of the plan's {PLAN_NOISE * 1e6:g} uV: {share['at_vin'] * 1e6:.2f} uV at VIN, "
+              f"{share['at_input'] * 1e6:.2f} uV at its input, {share['each'] * 1e6:.2f} uV each in band and sampled",
+              f"sampled white noise by hand: {HAND_DENSITY * 1e9:g} nV/sqrt(Hz) to a crossover of "
+              f"{HAND_CROSSOVER / 1e6:g} MHz gives {hand * 1e6:.2f} uV at the amplifier, {noise['gain'] * hand * 1e6:.2f} "
+              f"uV at VIN",
+              f"total {noise['total'] * 1e6:.2f} uV rms"]
     result = predicted(found, noise)
     if result is None:
         raise model.ModelError("the loop runs away with every budget at its limit")
@@ -329,6 +415,13 @@ def report(terms=False):
     quantisation = AMPLITUDE / math.sqrt(2) / 10 ** (ideal / 20)
     lines.append(f"by hand: {quantisation * 1e6:.2f} uV of quantisation noise and {noise['total'] * 1e6:.2f} uV of "
                  f"noise give {model.with_noise(ideal, AMPLITUDE / math.sqrt(2), noise['total']):.2f} dB")
+    measured = measured_prediction(found)
+    lines += ["", f"with the measured blocks (MEASURED): the amplifier's {MEASURED['ota_inband_uv']:g} uV in band and "
+              f"{MEASURED['ota_sampled_uv']:g} uV folded give {measured['amplifier_uv']:.2f} uV at VIN through the "
+              f"extracted noise gain {MEASURED['noise_gain']:g}, {measured['noise_uv']:.2f} uV with kT/C",
+              f"predicted SNDR {measured['sndr_db']:.2f} dB, {measured['without_amplifier_db']:.2f} dB without the "
+              f"amplifier's noise (mean over tones {TONES} and seeds {TERM_SEEDS}); the {SNDR_ROW:g} dB row leaves "
+              f"the amplifier {measured['amplifier_allowed_uv']:.2f} uV at VIN by hand"]
     lines += ["", "budgets"] + [f"  {line}" for line in physical(found)]
     if terms:
         reference, table = term_costs(found)
