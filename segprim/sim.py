@@ -114,6 +114,19 @@ def run_folder(folder, program):
     return Path(os.environ["SIGNOFF_DIR"])
 
 
+def report_figures(program, compute):
+    """Print each figure of compute() as 'name = value' for signoff, or the MeasureError that it raises; returns
+    the exit code of a post script."""
+    try:
+        found = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def run(deck, folder=None, output="waves.raw"):
     deck = Path(deck).resolve()
     folder = Path(folder or deck.parent)

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from segprim import sim
 from segprim.modulator import model, noisebench, noisepost, system
 from segprim.modulator.model import ModelError
 from segprim.sim import MeasureError
@@ -140,22 +141,29 @@ def test_the_noise_gain_from_an_extracted_netlist(tmp_path):
     assert found["gain"] == pytest.approx((cs + cdac + plate) / cs, rel=1e-9)
 
 
-def test_the_noise_gain_refuses_a_netlist_it_cannot_read(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt cs_array", ".subckt other", "cs_array"),
+    ("X4 VDD VDD", "X4 near2 far2", "one pair"),
+    ("Cw3 near VDD 30f", "Cw3 near VDD", "fields"),
+    ("l=10u w=15u", "w=15u", "cap_cmim"),
+])
+def test_the_noise_gain_refuses_a_netlist_it_cannot_read(tmp_path, old, new, message):
     path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.replace(".subckt cs_array", ".subckt other"))
-    with pytest.raises(MeasureError, match="cs_array"):
+    path.write_text(NETLIST.replace(old, new))
+    with pytest.raises(MeasureError, match=message):
         noisepost.noise_gain(path)
-    path.write_text(NETLIST.replace("X4 VDD VDD", "X4 near2 far2"))
-    with pytest.raises(MeasureError, match="one pair"):
-        noisepost.noise_gain(path)
-    path.write_text(NETLIST.replace("Cw3 near VDD 30f", "Cw3 near VDD"))
-    with pytest.raises(MeasureError, match="fields"):
-        noisepost.noise_gain(path)
-    path.write_text(NETLIST.replace("l=10u w=15u", "w=15u"))
-    with pytest.raises(MeasureError, match="cap_cmim"):
-        noisepost.noise_gain(path)
+
+
+def test_the_noise_gain_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         noisepost.noise_gain(tmp_path / "none.spice")
+
+
+def test_the_post_script_prints_figures_or_refuses(tmp_path, capsys):
+    assert noisepost.main([str(tmp_path)]) == 2
+    assert "noisepost: missing noise_figures.txt" in capsys.readouterr().err
+    assert sim.report_figures("x", lambda: {"a_uv": 1.5, "b": 2e-3}) == 0
+    assert capsys.readouterr().out == "a_uv = 1.5\nb = 0.002\n"
 
 
 def stepped(bench, gain, vin_step=None):

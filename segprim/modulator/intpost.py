@@ -282,16 +282,14 @@ def main(argv=None):
     if folder is None:
         return 2
     bench = intbench.settings(arguments.name)
-    try:
+
+    def compute():
         record = read(folder / f"{arguments.name}.raw")
         found = figures(record["time"], record["out"], bench, record["sum"])
         found.update(second_opinion(found, bench, folder / "cells.spice", record["time"], record["far"]))
-    except MeasureError as error:
-        print(f"intpost: {error}", file=sys.stderr)
-        return 2
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+        return found
+
+    return sim.report_figures("intpost", compute)
 
 
 if __name__ == "__main__":

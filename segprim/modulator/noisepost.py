@@ -177,14 +177,7 @@ def main(argv=None):
     folder = sim.run_folder(arguments.folder, "noisepost")
     if folder is None:
         return 2
-    try:
-        found = figures(folder)
-    except MeasureError as error:
-        print(f"noisepost: {error}", file=sys.stderr)
-        return 2
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return sim.report_figures("noisepost", lambda: figures(folder))
 
 
 if __name__ == "__main__":

@@ -155,14 +155,7 @@ def main(argv=None):
     folder = sim.run_folder(arguments.folder, "otapost")
     if folder is None:
         return 2
-    try:
-        found = figures(folder)
-    except MeasureError as error:
-        print(f"otapost: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return sim.report_figures("otapost", lambda: figures(folder))
 
 
 if __name__ == "__main__":
