@@ -55,9 +55,8 @@ commit-sizes: analysis
 	cp build/analysis/sizing.py segprim/sampler/sizing.py
 
 # copies the built netlists over the committed views
-commit-views: views
-	cp build/views/bootswitch.spice build/views/cs_array.spice build/views/ota.spice build/views/integrator1.spice \
-		build/views/integrator2.spice views/
+commit-views: cases
+	cp build/views/*.spice views/
 
 unit: all
 	$(PYTHON) -m pytest -q
