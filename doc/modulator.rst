@@ -299,20 +299,25 @@ between the two, which the transfer joins. ``vin_noise_uv`` is the noise
 gain times the two parts in power.
 
 The second opinion lets the switched loop do the referral. Three copies of
-the extracted integrator1 with the drawn cs_array run five periods of the
+the extracted integrator1 with the drawn cs_array run four periods of the
 clock plan with VIN at 0.6 V and alternate bits: one as it is, one with its
-amplifier's non-inverting input 5 mV higher from 51 to 98 ns of periods 1 to
-3, which is in series with the amplifier's input while CP is low and gone
-before CP joins the near plate to VX again, and one with VIN 5 mV higher
-through the track phases of the same periods. The change of state across
-Cf1 from the read before period 1 to the read after period 3, against the
-plain copy, gives ``loop_gain``, the ratio of the two, and
+amplifier's non-inverting input 5 mV higher from 51 to 98 ns of periods 1
+and 2, which is in series with the amplifier's input while CP is low and
+gone before CP joins the near plate to VX again, and one with VIN 5 mV
+higher through the track phases of the same periods. The change of state
+across Cf1 from the read before period 1 to the read after period 2,
+against the plain copy, gives ``loop_gain``, the ratio of the two, and
 ``noise_opinion`` is 1 when it lies within 30% of ``noise_gain``. The
 tests hold the gain to a made-up netlist and the opinion to made-up reads,
 and the opinion fails at 0.69 and 1.31 times and at a factor of two. The
-transient runs with trapezoidal integration at reltol 1e-5, trtol 30 and a
-1 ns step; the ota closed at dc through an inductor in place of the
-resistor ran it eight times slower.
+transient runs with trapezoidal integration at reltol 1e-4, trtol 30 and a
+1 ns step, with the closed ota's supply and bias turned off after its
+``.noise``. At ss 125 C on the sign-off run's netlists, three moved periods
+at reltol 1e-5 with the closed ota left on read a loop gain of 2.4007 in
+55 CPU-seconds (five runs at once), and two moved periods at reltol 1e-5
+read 2.4013 in 46 CPU-seconds against 2.4015 in 40 for the run as it is
+(two at once); the ota closed at dc through an inductor in place of the
+resistor ran the transient eight times slower.
 
 Figures after extraction (``signoff run`` on the tree of the commit that
 adds these tables):
@@ -328,8 +333,9 @@ noise gain of the loop      2.404   2.401   2.405    2.403   2.402   2.402   wit
 at VIN (uV)                 64.27   76.06   55.70    75.25   75.80   75.80   <= 37.72
 ==========================  ======  ======  =======  ======  ======  ======  ========
 
-The extracted noise gain, 2.391, is 2.9% above the design's 2.324: the near
-plate carries 57 fF of wiring and BOT 80 fF more than Cp. The loop agrees
+The extracted noise gain, 2.391, is 2.9% above the design's 2.324: beside
+Cp (79.9 fF from BOT to VSS), the near plate has 51.6 fF to VDD, 14.0 fF to
+the far plate and 15 fF to other nets. The loop agrees
 with it to 0.6% at every corner. The in-band row is the ota bench's
 ``ota_noise`` and the folded one ``ota_sampled_noise``.
 
@@ -882,7 +888,9 @@ the far plate:
 
 * an ideal switch in place of the gate to VMID (``make integrator-extra``):
   memory 0.0071 +- 0.0041% at tt and 0.014 +- 0.011% at ss 125 C, against
-  0.0058 +- 0.0043% and 0.017 +- 0.012% in the bench;
+  0.0058 +- 0.0043% and 0.017 +- 0.012% in the bench, and on the noise
+  repair's netlists -0.0056 +- 0.0077% and -0.0047 +- 0.011% against
+  -0.0059% and -0.0054%;
 * VX from an ideal source with no resistance, in an earlier form of this
   bench (a prologue of six periods, a 0.5 ns step, the state read from OUT)
   on the same cells: memory 0.0244 +- 0.0052% at tt against 0.0286 +-
@@ -899,7 +907,8 @@ with that figure. The feedthrough of integrator2, -0.316 to -0.318%, is the
 coupling from A to SUM: A follows IN through the track phase, so the change
 of IN between two reads reaches SUM wherever IN moves, and a run of the
 first design with IN moved after the read and before the sample (``make
-integrator-extra``) read -0.333% at tt and -0.331% at ss 125 C. That run
+integrator-extra``) read -0.333% at tt and -0.331% at ss 125 C, and on the
+noise repair's netlists -0.333% and -0.319%. That run
 must read near zero and stands as a listed miss in
 ``signoff/integrator_misses`` with this reason. integrator2's bit-0 offset
 of about 6 mV is the same at every corner and acts in the loop as an offset

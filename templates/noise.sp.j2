@@ -19,9 +19,10 @@ vground VSS 0 0
 * Cdac1 + Cp from SUM to ground and the Metal5 plate of Cf1 on OUT. The source on its non-inverting input is in
 * series with the amplifier's input; the resistor holds OUT at its mid level at dc and is open in the band (an
 * inductor in its place ran the transient below eight times slower)
-ibiasa VDD A_IBIAS {{ bench.ibias|spice }}
+vsupplya A_VDD 0 {vdd}
+ibiasa A_VDD A_IBIAS {{ bench.ibias|spice }}
 vamp A_INP 0 dc {vx} ac 1
-xamp VDD VSS A_IBIAS A_INP A_SUM A_OUT ota
+xamp A_VDD VSS A_IBIAS A_INP A_SUM A_OUT ota
 vshifta A_LEVEL A_OUT {-shift}
 rloopa A_LEVEL A_SUM {{ bench.feedback|spice }}
 cfa A_OUT A_SUM {{ bench.cf|spice }}
@@ -93,6 +94,9 @@ noise v(a_sum) vamp dec {{ bench.points }} {{ bench.fold_low|spice }} {{ bench.f
 setplot noise4
 let sum_broadband_uv = onoise_total * 1e6
 print noise2.amp_inband_uv noise4.sum_broadband_uv > noise_figures.txt
+* the closed ota has done its part: off, it costs the transient less
+alter vsupplya dc=0
+alter ibiasa dc=0
 tran {{ bench.step|spice }} {{ bench.stop|spice }} 0 {{ bench.step|spice }}
 set filetype=binary
 write noise1.raw{% for index in range(3) %} v(out{{ index }}) v(sum{{ index }}){% endfor %}

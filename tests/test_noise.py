@@ -10,19 +10,19 @@ from segprim.sim import MeasureError
 from synthetic import write_raw
 
 # the capacitors of the design review's finding 20: Cs, Cdac1 of 14 half units, the Metal5 plate of Cs
-REVIEWED = {"cs": 1089.2e-15, "cdac1": 1906.0e-15, "bottom": 80e-15}
+FINDING_20 = {"cs": 1089.2e-15, "cdac1": 1906.0e-15, "bottom": 80e-15}
 
 
-def reads_as_reviewed(value):
+def reads_as_in_finding_20(value):
     """A planted 10 uV at the amplifier's input reads as (1089.2 + 1906.0 + 80) / 1089.2 times it at VIN."""
     return abs(value - 28.2e-6) <= 0.05e-6
 
 
 def test_a_planted_amplifier_noise_reads_at_vin_through_the_noise_gain():
-    assert system.noise_gain(REVIEWED) == pytest.approx(2.8234, abs=1e-4)
-    assert reads_as_reviewed(system.amplifier_at_input(10e-6, 0.0, REVIEWED))
+    assert system.noise_gain(FINDING_20) == pytest.approx(2.8234, abs=1e-4)
+    assert reads_as_in_finding_20(system.amplifier_at_input(10e-6, 0.0, FINDING_20))
     # the in-band and the sampled parts add in power before the gain
-    assert system.amplifier_at_input(6e-6, 8e-6, REVIEWED) == pytest.approx(28.234e-6, rel=1e-4)
+    assert system.amplifier_at_input(6e-6, 8e-6, FINDING_20) == pytest.approx(28.234e-6, rel=1e-4)
 
 
 def test_a_swapped_noise_gain_fails(monkeypatch):
@@ -31,7 +31,7 @@ def test_a_swapped_noise_gain_fails(monkeypatch):
         return caps["cs"] / (caps["cs"] + caps["cdac1"] + caps["bottom"])
 
     monkeypatch.setattr(system, "noise_gain", swapped)
-    assert not reads_as_reviewed(system.amplifier_at_input(10e-6, 0.0, REVIEWED))
+    assert not reads_as_in_finding_20(system.amplifier_at_input(10e-6, 0.0, FINDING_20))
 
 
 def test_the_noise_gain_of_the_design():
@@ -42,13 +42,13 @@ def test_the_noise_gain_of_the_design():
 
 def test_the_noise_sum_refuses_what_is_not_a_noise_or_a_capacitor():
     with pytest.raises(ModelError):
-        system.noise_gain({**REVIEWED, "cdac1": 0.0})
+        system.noise_gain({**FINDING_20, "cdac1": 0.0})
     with pytest.raises(ModelError):
         system.noise_gain({"cs": 1e-12, "bottom": 1e-13})
     with pytest.raises(ModelError):
-        system.amplifier_at_input(-1e-6, 0.0, REVIEWED)
+        system.amplifier_at_input(-1e-6, 0.0, FINDING_20)
     with pytest.raises(ModelError):
-        system.amplifier_at_input(1e-6, float("nan"), REVIEWED)
+        system.amplifier_at_input(1e-6, float("nan"), FINDING_20)
 
 
 def test_sampled_white_noise_by_hand():
@@ -213,7 +213,9 @@ def test_the_states_are_read_from_the_raw_file(tmp_path):
 def test_the_deck_holds_both_circuits_and_the_steps():
     text = noisebench.render()
     bench = noisebench.settings()
-    assert "xamp VDD VSS A_IBIAS A_INP A_SUM A_OUT ota" in text
+    assert "xamp A_VDD VSS A_IBIAS A_INP A_SUM A_OUT ota" in text
+    # the closed ota is off before the transient
+    assert text.index("alter vsupplya dc=0") < text.index("\ntran ")
     for index in range(3):
         assert f"xdut{index} VDD VSS IBIAS{index} VX{index}" in text
     # the step on VX lies inside each moved transfer and ends before CP joins the near plate to VX again
@@ -222,4 +224,4 @@ def test_the_deck_holds_both_circuits_and_the_steps():
     for index in bench["moved"]:
         inside = [time - index * system.PERIOD for time in high if 0 <= time - index * system.PERIOD < 100]
         assert min(inside) <= 52.0 and 98.0 <= max(inside) < 100.0
-    assert noisebench.reads(bench) == (145.0, 445.0)
+    assert noisebench.reads(bench) == (145.0, 345.0)

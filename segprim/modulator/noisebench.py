@@ -19,8 +19,8 @@ from segprim.modulator.ota import IBIAS
 PERIOD = system.PERIOD
 # periods whose transfers (VX) or track phases (VIN) carry the step, after one period that follows the reset; the
 # state is read in the period after the last
-MOVED = (1, 2, 3)
-PERIODS = 5
+MOVED = (1, 2)
+PERIODS = 4
 
 
 def settings():
@@ -59,7 +59,8 @@ def settings():
         "reset": 40e-9,
         "edge": system.EDGE * 1e-9,
         "method": "trap",
-        "reltol": 1e-5,
+        # 1e-4 against 1e-5 moved loop_gain by under 0.1% at ss 125 C and ran the transient a fifth faster
+        "reltol": 1e-4,
         "trtol": 30,
         "step": 1e-9,
         "stop": ((PERIODS - 1) * PERIOD + intbench.READ + 5.0) * 1e-9,
