@@ -306,6 +306,39 @@ the sampler bench's simulator settings, and the edge bench had left ``make
 test``, because the device voltage test holds the same devices at every time
 step, at the same corners, supplies and input levels.
 
+The noise repair of the modulator (modulator document, section Noise) added
+the noise1 bench and larger amplifiers. ``.ci/run`` on a clean clone of
+commit 4ea1ac9 with an empty HOME, alone on two cores of the same machine
+(``taskset -c 0,1``, the other six idle), ended with SIGNOFF OPEN and exit
+status 0 in 69 min 19 s, over the budget of 60 minutes:
+
+======================================  ==========  ==========  ==========  ==========
+part                                    1cff493     4ea1ac9     1cff493     4ea1ac9
+                                        (CPU s)     (CPU s)     (wall s)    (wall s)
+======================================  ==========  ==========  ==========  ==========
+virtual environment                     33          33          35          35
+make (views, cases, benches, analysis)  104         103         62          63
+unit tests                              116         123         96          104
+centroid and ring checks                7           8           7           8
+matched-pair mismatch                   221         230         111         116
+device voltage test                     700         919         359         465
+signoff run of the sampler              4300        5079        2177        2587
+of it, the fault builds                 56          69          56          70
+agreement of make mc with signoff       21          25          21          25
+signoff run of the modulator            748         1501        390         758
+all                                     6249        8022        3259        4162
+======================================  ==========  ==========  ==========  ==========
+
+The modulator's sign-off run spends 753 CPU-seconds more. The parts that
+did not change ran slower on the machine than before: the sampler's
+sign-off run 18% and the device voltage test 31% over the run of 1cff493,
+which had two other runs beside it, and the sampler's run 48% over that of
+b9843a6 alone. Scaled by the sampler's 18%, this run would have taken
+about 58 minutes on the machine of the run of 1cff493. The two-core time is
+at the budget, and the modulator's loop bench, DAC fault and comparator are
+still to come, so the cost of the next blocks has to be met by cuts
+elsewhere.
+
 Long form
 ---------
 

@@ -271,8 +271,9 @@ of then (Cdac1 1906.0 fF, a reference span of 0.7 V) the noise gain is
 VIN, and fails with the factor the other way up. The hand figure of the
 held broadband noise is the amplifier's thermal floor over pi/2 times the
 loop's crossover and 1/OSR: 24.2 nV/sqrt(Hz) and 25.3 MHz give 13.48 uV at
-the amplifier (``make system`` prints it). The bench below reads 1.6 to 3.4
-times more: the noise on SUM does not fall at the crossover but stays near
+the amplifier (``make system`` prints it). At tt the bench below reads
+21.28 uV, 1.58 times that, and 40.69 uV, 3.02 times, on the first design:
+the noise on SUM does not fall at the crossover but stays near
 the thermal floor up to about 70 MHz, where the loop gain's second pole
 lifts it, and in the first design the NMOS cascodes' gate BN2, a diode of
 0.5/2 um with no capacitance, carried the bias chain's noise to SUM and
@@ -320,7 +321,9 @@ read 2.4013 in 46 CPU-seconds against 2.4015 in 40 for the run as it is
 resistor ran the transient eight times slower.
 
 Figures after extraction (``signoff run`` on the tree of the commit that
-adds these tables):
+adds these tables; the loop's gain from the two-core ``.ci/run`` of commit
+4ea1ac9, which cut the stepped periods from three to two and moved it by
+under 0.1%):
 
 ==========================  ======  ======  =======  ======  ======  ======  ========
 noise1                      tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  row
@@ -329,7 +332,7 @@ in band at the input (uV)   16.42   20.77   13.22    19.26   20.28   20.01   <= 
 folded at the input (uV)    21.28   24.09   19.18    24.89   24.37   24.58   <= 11.48
 both (uV)                   26.88   31.81   23.29    31.47   31.70   31.70
 noise gain, extracted       2.391   2.391   2.391    2.391   2.391   2.391
-noise gain of the loop      2.404   2.401   2.405    2.403   2.402   2.402   within 30%
+noise gain of the loop      2.404   2.402   2.405    2.403   2.402   2.402   within 30%
 at VIN (uV)                 64.27   76.06   55.70    75.25   75.80   75.80   <= 37.72
 ==========================  ======  ======  =======  ======  ======  ======  ========
 
@@ -341,7 +344,8 @@ with it to 0.6% at every corner. The in-band row is the ota bench's
 
 On the first design, the same bench on the extracted cells of commit
 e502f62 (standalone, at tt and ss 125 C) reads 21.75 and 27.71 uV in band,
-40.69 and 46.20 uV folded, a noise gain of 2.913 (the loop 2.921), and
+40.69 and 46.20 uV folded, a noise gain of 2.913 (the loop 2.921, with
+three stepped periods), and
 134.4 and 156.9 uV at VIN.
 
 The budget
@@ -964,7 +968,11 @@ integration at reltol 1e-5 and a 0.5 ns largest step:
 
 In the two-core ``.ci/run`` the modulator's sign-off run spends 248
 CPU-seconds more than with the staircase bench, and the whole run 196 more
-(Bootstrapped sampler, section Run time of CI).
+(Bootstrapped sampler, section Run time of CI). The noise repair doubled
+the modulator's sign-off run, from 748 to 1501 CPU-seconds in the two-core
+runs of commits 1cff493 and 4ea1ac9: the noise1 bench takes about 40
+CPU-seconds a corner at ss 125 C, and integrator2's bench about a fifth more
+with the larger ota2 (62 against 51 CPU-seconds at ss 125 C).
 
 Predicted SNDR with the measured blocks
 ---------------------------------------

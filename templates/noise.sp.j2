@@ -18,7 +18,7 @@ vground VSS 0 0
 * the ota cell closed in the first integrator's transfer with the design's capacitors: Cf1 from OUT to SUM, Cs +
 * Cdac1 + Cp from SUM to ground and the Metal5 plate of Cf1 on OUT. The source on its non-inverting input is in
 * series with the amplifier's input; the resistor holds OUT at its mid level at dc and is open in the band (an
-* inductor in its place ran the transient below eight times slower)
+* inductor in its place ran the transient eight times slower); its own supply is turned off before the transient
 vsupplya A_VDD 0 {vdd}
 ibiasa A_VDD A_IBIAS {{ bench.ibias|spice }}
 vamp A_INP 0 dc {vx} ac 1

@@ -8,9 +8,9 @@ that folds into the band. noise_gain is (Cs + Cdac1 + Cp) / Cs from the extracte
 TOP to BOT in cs_array with the wiring between them, Cdac1 the cap_cmim from integrator1's near plate to its far
 plate, and Cp every other extracted capacitance on BOT and on the near plate, except to SUM and between the
 two, which the transfer joins. vin_noise_uv is noise_gain times the two parts in power. loop_gain is the change
-of state that a step on the amplifier's non-inverting input in three transfers gives, over the change that the
-same step on VIN in their track phases gives, both against the copy without a step; noise_opinion is 1 when it
-lies within AGREEMENT of noise_gain.
+of state that a step on the amplifier's non-inverting input in the moved transfers gives, over the change that
+the same step on VIN in their track phases gives, both against the copy without a step; noise_opinion is 1 when
+it lies within AGREEMENT of noise_gain.
 """
 import argparse
 import math
