@@ -338,9 +338,10 @@ at VIN (uV)                 64.27   76.06   55.70    75.25   75.80   75.80   <= 
 
 The extracted noise gain, 2.391, is 2.9% above the design's 2.324: beside
 Cp (79.9 fF from BOT to VSS), the near plate has 51.6 fF to VDD, 14.0 fF to
-the far plate and 15 fF to other nets. The loop agrees
-with it to 0.6% at every corner. The in-band row is the ota bench's
-``ota_noise`` and the folded one ``ota_sampled_noise``.
+the far plate and 15 fF to other nets. The loop agrees with it to 0.6% at
+every corner. The folded line is the row ``ota_sampled_noise``; the in-band
+line is this bench's own figure, and the row ``ota_noise`` holds the ota
+bench's, 2.0 to 2.5% higher (section Amplifier), to the same limit.
 
 On the first design, the same bench on the extracted cells of commit
 e502f62 (standalone, at tt and ss 125 C) reads 21.75 and 27.71 uV in band,
