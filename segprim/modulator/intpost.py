@@ -211,14 +211,13 @@ def net(name):
     return re.sub(r"__\d+$", "", name).upper()
 
 
-def coupling(path, cell, sources, target="SUM"):
-    """Total capacitance in F between any net of sources and target in cell's subcircuit of an extracted
-    netlist; a missing file or cell is an error."""
+def subcircuit(path, cell, purpose):
+    """(where, fields) of each line of cell's subcircuit in a netlist file; a missing file or cell is an error,
+    which names the purpose of the netlist."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"missing {path}, the extracted netlist for the feedthrough's second opinion")
-    inside, seen, total = False, False, 0.0
-    sources = {name.upper() for name in sources}
+        raise MeasureError(f"missing {path}, the extracted netlist for {purpose}")
+    inside, seen, found = False, False, []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -229,14 +228,32 @@ def coupling(path, cell, sources, target="SUM"):
             seen = seen or inside
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("c") and not keyword.startswith("c_"):
-            if len(fields) < 4:
-                raise MeasureError(f"{path.name}:{number}: a capacitor line with {len(fields)} fields")
-            ends = {net(fields[1]), net(fields[2])}
-            if target in ends and ends & sources and len(ends) == 2:
-                total += quantity(fields[3], f"{path.name}:{number}")
+        elif inside:
+            found.append((f"{path.name}:{number}", fields))
     if not seen:
         raise MeasureError(f"{path.name} holds no subcircuit {cell}")
+    return found
+
+
+def capacitor(where, fields):
+    """The two nets and the value in F of an extracted capacitor's line."""
+    if len(fields) < 4:
+        raise MeasureError(f"{where}: a capacitor line with {len(fields)} fields")
+    return fields[1], fields[2], quantity(fields[3], where)
+
+
+def coupling(path, cell, sources, target="SUM"):
+    """Total capacitance in F between any net of sources and target in cell's subcircuit of an extracted
+    netlist; a missing file or cell is an error."""
+    total = 0.0
+    sources = {name.upper() for name in sources}
+    for where, fields in subcircuit(path, cell, "the feedthrough's second opinion"):
+        keyword = fields[0].lower()
+        if keyword.startswith("c") and not keyword.startswith("c_"):
+            one, other, value = capacitor(where, fields)
+            ends = {net(one), net(other)}
+            if target in ends and ends & sources and len(ends) == 2:
+                total += value
     return total
 
 

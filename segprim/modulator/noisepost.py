@@ -24,7 +24,7 @@ from segprim import kit, sim
 from segprim.sampler import measure
 from segprim.sim import MeasureError
 from segprim.modulator import noisebench
-from segprim.modulator.intpost import quantity
+from segprim.modulator.intpost import capacitor, quantity, subcircuit
 
 FIGURES = ("amp_inband_uv", "sum_broadband_uv")
 AGREEMENT = 0.3
@@ -63,33 +63,18 @@ def net(name):
 
 def elements(path, cell):
     """(first net, second net, capacitance in F, kind) of every cap_cmim and every extracted capacitor of cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {path}, the extracted netlists")
-    inside, seen, found = False, False, []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
+    found = []
+    for where, fields in subcircuit(path, cell, "the noise gain"):
         keyword = fields[0].lower()
-        where = f"{path.name}:{number}"
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            seen = seen or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and "cap_cmim" in [field.lower() for field in fields]:
+        if keyword.startswith("x") and "cap_cmim" in [field.lower() for field in fields]:
             sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
             if "w" not in sizes or "l" not in sizes or len(fields) < 4:
                 raise MeasureError(f"{where}: a cap_cmim without its nets, w and l")
             width, length = (quantity(sizes[key], where) * 1e6 for key in ("w", "l"))
             found.append((net(fields[1]), net(fields[2]), kit.mim_capacitance(width, length) * 1e-15, "mim"))
-        elif inside and keyword.startswith("c"):
-            if len(fields) < 4:
-                raise MeasureError(f"{where}: a capacitor line with {len(fields)} fields")
-            found.append((net(fields[1]), net(fields[2]), quantity(fields[3], where), "wire"))
-    if not seen:
-        raise MeasureError(f"{path.name} holds no subcircuit {cell}")
+        elif keyword.startswith("c"):
+            one, other, value = capacitor(where, fields)
+            found.append((net(one), net(other), value, "wire"))
     return found
 
 
