@@ -33,6 +33,12 @@ holds the delayed clock firmly in both states. The top-plate hold capacitor keep
 while the main gate falls, so the off bottom switch does not conduct before
 the charge transfer.
 
+VDD is removed only while CLK is low, or with VIN brought down with it.
+Removed in a track phase with VIN still driven, it leaves the main gate and
+``boot_top`` boosted with VDD at 0, and the precharge PMOS (gate-source) and
+the cascode (drain-source) stay above the limits of `Device voltages`_
+until the boosted node leaks away.
+
 Ports
 -----
 
@@ -41,7 +47,10 @@ port    direction  function
 ======  =========  ==================================================
 VDD     supply     1.08 V to 1.32 V
 VSS     ground     substrate, NMOS bulks, bottom-plate reference
-VIN     input      signal, 0.2 V to 1.0 V
+VIN     input      signal, 0.2 V to 1.0 V, driven from 10 ohm as in
+                   the sampler bench. A larger source resistance
+                   raises the residual at 125 C, and a much larger
+                   one fails the residual and SFDR rows there.
 TOP     inout      top plate of Cs and Ch
 BOT     inout      bottom plate of Cs
 CLK     input      track while high
@@ -117,9 +126,13 @@ every one of the 166 runs and of the fault runs. Every cell is extracted with wi
 resistance (``parasitics = "rc"``). The bench is the short form (three
 staircase levels, 23 held samples at fin = 11/23 fs, the residual the peak
 of the held error rebuilt over the input phase, see the yield document) at
-1.08 V, with t_early = 1 ns, the 20 ns transfer gap and the simulator
-settings of the yield document. The margin is the distance to the limit at
-the worst corner.
+1.08 V, with VIN driven from 10 ohm, t_early = 1 ns, the 20 ns transfer gap
+and the simulator settings of the yield document. The bench takes the held
+charge through ideal switches of 1 kohm, BOT into a virtual ground at 0 V
+and TOP to a 0.6 V reference. With integrator1's levels in their place (BOT
+to Vx and TOP to VCM, modulator document, section Charge equation and
+levels), the residual at 125 C with the 20 ns gap is higher than in the
+table. The margin is the distance to the limit at the worst corner.
 
 ==================  =============  ======  ======  =======  ======  ======  ======  ========
 figure              limit          tt      ss_hot  ff_cold  ff_hot  fs_hot  tt_hot  margin
@@ -539,7 +552,9 @@ and the turn-off of the main switch it follows the input slope through Cs,
 and after the turn-off the gate feedthrough and channel charge of the main
 switch push both plates down. On a falling input the two add, so BOT goes
 furthest below VSS, and the charge lost depends on the slope. The error is
-therefore even in the input and appears as a second harmonic.
+therefore even in the input and appears as a second harmonic. A resistive
+source on VIN absorbs less of the turn-off charge, so more of it stays on
+TOP, BOT goes deeper, and the leak grows with the source resistance.
 
 ``make leakage`` measures this at ff and 125 C on the extracted netlists. It
 saves the channel current (``ids`` of the PSP model) of every finger of the

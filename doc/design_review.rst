@@ -486,7 +486,8 @@ Review of the changed modulator plan
 The plan changed after the amplifier and the integrators were built, and a
 third review read it with the figures measured then. Its findings are kept
 here as the work that answers each one lands; findings 21 and 23 come with
-the loop bench and the comparator.
+the loop bench and the comparator. Finding 25 came later, from runs outside
+the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -587,3 +588,9 @@ the loop bench and the comparator.
        ``tests/test_integrator.py`` (each coefficient planted and read back,
        doubled, sign-swapped, 0.65 and 1.35 times); ``make
        integrator-extra`` with ``tests/test_intextra.py``
+   * - 25
+     - No document named VIN's 10 ohm source, the bench's transfer levels or
+       a power-down order, and the in-band claim was false at 125 C.
+     - moderate
+     - Stated in the bootswitch and modulator documents.
+     - none; no bench drives those cases

@@ -237,11 +237,21 @@ at integrator1's output and 5% at integrator2's, memory within 10%, tail
 within 3%, and transition within 0.01% for integrator1 and 0.5% for
 integrator2. Each is a row of ``signoff/modulator.toml``.
 
-The sampler's residual of 31 to 60 uV (datasheet) is read with the input
-near fs/2, where the tracking error is largest. That error grows with the
-input frequency, so at an input inside the band it is more than a hundred
-times smaller. The HD2 budget of 6.5 uV therefore applies to the sampler at an
-in-band input, which the loop bench of the next step measures.
+The sampler's residual of 33.34 to 62.91 uV over the six corners (sign-off
+run of ae4201f, bootswitch document, section Results after extraction) is
+read with the input near fs/2, where the tracking error is largest. That
+error grows with the input frequency, so at tt an input inside the band
+leaves far less of it. At 125 C the in-band error is set by the leakage of
+the floating plates instead (bootswitch document, section Leakage of the
+floating plates). The charge that the off bottom-plate switch conducts while
+BOT floats below VSS does not fall with the input frequency, and it grows
+with the time to the transfer, the source resistance of VIN and the
+temperature. Runs outside the project's benches (design review, finding 25)
+show that with VIN driven from 50 ohm and the 20 ns gap that the sampler
+allows, the sampler's in-band second harmonic at ff 125 C fails the HD2
+budget of 6.5 uV. No bench of the project drives an in-band input yet, so
+the in-band error with the clock plan's 2 ns gap is not measured here. The
+loop bench of the next step will be the first to drive one.
 
 Noise
 -----
